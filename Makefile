@@ -1,6 +1,7 @@
 # Kitwell build, simulation and sign-off
 
-CELLS := cs_stage cg_stage sf_buffer bias
+LEAVES := cs_stage cg_stage sf_buffer bias
+CELLS := $(LEAVES) lna_core
 BENCHES := sp noise wake supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -23,9 +24,12 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch cells/%.sym | setup
 	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/netlist' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/netlist; append XSCHEM_LIBRARY_PATH :$(CURDIR)' \
 	  -o $(CURDIR)/build/netlist $<
 	@grep -q '^\.ends' $@ || { echo "no subcircuit in $@" >&2; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@" >&2; rm -f $@; exit 1; }
+
+build/netlist/lna_core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym)
 
 # every bench runs even after a miss; the exit status is that of the worst bench
 sim: netlist

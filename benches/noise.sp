@@ -27,16 +27,16 @@ wrdata noise.txt inoise_spectrum
 noise v(rfout) Vsrc lin 1 10.6e9 10.6e9 1
 let total = onoise_spectrum^2
 let noise_pct_source = 100*onoise_rsrc^2/total
-let noise_pct_m1 = 100*onoise_n.xdut.xcs.xm1.nsg13_lv_nmos^2/total
-let noise_pct_rl1 = 100*onoise_n.xdut.xcs.xrl1.nr1^2/total
-let noise_pct_rb1 = 100*onoise_n.xdut.xcs.xrb1.nr1^2/total
-let noise_pct_m2 = 100*onoise_n.xdut.xcg.xm2.nsg13_lv_nmos^2/total
-let noise_pct_rl2 = 100*onoise_n.xdut.xcg.xrl2.nr1^2/total
-let noise_pct_mb = 100*onoise_n.xdut.xsf.xmb.nsg13_lv_nmos^2/total
-let noise_pct_mi = 100*onoise_n.xdut.xsf.xmi.nsg13_lv_nmos^2/total
-let noise_pct_rgb = 100*onoise_n.xdut.xsf.xrgb.nr1^2/total
-let noise_pct_m1_replica = 100*onoise_n.xdut.xbias.xmrcs.nsg13_lv_nmos^2/total
-let noise_pct_m1_copy = 100*onoise_n.xdut.xbias.xmpcs.nsg13_lv_pmos^2/total
+let noise_pct_m1 = 100*onoise_n.xdut.xcore.xcs.xm1.nsg13_lv_nmos^2/total
+let noise_pct_rl1 = 100*onoise_n.xdut.xcore.xcs.xrl1.nr1^2/total
+let noise_pct_rb1 = 100*onoise_n.xdut.xcore.xcs.xrb1.nr1^2/total
+let noise_pct_m2 = 100*onoise_n.xdut.xcore.xcg.xm2.nsg13_lv_nmos^2/total
+let noise_pct_rl2 = 100*onoise_n.xdut.xcore.xcg.xrl2.nr1^2/total
+let noise_pct_mb = 100*onoise_n.xdut.xcore.xsf.xmb.nsg13_lv_nmos^2/total
+let noise_pct_mi = 100*onoise_n.xdut.xcore.xsf.xmi.nsg13_lv_nmos^2/total
+let noise_pct_rgb = 100*onoise_n.xdut.xcore.xsf.xrgb.nr1^2/total
+let noise_pct_m1_replica = 100*onoise_n.xdut.xcore.xbias.xmrcs.nsg13_lv_nmos^2/total
+let noise_pct_m1_copy = 100*onoise_n.xdut.xcore.xbias.xmpcs.nsg13_lv_pmos^2/total
 let noise_pct_lg = 100*(onoise_r.xdut.xlg.rs^2 + onoise_r.xdut.xlg.rp^2)/total
 let noise_pct_ls = 100*(onoise_r.xdut.xls.rs^2 + onoise_r.xdut.xls.rp^2)/total
 let noise_pct_lc = 100*(onoise_r.xdut.xlc.rs^2 + onoise_r.xdut.xlc.rp^2)/total

@@ -26,9 +26,9 @@ let i_vdd_ma = -1000*i(Vdd)
 let i_cs_ma = 1000*@r.xdut.xls.rs[i]
 let i_cg_ma = 1000*@r.xdut.xlc.rs[i]
 let i_rest_ma = i_vdd_ma - i_cs_ma - i_cg_ma
-let v_d1 = v(xdut.d1)
-let v_d2 = v(xdut.d2)
-let v_follower = v(xdut.xsf.sb)
+let v_d1 = v(xdut.xcore.d1)
+let v_d2 = v(xdut.xcore.d2)
+let v_follower = v(xdut.xcore.xsf.sb)
 print i_vdd_ma i_cs_ma i_cg_ma i_rest_ma v_d1 v_d2 v_follower
 
 sp lin 391 0.5e9 20e9

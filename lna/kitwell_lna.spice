@@ -1,10 +1,7 @@
-* Kitwell top level: the four cells of the core and the off-core coils
+* Kitwell top level: the drawn core and the off-core coils
 
 .subckt kitwell_lna rfin rfout en iref vdd vss
-Xcs g_in s1 d1 bias_cs vdd vss cs_stage
-Xcg d1 s2 pk d2 bias_cg vdd vss cg_stage
-Xsf d2 rfout bias_sf bias_sf_sink vdd vss sf_buffer
-Xbias vdd vss en iref bias_cs bias_cg bias_sf bias_sf_sink bias
+Xcore g_in s1 s2 pk rfout en iref vdd vss lna_core
 
 * coils
 Xlg rfin g_in vss coil l=0.96n q=10
