@@ -19,7 +19,8 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 
 .control
 set num_threads=1
-noise v(rfout) Vsrc lin 16 3.1e9 10.6e9
+* 0.1 GHz steps put the 6 GHz spot figure on a grid point
+noise v(rfout) Vsrc lin 76 3.1e9 10.6e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 

@@ -23,11 +23,12 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 
 .control
 set num_threads=1
-save v(rfout)
+save v(rfout) v(en)
 
 tran 4p 120n
-linearize v(rfout)
+linearize v(rfout) v(en)
 wrdata wake_on.txt v(rfout)
+wrdata wake_en.txt v(en)
 
 alterparam held=1
 reset

@@ -35,7 +35,3 @@ def pick(values, freq_hz, mask, worst):
     position = np.argmin(chosen) if worst == "min" else np.argmax(chosen)
     return float(chosen[position]), float(freq_hz[indices[position]])
 
-
-def nearest(values, freq_hz, target_hz):
-    index = int(np.argmin(np.abs(freq_hz - target_hz)))
-    return float(values[index]), float(freq_hz[index])

@@ -42,9 +42,7 @@ def build_parser():
     noise.add_argument("--rs", type=float, default=50.0, metavar="OHM",
                        help="source resistance (default: 50)")
 
-    wake = bench("wake", "wake-up time from wake_on.txt and wake_ref.txt")
-    wake.add_argument("--edge-ns", type=float, default=5.1,
-                      help="50%% point of the enable edge in ns (default: 5.1)")
+    wake = bench("wake", "wake-up time from wake_on.txt, wake_ref.txt and wake_en.txt")
     wake.add_argument("--tone-ghz", type=float, default=6.0,
                       help="tone frequency in GHz (default: 6)")
 
@@ -92,7 +90,7 @@ def reduce(arguments):
         return reduce_noise_file(folder / "noise.txt", temp_c, arguments.rs)
     if arguments.bench == "wake":
         return reduce_wake_files(folder / "wake_on.txt", folder / "wake_ref.txt",
-                                 arguments.edge_ns * 1e-9, arguments.tone_ghz * 1e9)
+                                 folder / "wake_en.txt", arguments.tone_ghz * 1e9)
     vdd = environment_float("SIGNOFF_VDD", arguments.vdd)
     return reduce_supply_file(folder / "supply.txt", arguments.active, arguments.down,
                               vdd, arguments.negate)

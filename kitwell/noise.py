@@ -1,14 +1,14 @@
 """Noise figure from the input-referred noise density of a .noise run."""
 
 import numpy as np
+from scipy.constants import Boltzmann as BOLTZMANN
+from scipy.constants import zero_Celsius as ZERO_CELSIUS
 
-from .band import band_mask, ghz, nearest, pick
+from .band import EDGE_TOLERANCE, band_mask, ghz, pick
 from .errors import ReductionError
 from .textfile import check_increasing, read_columns
 
-BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
-ZERO_CELSIUS = 273.15
 BAND_HZ = (3.1e9, 10.6e9)
 SPOT_HZ = {"nf_3g1_db": 3.1e9, "nf_6g_db": 6.0e9, "nf_10g6_db": 10.6e9}
 
@@ -59,8 +59,19 @@ def reduce_noise(freq_hz, inoise, temp_c, rs_ohm=50.0, band_hz=BAND_HZ, what="no
     figures["nf_max_db"], worst_hz = pick(nf_db, freq_hz, in_band, "max")
     figures["nf_max_ghz"] = worst_hz / 1e9
     for name, target in SPOT_HZ.items():
-        figures[name], _ = nearest(nf_db[in_band], freq_hz[in_band], target)
+        figures[name] = spot(nf_db, freq_hz, target, what)
     return figures
+
+
+def spot(values, freq_hz, target_hz, what="noise data"):
+    """Value at a sweep point that sits on the target frequency, or a failure."""
+    index = int(np.argmin(np.abs(freq_hz - target_hz)))
+    if abs(freq_hz[index] - target_hz) > EDGE_TOLERANCE * target_hz:
+        raise ReductionError(
+            f"{what}: no sweep point at {ghz(target_hz)} (nearest {ghz(freq_hz[index])}), "
+            f"put it on the grid"
+        )
+    return float(values[index])
 
 
 def reduce_noise_file(path, temp_c, rs_ohm=50.0, band_hz=BAND_HZ):

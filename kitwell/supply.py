@@ -5,6 +5,10 @@ import numpy as np
 from .errors import ReductionError
 from .textfile import check_increasing, read_columns
 
+# ngspice's default current tolerance (abstol); a power-down current within
+# it of zero is solver noise, so only a larger negative mean fails
+CURRENT_TOLERANCE_A = 1e-12
+
 
 def read_supply(path):
     data = read_columns(path, 2)
@@ -45,6 +49,11 @@ def reduce_supply(time, current, active_s, down_s, vdd, negate=False):
         raise ReductionError(
             f"mean current in the active window is {active * 1e3:.4g} mA, not drawn from "
             f"the supply (check the sign of the current, see --negate)"
+        )
+    if down < -CURRENT_TOLERANCE_A:
+        raise ReductionError(
+            f"mean current in the power-down window is {down * 1e6:.4g} uA, flowing into "
+            f"the supply (check the sign of the current and what feeds the core)"
         )
     return {"p_active_mw": vdd * active * 1e3, "i_pd_ua": down * 1e6}
 

@@ -57,20 +57,11 @@ def parse_option_line(tokens, path, line_number):
             raise ReductionError(f"{where}: unknown option line field '{tokens[position]}'")
         position += 1
 
-    # Touchstone allows defaults here, but we want every field spelled out
-    # so that a hand-edited file cannot be read with the wrong unit or format
-    missing = [
-        name
-        for name, value in (
-            ("frequency unit", unit),
-            ("parameter type", parameter),
-            ("data format", data_format),
-            ("reference resistance", reference),
-        )
-        if value is None
-    ]
-    if missing:
-        raise ReductionError(f"{where}: option line lacks the {', '.join(missing)}")
+    # Touchstone defaults for the fields a line leaves out (a bare "# GHz" is S MA R 50)
+    unit = unit or "GHZ"
+    parameter = parameter or "S"
+    data_format = data_format or "MA"
+    reference = REFERENCE_OHM if reference is None else reference
     if parameter != "S":
         raise ReductionError(f"{where}: parameter type is {parameter}, only S is read")
     if abs(reference - REFERENCE_OHM) > 1e-9:

@@ -12,6 +12,7 @@ MIN_RUN_S = 40e-9
 REF_FLOOR_V = 1e-6
 REF_OVER_LEAKAGE = 10.0
 MIN_SAMPLES_PER_PERIOD = 8
+MIN_ENABLE_SWING_V = 0.5
 SAMPLES_PER_PERIOD = 64
 
 
@@ -80,8 +81,53 @@ def check_run(time, what, period):
     return step
 
 
-def reduce_wake(time_on, value_on, time_ref, value_ref, edge_s=5.1e-9, tone_hz=6e9,
-                what_on="wake run", what_ref="reference run"):
+def read_enable(path):
+    data = read_columns(path, 2)
+    check_increasing(data[:, 0], path, "time")
+    return data[:, 0], data[:, 1]
+
+
+def crossings(time, value, level):
+    """Times where value passes level, rising and falling, by linear interpolation."""
+    above = value > level
+    rising, falling = [], []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        moment = float(time[index] + share * (time[index + 1] - time[index]))
+        (rising if above[index + 1] else falling).append(moment)
+    return rising, falling
+
+
+def enable_edge(time, enable, what="enable trace"):
+    """50% point of the last rising edge of en, and the start of the low time before it."""
+    low, high = float(np.min(enable)), float(np.max(enable))
+    if high - low < MIN_ENABLE_SWING_V:
+        raise ReductionError(
+            f"{what}: en moves by {(high - low) * 1e3:.4g} mV only, it never switches"
+        )
+    rising, falling = crossings(time, enable, (low + high) / 2)
+    if not rising:
+        raise ReductionError(f"{what}: en never rises through its 50% level")
+    edge = rising[-1]
+    if falling and falling[-1] > edge:
+        raise ReductionError(
+            f"{what}: en falls again at {falling[-1] * 1e9:.6g} ns, after its last rise"
+        )
+    earlier = [moment for moment in falling if moment < edge]
+    return edge, (earlier[-1] if earlier else float(time[0]))
+
+
+def settled_from(starts, amplitude, level):
+    """Start of the first period after which every period stays within 1 dB of level."""
+    outside = ~(np.abs(amplitude_db(amplitude, level)) <= SETTLE_DB)
+    if outside[-1]:
+        return None
+    late = np.flatnonzero(outside)
+    return float(starts[late[-1] + 1 if late.size else 0])
+
+
+def reduce_wake(time_on, value_on, time_ref, value_ref, time_en, value_en, tone_hz=6e9,
+                what_on="wake run", what_ref="reference run", what_en="enable trace"):
     if not (np.isfinite(tone_hz) and tone_hz > 0):
         raise ReductionError(f"tone frequency {tone_hz} Hz is not usable")
     period = 1.0 / tone_hz
@@ -94,6 +140,12 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, edge_s=5.1e-9, tone_hz=6
             f"{what_on} ends at {end * 1e9:.6g} ns but {what_ref} at "
             f"{time_ref[-1] * 1e9:.6g} ns, the runs must have the same length"
         )
+    if time_en[0] > time_on[0] + step_on or time_en[-1] < end - step_on:
+        raise ReductionError(
+            f"{what_en} covers {time_en[0] * 1e9:.6g} to {time_en[-1] * 1e9:.6g} ns, "
+            f"not the whole of {what_on}"
+        )
+    edge_s, down_from_s = enable_edge(time_en, value_en, what_en)
     if not (time_on[0] < edge_s < end - FINAL_WINDOW_S):
         raise ReductionError(
             f"enable edge at {edge_s * 1e9:.6g} ns must lie inside {what_on} "
@@ -105,12 +157,13 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, edge_s=5.1e-9, tone_hz=6
     final_on = starts_on >= end - FINAL_WINDOW_S - 1e-6 * period
     final_ref = starts_ref >= time_ref[-1] - FINAL_WINDOW_S - 1e-6 * period
 
-    # reference amplitude
+    # reference amplitude, against the leakage while en is low
     reference = float(np.mean(amplitude_ref[final_ref]))
-    before_edge = starts_on + period <= edge_s + 1e-6 * period
-    if not before_edge.any():
-        raise ReductionError(f"{what_on}: no whole tone period before the enable edge")
-    leakage = float(np.median(amplitude_on[before_edge]))
+    while_down = ((starts_on >= down_from_s - 1e-6 * period)
+                  & (starts_on + period <= edge_s + 1e-6 * period))
+    if not while_down.any():
+        raise ReductionError(f"{what_on}: no whole tone period while en is low")
+    leakage = float(np.median(amplitude_on[while_down]))
     if reference < REF_FLOOR_V:
         raise ReductionError(
             f"{what_ref}: tone amplitude {reference:.3g} V is essentially zero"
@@ -118,7 +171,7 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, edge_s=5.1e-9, tone_hz=6
     if reference < REF_OVER_LEAKAGE * leakage:
         raise ReductionError(
             f"{what_ref}: tone amplitude {reference * 1e3:.4g} mV is less than 10 times the "
-            f"{leakage * 1e3:.4g} mV that {what_on} shows before the edge "
+            f"{leakage * 1e3:.4g} mV that {what_on} shows while en is low "
             f"(files swapped, or an amplifier that does not switch off)"
         )
     ripple = np.max(np.abs(amplitude_db(amplitude_ref[final_ref], reference)))
@@ -137,30 +190,33 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, edge_s=5.1e-9, tone_hz=6
             f"(limit {FINAL_LIMIT_DB} dB), the output has not settled"
         )
 
-    # settling
-    outside = ~(np.abs(amplitude_db(amplitude_on, reference)) <= SETTLE_DB)
-    if outside[-1]:
-        raise ReductionError(f"{what_on}: last period is more than 1 dB from the reference")
-    late = np.flatnonzero(outside)
-    first_settled = late[-1] + 1 if late.size else 0
-    settled_from = float(starts_on[first_settled])
+    # settling against both amplitudes, the later one counts
+    from_reference = settled_from(starts_on, amplitude_on, reference)
+    from_final = settled_from(starts_on, amplitude_on, final_amplitude)
+    if from_reference is None or from_final is None:
+        raise ReductionError(f"{what_on}: last period is more than 1 dB from the final amplitude")
+    settled = max(from_reference, from_final)
 
-    # A period that starts before the edge was already within 1 dB there,
-    # which the wake limit alone would pass, so it is flagged as well.
-    settled_before_edge = settled_from < edge_s - 1e-6 * period
-    t_wake = 0.0 if settled_before_edge else settled_from - edge_s
+    # the tone never left the 1 dB band, so the run shows no wake-up at all
+    if settled < edge_s - 1e-6 * period:
+        raise ReductionError(
+            f"{what_on}: output is within 1 dB from {settled * 1e9:.6g} ns, before the "
+            f"enable edge at {edge_s * 1e9:.6g} ns"
+        )
 
     return {
-        "t_wake_ns": t_wake * 1e9,
+        "t_wake_ns": (settled - edge_s) * 1e9,
+        "wake_reference_ns": (from_reference - edge_s) * 1e9,
+        "wake_final_ns": (from_final - edge_s) * 1e9,
+        "wake_edge_ns": edge_s * 1e9,
         "wake_final_error_db": final_error,
         "wake_ref_amplitude_mv": reference * 1e3,
-        "wake_settled_from_ns": settled_from * 1e9,
-        "wake_settled_before_edge": int(settled_before_edge),
     }
 
 
-def reduce_wake_files(path_on, path_ref, edge_s=5.1e-9, tone_hz=6e9):
+def reduce_wake_files(path_on, path_ref, path_en, tone_hz=6e9):
     time_on, value_on = read_trace(path_on)
     time_ref, value_ref = read_trace(path_ref)
-    return reduce_wake(time_on, value_on, time_ref, value_ref, edge_s, tone_hz,
-                       what_on=str(path_on), what_ref=str(path_ref))
+    time_en, value_en = read_enable(path_en)
+    return reduce_wake(time_on, value_on, time_ref, value_ref, time_en, value_en, tone_hz,
+                       what_on=str(path_on), what_ref=str(path_ref), what_en=str(path_en))

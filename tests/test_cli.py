@@ -104,17 +104,36 @@ def write_wake_pair(folder, make_columns, tau=2e-9, edge=5.1e-9):
     envelope = np.where(time < edge, 0.0, 1 - np.exp(-np.clip(time - edge, 0, None) / tau))
     make_columns(folder / "wake_on.txt", time, 0.6 + envelope * tone)
     make_columns(folder / "wake_ref.txt", time, 0.6 + tone)
+    make_columns(folder / "wake_en.txt", time, 1.2 * np.clip((time - edge) / 200e-12 + 0.5, 0, 1))
 
 
 def test_wake(tmp_path, kitwell, make_columns, figures_from):
     write_wake_pair(tmp_path, make_columns)
-    result = kitwell("wake", "--dir", tmp_path, "--edge-ns", "5.1", "--tone-ghz", "6")
+    result = kitwell("wake", "--dir", tmp_path, "--tone-ghz", "6")
 
     assert result.returncode == 0, result.stderr
     figures = figures_from(result.stdout)
     assert figures["t_wake_ns"] == pytest.approx(2.2186 * 2.0, abs=1 / 6)
     assert figures["wake_final_error_db"] == pytest.approx(0.0, abs=0.02)
     assert figures["wake_ref_amplitude_mv"] == pytest.approx(12.0, rel=2e-3)
+
+
+def test_wake_edge_from_the_saved_enable(tmp_path, kitwell, make_columns, figures_from):
+    write_wake_pair(tmp_path, make_columns, edge=25.3e-9)
+    result = kitwell("wake", "--dir", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    figures = figures_from(result.stdout)
+    assert figures["wake_edge_ns"] == pytest.approx(25.3, abs=1e-6)
+    assert figures["t_wake_ns"] == pytest.approx(2.2186 * 2.0, abs=1 / 6)
+
+
+def test_wake_without_enable_trace_fails(tmp_path, kitwell, make_columns):
+    write_wake_pair(tmp_path, make_columns)
+    (tmp_path / "wake_en.txt").unlink()
+    result = kitwell("wake", "--dir", tmp_path)
+    assert_failed(result)
+    assert "wake_en.txt" in result.stderr
 
 
 def test_wake_swapped_files_fail(tmp_path, kitwell, make_columns):

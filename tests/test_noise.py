@@ -74,7 +74,7 @@ def test_worst_noise_figure_at_either_end(order):
     assert figures["nf_10g6_db"] == pytest.approx(nf_db[last], abs=1e-9)
 
 
-def test_spot_figures_at_nearest_points():
+def test_spot_figures_on_their_grid_points():
     nf_db = 2.0 + 0.1 * (BAND_GHZ - 3.1)
     figures = reduce_noise(BAND_GHZ * 1e9, inoise_for_nf(nf_db, 300.15), 27.0)
 
@@ -82,6 +82,22 @@ def test_spot_figures_at_nearest_points():
     assert figures["nf_6g_db"] == pytest.approx(2.29, abs=1e-9)
     assert figures["nf_10g6_db"] == pytest.approx(2.75, abs=1e-9)
     assert figures["nf_max_ghz"] == pytest.approx(10.6)
+
+
+def test_spot_figure_off_the_grid_fails():
+    # 16 points from 3.1 to 10.6 GHz step 0.5 GHz and miss 6 GHz (6.1 is nearest)
+    freq_ghz = np.linspace(3.1, 10.6, 16)
+    inoise = inoise_for_nf(np.full(len(freq_ghz), 3.0), 300.15)
+    with pytest.raises(ReductionError, match="no sweep point at 6 GHz"):
+        reduce_noise(freq_ghz * 1e9, inoise, 27.0)
+
+
+def test_spot_point_written_in_floating_point_counts():
+    # a 0.1 GHz sweep puts 6 GHz at 3.1e9 + 29 steps, a few ulp from 6e9
+    freq_hz = 3.1e9 + np.arange(76) * ((10.6e9 - 3.1e9) / 75)
+    assert freq_hz[29] == pytest.approx(6e9, rel=1e-12)
+    figures = reduce_noise(freq_hz, inoise_for_nf(np.full(76, 3.0), 300.15), 27.0)
+    assert figures["nf_6g_db"] == pytest.approx(3.0, abs=1e-9)
 
 
 def test_temperature_above_the_deck_fails():

@@ -4,7 +4,6 @@ import skrf
 
 from kitwell import ReductionError
 from kitwell.sp import reduce_sp_file, reduce_twoport
-from kitwell.stability import determinant, rollett_k
 from kitwell.touchstone import TwoPort, read_s2p
 
 GRID_GHZ = np.union1d(np.arange(0.5, 20.01, 0.5), [3.1, 10.6])
@@ -26,6 +25,13 @@ def amplifier(points=len(GRID_GHZ)):
     s[:, 0, 1] = 0.05 * np.exp(1j * 0.3)
     s[:, 1, 1] = 0.1 * np.exp(-1j * 1.0)
     return s
+
+
+def textbook_k_and_delta(s):
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2) / (
+        2 * np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    return k, np.abs(delta)
 
 
 def index(ghz):
@@ -57,13 +63,25 @@ def test_ngspice_pad(cases):
     assert figures["unstable"] == 0
 
 
-def test_stability_agrees_with_skrf(cases):
-    path = cases / "feedback_amp_ngspice.s2p"
-    network = skrf.Network(str(path))
-    twoport = read_s2p(path)
+def test_stability_from_network_matches_textbook_formula(cases):
+    twoport = read_s2p(cases / "feedback_amp_ngspice.s2p")
+    k, delta = textbook_k_and_delta(twoport.s)
+    stability_band = (twoport.freq_hz >= 0.5e9) & (twoport.freq_hz <= 20e9)
 
-    assert np.allclose(rollett_k(twoport.s), network.stability, rtol=1e-12)
-    assert np.allclose(determinant(twoport.s), np.linalg.det(network.s), rtol=1e-12)
+    figures = reduce_twoport(twoport)
+    assert figures["k_min"] == pytest.approx(k[stability_band].min(), rel=1e-12)
+    assert figures["delta_max"] == pytest.approx(delta[stability_band].max(), rel=1e-12)
+
+
+def test_figures_come_from_a_skrf_network(cases, monkeypatch):
+    import kitwell.sp
+
+    built = []
+    original = kitwell.sp.network
+    monkeypatch.setattr(kitwell.sp, "network", lambda twoport: built.append(1) or original(twoport))
+    reduce_sp_file(cases / "pad3db_ngspice.s2p")
+    assert built == [1]
+    assert isinstance(original(read_s2p(cases / "pad3db_ngspice.s2p")), skrf.Network)
 
 
 def test_swapped_gain_block_reads_as_loss(cases):
@@ -79,8 +97,7 @@ def test_swapped_gain_block_reads_as_loss(cases):
 
 def test_textbook_gaas_fet_is_potentially_unstable(fixtures):
     twoport = read_s2p(fixtures / "gaas_fet_stability_example.s2p")
-    k = rollett_k(twoport.s)
-    delta = np.abs(determinant(twoport.s))
+    k, delta = textbook_k_and_delta(twoport.s)
 
     # stated to three places in the book, compared here to two
     assert np.allclose(k, 0.607, atol=0.005)

@@ -102,3 +102,18 @@ def test_garbled_file_fails(tmp_path, make_columns, fault, message):
     path.write_text(fault(path.read_text()))
     with pytest.raises(ReductionError, match=message):
         reduce_supply_file(path, ACTIVE, DOWN, VDD)
+
+
+def test_negative_power_down_current_fails():
+    # the core fed back into vdd while down: a negative mean that would pass the limit
+    time, current = supply_current()
+    current = np.where(time >= 150e-9, -current, current)
+    with pytest.raises(ReductionError, match="power-down window is -2.5 uA"):
+        reduce_supply(time, current, ACTIVE, DOWN, VDD)
+
+
+def test_power_down_current_within_solver_tolerance_of_zero_passes():
+    time, current = supply_current()
+    current = np.where(time >= 150e-9, -0.5e-12, current)
+    figures = reduce_supply(time, current, ACTIVE, DOWN, VDD)
+    assert figures["i_pd_ua"] == pytest.approx(-0.5e-6, rel=1e-9)

@@ -56,6 +56,13 @@ def test_column_order_is_s11_s21_s12_s22():
      "-3.0102999566398121 135  3.0102999566398121 45  -20 0  -13.979400086720376 90"),
     ("#hz s ma r 50", 1.0, "0.70710678118654757 135  1.4142135623730951 45  0.1 0  0.2 90"),
     ("# R 50 MA S GHz", 1e9, "0.70710678118654757 135  1.4142135623730951 45  0.1 0  0.2 90"),
+    # Touchstone defaults: GHz, S, MA, R 50 for whatever the line leaves out
+    ("# GHz", 1e9, "0.70710678118654757 135  1.4142135623730951 45  0.1 0  0.2 90"),
+    ("#", 1e9, "0.70710678118654757 135  1.4142135623730951 45  0.1 0  0.2 90"),
+    ("# Hz RI", 1.0, "-0.5 0.5  1.0 1.0  0.1 0  0 0.2"),
+    ("# MHz S DB", 1e6,
+     "-3.0102999566398121 135  3.0102999566398121 45  -20 0  -13.979400086720376 90"),
+    ("# Hz S RI", 1.0, "-0.5 0.5  1.0 1.0  0.1 0  0 0.2"),
 ])
 def test_option_line_units_and_formats(header, scale, row):
     twoport = parse_s2p(f"{header}\n1 {row}\n2 {row}\n")
@@ -122,10 +129,8 @@ def test_garbled_line_fails(cases, tmp_path, old, new, message):
 
 @pytest.mark.parametrize("header, message", [
     (None, "data before any option line"),
-    ("# Hz S RI", "lacks the reference resistance"),
-    ("# Hz RI R 50", "lacks the parameter type"),
-    ("# S RI R 50", "lacks the frequency unit"),
-    ("# Hz S R 50", "lacks the data format"),
+    ("# Hz S RI R 50 GHz", "frequency unit twice"),
+    ("# MA Hz S RI R 50", "data format twice"),
     ("# Hz Y RI R 50", "only S is read"),
     ("# Hz S RI R 75", "expected 50"),
     ("# Hz S RI R", "bad 'R' field"),
@@ -179,3 +184,21 @@ def test_missing_and_empty_files_fail(tmp_path):
     (tmp_path / "binary.s2p").write_bytes(b"# Hz S RI R 50\n1 \0\n")
     with pytest.raises(ReductionError, match="NUL"):
         read_s2p(tmp_path / "binary.s2p")
+
+
+def test_defaulted_option_line_reads_like_the_full_one(cases, tmp_path):
+    # the same 3 dB pad written in GHz and MA under a bare "# GHz" line
+    full = read_s2p(cases / "pad3db_ngspice.s2p")
+    lines = ["! pad rewritten with a defaulted option line", "# GHz"]
+    for frequency, matrix in zip(full.freq_hz, full.s):
+        values = [frequency / 1e9]
+        for element in (matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]):
+            values += [abs(element), np.degrees(np.angle(element))]
+        lines.append(" ".join(f"{value:.15e}" for value in values))
+    path = tmp_path / "sp.s2p"
+    path.write_text("\n".join(lines) + "\n")
+
+    defaulted = read_s2p(path)
+    assert np.allclose(defaulted.freq_hz, full.freq_hz, rtol=1e-15)
+    assert np.allclose(defaulted.s, full.s, rtol=1e-12, atol=1e-15)
+    assert reduce_sp_file(path)["s21_min_db"] == pytest.approx(-3.0, abs=1e-4)

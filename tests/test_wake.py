@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kitwell import ReductionError
-from kitwell.wake import period_amplitudes, read_trace, reduce_wake, reduce_wake_files
+from kitwell.wake import enable_edge, period_amplitudes, read_trace, reduce_wake, reduce_wake_files
 
 TONE_HZ = 6e9
 PERIOD = 1 / TONE_HZ
@@ -11,6 +11,8 @@ LENGTH = 120e-9
 EDGE = 5.1e-9
 AMPLITUDE = 12e-3
 ONE_DB_TAUS = np.log(1 / (1 - 10 ** (-1 / 20)))
+VDD = 1.2
+RAMP = 200e-12
 
 
 def grid(length=LENGTH, step=STEP):
@@ -31,11 +33,20 @@ def step_at(time, start, before=0.0, after=1.0):
     return np.where(time < start, before, after)
 
 
-def reduce(envelope_on, envelope_ref=None, edge=EDGE, time=None):
+def enable(time, edge=EDGE, fall=None):
+    """en with 200 ps edges: low until its rise at edge, or high until fall and low between."""
+    rise = np.clip((time - edge) / RAMP + 0.5, 0, 1)
+    if fall is None:
+        return VDD * rise
+    return VDD * np.maximum(rise, np.clip((fall - time) / RAMP + 0.5, 0, 1))
+
+
+def reduce(envelope_on, envelope_ref=None, edge=EDGE, time=None, en=None):
     time = grid() if time is None else time
     envelope_ref = np.ones_like(time) if envelope_ref is None else envelope_ref
+    en = enable(time, edge) if en is None else en
     return reduce_wake(time, output(time, envelope_on), time, output(time, envelope_ref),
-                       edge, TONE_HZ)
+                       time, en, TONE_HZ)
 
 
 def test_steady_tone_amplitude():
@@ -54,14 +65,15 @@ def test_exponential_settling_known_answer(tau):
     assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * tau * 1e9, abs=PERIOD * 1e9)
     assert figures["wake_final_error_db"] == pytest.approx(0.0, abs=0.02)
     assert figures["wake_ref_amplitude_mv"] == pytest.approx(AMPLITUDE * 1e3, rel=2e-3)
-    assert figures["wake_settled_before_edge"] == 0
+    assert figures["wake_reference_ns"] == pytest.approx(figures["t_wake_ns"], abs=PERIOD * 1e9)
 
 
 def test_bias_moving_with_enable_is_not_tone():
     time = grid()
     bias = 0.6 * (1 - np.exp(-np.clip(time - EDGE, 0, None) / 1e-9))
     figures = reduce_wake(time, output(time, settling(time, 2e-9)) + bias,
-                          time, output(time, np.ones_like(time)) + 0.6, EDGE, TONE_HZ)
+                          time, output(time, np.ones_like(time)) + 0.6,
+                          time, enable(time), TONE_HZ)
     assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 2.0, abs=PERIOD * 1e9)
 
 
@@ -70,14 +82,15 @@ def test_step_after_edge():
     assert figures["t_wake_ns"] == pytest.approx(3.0, abs=PERIOD * 1e9)
 
 
-def test_edge_is_taken_from_the_argument():
+def test_edge_is_taken_from_the_enable_trace():
     time = grid()
     late = settling(time, 2e-9, start=15.1e-9)
 
     on_time = reduce(late, edge=15.1e-9)["t_wake_ns"]
     assert on_time == pytest.approx(ONE_DB_TAUS * 2.0, abs=PERIOD * 1e9)
-    # the same trace against the default edge is 10 ns slower
+    # the same output against an en that rose 10 ns earlier is 10 ns slower
     assert reduce(late)["t_wake_ns"] == pytest.approx(on_time + 10.0, abs=PERIOD * 1e9)
+    assert reduce(late)["wake_edge_ns"] == pytest.approx(EDGE * 1e9, abs=1e-6)
 
 
 def test_overshoot_counts_until_it_returns():
@@ -94,15 +107,66 @@ def test_late_dip_restarts_settling():
     assert figures["t_wake_ns"] == pytest.approx(61.0 - EDGE * 1e9, abs=PERIOD * 1e9)
 
 
-def test_settled_before_edge_reads_zero_and_is_flagged():
-    figures = reduce(step_at(grid(), EDGE - 1e-9, before=0.01))
+def test_final_amplitude_off_the_reference_counts_the_later_time():
+    # a run that ends 0.29 dB high crosses the reference's 1 dB band early
+    # (1.98 tau) but its own final amplitude's band at 2.22 tau
+    tau = 10e-9
+    time = grid(length=200e-9)
+    high = 10 ** (0.29 / 20)
+    figures = reduce(high * settling(time, tau), time=time)
 
-    assert figures["t_wake_ns"] == 0.0
-    assert figures["wake_settled_before_edge"] == 1
-    assert figures["wake_settled_from_ns"] == pytest.approx(4.1, abs=PERIOD * 1e9)
+    assert figures["wake_reference_ns"] == pytest.approx(
+        tau * np.log(high / (high - 10 ** (-1 / 20))) * 1e9, abs=PERIOD * 1e9)
+    assert figures["wake_final_ns"] == pytest.approx(ONE_DB_TAUS * tau * 1e9, abs=PERIOD * 1e9)
+    assert figures["t_wake_ns"] == figures["wake_final_ns"]
+    assert figures["t_wake_ns"] == pytest.approx(22.19, abs=0.2)
+
+
+def test_wake_from_a_real_power_down():
+    # active from t = 0, down from 20 ns, enabled again at 230 ns
+    time = grid(length=350e-9, step=4e-12)
+    fall, rise = 20e-9, 230e-9
+    envelope = np.where(time < fall, 1.0, 0.0) + settling(time, 3e-9, start=rise)
+    figures = reduce(envelope, time=time, en=enable(time, rise, fall=fall))
+
+    assert figures["wake_edge_ns"] == pytest.approx(230.0, abs=1e-6)
+    assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
+
+
+def test_enable_edge_known_answers():
+    time = grid(length=300e-9, step=10e-12)
+    edge, down_from = enable_edge(time, enable(time, 212.34e-9, fall=17.5e-9))
+    assert edge == pytest.approx(212.34e-9, abs=1e-15)
+    assert down_from == pytest.approx(17.5e-9, abs=1e-15)
+
+    edge, down_from = enable_edge(time, enable(time, 5.1e-9))
+    assert edge == pytest.approx(5.1e-9, abs=1e-15)
+    assert down_from == time[0]
 
 
 # runs that must fail
+
+def test_settled_before_edge_fails():
+    with pytest.raises(ReductionError, match="before the enable edge"):
+        reduce(step_at(grid(), EDGE - 1e-9, before=0.01))
+
+
+def test_output_that_never_switches_off_fails():
+    time = grid(length=350e-9, step=4e-12)
+    with pytest.raises(ReductionError, match="less than 10 times|before the enable edge"):
+        reduce(np.ones_like(time), time=time, en=enable(time, 230e-9, fall=20e-9))
+
+
+@pytest.mark.parametrize("trace, message", [
+    (lambda time: np.full_like(time, VDD), "never switches"),
+    (lambda time: VDD - enable(time), "never rises"),
+    (lambda time: enable(time, 30e-9) * (time < 60e-9), "falls again"),
+])
+def test_bad_enable_trace_fails(trace, message):
+    time = grid()
+    with pytest.raises(ReductionError, match=message):
+        reduce(settling(time, 2e-9), en=trace(time))
+
 
 def test_never_wakes_fails():
     with pytest.raises(ReductionError, match="has not settled"):
@@ -141,11 +205,14 @@ def test_swapped_files_fail(tmp_path, make_columns):
     time = grid()
     make_columns(tmp_path / "wake_on.txt", time, output(time, settling(time, 2e-9, leakage=0.01)))
     make_columns(tmp_path / "wake_ref.txt", time, output(time, np.ones_like(time)))
+    make_columns(tmp_path / "wake_en.txt", time, enable(time))
 
-    figures = reduce_wake_files(tmp_path / "wake_on.txt", tmp_path / "wake_ref.txt")
+    figures = reduce_wake_files(tmp_path / "wake_on.txt", tmp_path / "wake_ref.txt",
+                                tmp_path / "wake_en.txt")
     assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 2.0, abs=PERIOD * 1e9)
     with pytest.raises(ReductionError, match="less than 10 times"):
-        reduce_wake_files(tmp_path / "wake_ref.txt", tmp_path / "wake_on.txt")
+        reduce_wake_files(tmp_path / "wake_ref.txt", tmp_path / "wake_on.txt",
+                          tmp_path / "wake_en.txt")
 
 
 def test_short_run_fails():
@@ -158,12 +225,13 @@ def test_runs_of_different_length_fail():
     long_time, short_time = grid(), grid(length=100e-9)
     with pytest.raises(ReductionError, match="same length"):
         reduce_wake(long_time, output(long_time, settling(long_time, 2e-9)),
-                    short_time, output(short_time, np.ones_like(short_time)))
+                    short_time, output(short_time, np.ones_like(short_time)),
+                    long_time, enable(long_time))
 
 
 def test_edge_outside_run_fails():
     with pytest.raises(ReductionError, match="enable edge"):
-        reduce(settling(grid(), 2e-9), edge=105e-9)
+        reduce(settling(grid(), 2e-9, start=105e-9), edge=105e-9)
 
 
 def test_coarse_grid_fails():
@@ -191,5 +259,12 @@ def test_time_running_backwards_fails(tmp_path, make_columns):
 def test_missing_reference_file_fails(tmp_path, make_columns):
     time = grid()
     make_columns(tmp_path / "wake_on.txt", time, output(time, settling(time, 2e-9)))
+    make_columns(tmp_path / "wake_en.txt", time, enable(time))
     with pytest.raises(ReductionError, match="not found"):
-        reduce_wake_files(tmp_path / "wake_on.txt", tmp_path / "wake_ref.txt")
+        reduce_wake_files(tmp_path / "wake_on.txt", tmp_path / "wake_ref.txt",
+                          tmp_path / "wake_en.txt")
+    make_columns(tmp_path / "wake_ref.txt", time, output(time, np.ones_like(time)))
+    (tmp_path / "wake_en.txt").unlink()
+    with pytest.raises(ReductionError, match="wake_en.txt: file not found"):
+        reduce_wake_files(tmp_path / "wake_on.txt", tmp_path / "wake_ref.txt",
+                          tmp_path / "wake_en.txt")

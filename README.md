@@ -56,3 +56,9 @@ The two commands below do all of the set-up on a fresh machine (the Python packa
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
 The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`, which judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Reduction code
+
+The package `kitwell` turns what a bench writes into figures, one `name = number` line each, and exits non-zero on anything it cannot read. The S-parameter figures (S21, S11, S22, Rollett k and |delta|) are taken from a scikit-rf `Network`, but the Touchstone file is first read by our own strict reader. We keep it in front of scikit-rf because scikit-rf accepts files that a cut-off or hand-edited run leaves behind, such as a truncated last number, missing lines, a 75 Ohm reference or no option line at all. The reader follows the Touchstone defaults for fields that the option line leaves out (a line of `# GHz` alone means S parameters in MA against 50 Ohm) and refuses a reference other than 50 Ohm.
+
+The noise figure uses F = 1 + (S_vin - 4kT·Rs)/(4kT0·Rs) with the constants from `scipy.constants`, and the spot figures at 3.1, 6 and 10.6 GHz must sit on sweep points (the noise bench steps 0.1 GHz). The wake-up time is the later of two settling times, against the run's own final amplitude and against the always-enabled reference run, counted from the 50% point of the last rising edge of the saved `en`. A run whose output is already within 1 dB before that edge fails, as does a negative mean power-down current.
