@@ -8,7 +8,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: setup netlist sim test signoff check clean
+.PHONY: setup netlist sim test signoff check crossings clean
 
 setup:
 	@for tool in ngspice xschem signoff; do \
@@ -53,6 +53,10 @@ signoff: netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# outside CI: every bench at the crossings of the specified ranges, into doc/crossings.md
+crossings: netlist
+	$(PYTHON) tools/crossings.py --jobs 2
 
 clean:
 	rm -rf build
