@@ -29,9 +29,9 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
      - The gain chain was first budgeted at 6 GHz. At 10.6 GHz the port transconductance, the CG
        input impedance, the pk capacitance and the Cc divider give about 9 dB at tt and 6 dB at
        ss_hot.
-     - The chain was sized from sp sweeps scored at both band edges (``doc/notes/gain-and-match.md``).
+     - The chain was sized from sp sweeps scored at both band edges (note *S21 against S11 at the low band edge*).
        S21 reads 10.0 dB at tt and 7.4 dB at ss_hot on the schematic, which stays unmet
-       (``doc/notes/s21-at-ss-hot.md``).
+       (note *S21 at ss_hot*).
      - ``benches/sp.sp`` at every corner (rows s21_tt, s21, s21_mismatch), with the branch currents
        printed beside S21.
    * - N3
@@ -39,7 +39,7 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
      - With a capacitive gate model the input cannot be matched at both band edges with Lg alone.
      - The input was sized first from S11 at 3.1, 6 and 10.6 GHz. S11 is -6 dB or better from 5 to
        10.6 GHz but only -3.2 dB at 3.1 GHz at tt, and the trade against S21 is recorded in
-       ``doc/notes/gain-and-match.md``.
+       the note *S21 against S11 at the low band edge*.
      - ``benches/sp.sp`` at every corner (rows s11, s11_stretch), which prints where the worst S11
        occurs.
    * - N4
@@ -69,7 +69,7 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
      - At ss_cold the follower source sits about 0.24 V above vss, and the Cc step when the CG
        current arrives turns the follower off until Rgb recharges Cc.
      - Rgb 5 kOhm. Mi is not yet sized for its headroom: the follower source reads 0.30 V at
-       ss_hot, which costs S21 there (``doc/notes/s21-at-ss-hot.md``).
+       ss_hot, which costs S21 there (note *S21 at ss_hot*).
      - ``benches/wake.sp`` at ss_cold in ``signoff run``, and ``benches/sp.sp``, which prints the
        follower source voltage (``v_follower``) at every corner. Mi's Vdsat is not printed yet.
    * - N8

@@ -13,6 +13,7 @@ REF_FLOOR_V = 1e-6
 REF_OVER_LEAKAGE = 10.0
 MIN_SAMPLES_PER_PERIOD = 8
 MIN_ENABLE_SWING_V = 0.5
+LEAKAGE_WINDOW_S = 10e-9
 SAMPLES_PER_PERIOD = 64
 
 
@@ -157,9 +158,11 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, time_en, value_en, tone_
     final_on = starts_on >= end - FINAL_WINDOW_S - 1e-6 * period
     final_ref = starts_ref >= time_ref[-1] - FINAL_WINDOW_S - 1e-6 * period
 
-    # reference amplitude, against the leakage while en is low
+    # reference amplitude, against the leakage in the last 10 ns that en is low
+    # (a bench may start its tone shortly before the edge to keep the power-down cheap)
     reference = float(np.mean(amplitude_ref[final_ref]))
-    while_down = ((starts_on >= down_from_s - 1e-6 * period)
+    leak_from = max(down_from_s, edge_s - LEAKAGE_WINDOW_S)
+    while_down = ((starts_on >= leak_from - 1e-6 * period)
                   & (starts_on + period <= edge_s + 1e-6 * period))
     if not while_down.any():
         raise ReductionError(f"{what_on}: no whole tone period while en is low")

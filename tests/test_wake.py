@@ -133,6 +133,22 @@ def test_wake_from_a_real_power_down():
     assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
 
 
+def test_leakage_is_read_just_before_the_edge():
+    # the tone arrives 20 ns before the edge, after 190 ns of silent power-down
+    time = grid(length=350e-9, step=4e-12)
+    fall, rise = 20e-9, 230e-9
+    tone_on = step_at(time, 210e-9)
+    envelope = (np.where(time < fall, 1.0, 0.0) + settling(time, 3e-9, start=rise)) * tone_on
+    en = enable(time, rise, fall=fall)
+    figures = reduce(envelope, envelope_ref=tone_on, time=time, en=en)
+    assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
+
+    # an amplifier that passes a fifth of the tone while down is caught
+    leaky = np.maximum(envelope, 0.2 * tone_on)
+    with pytest.raises(ReductionError, match="less than 10 times"):
+        reduce(leaky, envelope_ref=tone_on, time=time, en=en)
+
+
 def test_enable_edge_known_answers():
     time = grid(length=300e-9, step=10e-12)
     edge, down_from = enable_edge(time, enable(time, 212.34e-9, fall=17.5e-9))
