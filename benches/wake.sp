@@ -1,4 +1,4 @@
-* Kitwell wake-up, 200 ps enable edge, -40 dBm tone at 6 GHz
+* Kitwell wake-up from power-down, 200 ps enable edge, -40 dBm tone at 6 GHz
 .include lna/coil.spice
 .include lna/kitwell_lna.spice
 .options method=gear reltol=1e-4
@@ -11,7 +11,9 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Iref vbench iref {iref}
 Rref vbench iref 1meg
-Ven en_drive 0 pulse({held*vdd} {vdd} 5n 200p 200p 1 2)
+
+* active from t = 0, down from 20 ns, enabled again at 220 ns (50 % point at 220.1 ns)
+Ven en_drive 0 pwl(0 {vdd} 20n {vdd} 20.2n {held*vdd} 220n {held*vdd} 220.2n {vdd})
 Ren en_drive en 100
 
 * -40 dBm available from a 50 ohm source
@@ -21,17 +23,26 @@ Rload rfout 0 50
 
 Xdut rfin rfout en iref vdd 0 kitwell_lna
 
+.save v(vdd) v(rfout) v(en) v(xdut.xcore.xcs.g1) v(xdut.xcore.xsf.gb) v(xdut.xcore.charge)
+.save v(xdut.xcore.bias_cs) v(xdut.xcore.bias_cg) v(xdut.xcore.bias_sf)
+.save v(xdut.xcore.bias_sf_sink) v(xdut.xcore.xbias.pgate)
+
 .control
 set num_threads=1
-save v(rfout)
 
-tran 4p 120n
-linearize v(rfout)
+tran 4p 345n
+* fast-charge pulse, from the enable edge to the fall of charge
+let half = v(vdd)[0]/2
+meas tran pulse_s trig v(en) val=$&half rise=1 targ v(xdut.xcore.charge) val=$&half fall=1
+let wake_pulse_ns = 1e9*pulse_s
+print wake_pulse_ns
+linearize v(rfout) v(en)
 wrdata wake_on.txt v(rfout)
+wrdata wake_en.txt v(en)
 
 alterparam held=1
 reset
-tran 4p 120n
+tran 4p 345n
 linearize v(rfout)
 wrdata wake_ref.txt v(rfout)
 .endc

@@ -382,3 +382,234 @@ C {devices/lab_pin.sym} 2400 1150 0 0 {name=p120 lab=vss}
 C {devices/capa.sym} 2600 1120 0 0 {name=CW14 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 2600 1090 0 0 {name=p121 lab=sink_rep}
 C {devices/lab_pin.sym} 2600 1150 0 0 {name=p122 lab=vss}
+T {fast-charge pulse} 3500 -180 0 0 0.3 0.3 {}
+C {devices/opin.sym} -560 240 0 0 {name=p_charge lab=charge}
+C {devices/opin.sym} -560 280 0 0 {name=p_charge_n lab=charge_n}
+C {devices/opin.sym} -560 320 0 0 {name=p_charge_sf_n lab=charge_sf_n}
+C {devices/opin.sym} -560 360 0 0 {name=p_boost lab=boost}
+C {devices/opin.sym} -560 400 0 0 {name=p_en_n lab=en_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MPT
+l=0.5u
+w=5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 -30 0 1 {name=qMPTt lab=vdd}
+C {devices/lab_pin.sym} 3520 30 0 1 {name=qMPTb lab=timer}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=qMPTg lab=pgate}
+C {devices/lab_pin.sym} 3520 0 0 1 {name=qMPTu lab=vdd}
+T {1/16 of the master, 25 uA into the timer} 3630 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 170 0 0 {name=CT
+model=cap_cmim
+w=15e-6
+l=15e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3500 140 0 0 {name=qCTt lab=timer}
+C {devices/lab_pin.sym} 3500 200 0 0 {name=qCTb lab=vss}
+T {0.34 pF, about 13 ns of pulse at ss_cold} 3650 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 320 0 0 {name=MTD
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 290 0 1 {name=qMTDt lab=timer}
+C {devices/lab_pin.sym} 3520 350 0 1 {name=qMTDb lab=vss}
+C {devices/lab_pin.sym} 3480 320 0 0 {name=qMTDg lab=en_n}
+C {devices/lab_pin.sym} 3520 320 0 1 {name=qMTDu lab=vss}
+T {empties the timer within 1 ns of en falling} 3630 310 0 0 0.2 0.2 {}
+T {The timer starts only when pgate falls, so the pulse follows the master's own delay and current.} 3500 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 0 0 0 {name=MFC1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -30 0 1 {name=qMFC1Pt lab=vdd}
+C {devices/lab_pin.sym} 4320 30 0 1 {name=qMFC1Pb lab=pulse_a}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=qMFC1Pg lab=timer}
+C {devices/lab_pin.sym} 4320 0 0 1 {name=qMFC1Pu lab=vdd}
+T {small, the timer ramp is slow} 4430 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 160 0 0 {name=MFC1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 130 0 1 {name=qMFC1Nt lab=pulse_a}
+C {devices/lab_pin.sym} 4320 190 0 1 {name=qMFC1Nb lab=vss}
+C {devices/lab_pin.sym} 4280 160 0 0 {name=qMFC1Ng lab=timer}
+C {devices/lab_pin.sym} 4320 160 0 1 {name=qMFC1Nu lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 320 0 0 {name=MFC2P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 290 0 1 {name=qMFC2Pt lab=vdd}
+C {devices/lab_pin.sym} 4320 350 0 1 {name=qMFC2Pb lab=pulse_b}
+C {devices/lab_pin.sym} 4280 320 0 0 {name=qMFC2Pg lab=pulse_a}
+C {devices/lab_pin.sym} 4320 320 0 1 {name=qMFC2Pu lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 480 0 0 {name=MFC2N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 450 0 1 {name=qMFC2Nt lab=pulse_b}
+C {devices/lab_pin.sym} 4320 510 0 1 {name=qMFC2Nb lab=vss}
+C {devices/lab_pin.sym} 4280 480 0 0 {name=qMFC2Ng lab=pulse_a}
+C {devices/lab_pin.sym} 4320 480 0 1 {name=qMFC2Nu lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 640 0 0 {name=MFC3P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 610 0 1 {name=qMFC3Pt lab=vdd}
+C {devices/lab_pin.sym} 4320 670 0 1 {name=qMFC3Pb lab=pulse_c}
+C {devices/lab_pin.sym} 4280 640 0 0 {name=qMFC3Pg lab=pulse_b}
+C {devices/lab_pin.sym} 4320 640 0 1 {name=qMFC3Pu lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 800 0 0 {name=MFC3N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 770 0 1 {name=qMFC3Nt lab=pulse_c}
+C {devices/lab_pin.sym} 4320 830 0 1 {name=qMFC3Nb lab=vss}
+C {devices/lab_pin.sym} 4280 800 0 0 {name=qMFC3Ng lab=pulse_b}
+C {devices/lab_pin.sym} 4320 800 0 1 {name=qMFC3Nu lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 0 0 0 {name=MFC4P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 -30 0 1 {name=qMFC4Pt lab=vdd}
+C {devices/lab_pin.sym} 5020 30 0 1 {name=qMFC4Pb lab=charge_n}
+C {devices/lab_pin.sym} 4980 0 0 0 {name=qMFC4Pg lab=pulse_c}
+C {devices/lab_pin.sym} 5020 0 0 1 {name=qMFC4Pu lab=vdd}
+T {drives charge_n (MTGP, MPBS, MFC5)} 5130 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 160 0 0 {name=MFC4N
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 130 0 1 {name=qMFC4Nt lab=charge_n}
+C {devices/lab_pin.sym} 5020 190 0 1 {name=qMFC4Nb lab=vss}
+C {devices/lab_pin.sym} 4980 160 0 0 {name=qMFC4Ng lab=pulse_c}
+C {devices/lab_pin.sym} 5020 160 0 1 {name=qMFC4Nu lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 320 0 0 {name=MFC5P
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 290 0 1 {name=qMFC5Pt lab=vdd}
+C {devices/lab_pin.sym} 5020 350 0 1 {name=qMFC5Pb lab=charge}
+C {devices/lab_pin.sym} 4980 320 0 0 {name=qMFC5Pg lab=charge_n}
+C {devices/lab_pin.sym} 5020 320 0 1 {name=qMFC5Pu lab=vdd}
+T {drives charge (MTGN, MNBS)} 5130 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 480 0 0 {name=MFC5N
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 450 0 1 {name=qMFC5Nt lab=charge}
+C {devices/lab_pin.sym} 5020 510 0 1 {name=qMFC5Nb lab=vss}
+C {devices/lab_pin.sym} 4980 480 0 0 {name=qMFC5Ng lab=charge_n}
+C {devices/lab_pin.sym} 5020 480 0 1 {name=qMFC5Nu lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 640 0 0 {name=MFC6P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 610 0 1 {name=qMFC6Pt lab=vdd}
+C {devices/lab_pin.sym} 5020 670 0 1 {name=qMFC6Pb lab=charge_sf_n}
+C {devices/lab_pin.sym} 4980 640 0 0 {name=qMFC6Pg lab=pulse_c}
+C {devices/lab_pin.sym} 5020 640 0 1 {name=qMFC6Pu lab=vdd}
+T {own driver for MSW} 5130 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 800 0 0 {name=MFC6N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 770 0 1 {name=qMFC6Nt lab=charge_sf_n}
+C {devices/lab_pin.sym} 5020 830 0 1 {name=qMFC6Nb lab=vss}
+C {devices/lab_pin.sym} 4980 800 0 0 {name=qMFC6Ng lab=pulse_c}
+C {devices/lab_pin.sym} 5020 800 0 1 {name=qMFC6Nu lab=vss}
+T {charge falls one stage after charge_n rises, so the boost stops (MPBS) before its diode opens (MNBS)
+and g1 keeps the replica voltage. MSW has its own driver because a shared line couples gb to g1.} 4300 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 0 0 0 {name=MPB
+l=0.5u
+w=100u
+ng=20
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5720 -30 0 1 {name=qMPBt lab=vdd}
+C {devices/lab_pin.sym} 5720 30 0 1 {name=qMPBb lab=boost}
+C {devices/lab_pin.sym} 5680 0 0 0 {name=qMPBg lab=pgate}
+C {devices/lab_pin.sym} 5720 0 0 1 {name=qMPBu lab=vdd}
+T {5/4 of the master, 0.5 mA into g1 during the pulse} 5830 -10 0 0 0.2 0.2 {}
+T {wire loads, fast charge} 3500 1040 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3500 1120 0 0 {name=CW15 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 3500 1090 0 0 {name=qCW15t lab=timer}
+C {devices/lab_pin.sym} 3500 1150 0 0 {name=qCW15b lab=vss}
+C {devices/capa.sym} 3700 1120 0 0 {name=CW16 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 3700 1090 0 0 {name=qCW16t lab=pulse_a}
+C {devices/lab_pin.sym} 3700 1150 0 0 {name=qCW16b lab=vss}
+C {devices/capa.sym} 3900 1120 0 0 {name=CW17 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 1090 0 0 {name=qCW17t lab=pulse_b}
+C {devices/lab_pin.sym} 3900 1150 0 0 {name=qCW17b lab=vss}
+C {devices/capa.sym} 4100 1120 0 0 {name=CW18 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 4100 1090 0 0 {name=qCW18t lab=pulse_c}
+C {devices/lab_pin.sym} 4100 1150 0 0 {name=qCW18b lab=vss}
+C {devices/capa.sym} 4300 1120 0 0 {name=CW19 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 4300 1090 0 0 {name=qCW19t lab=charge}
+C {devices/lab_pin.sym} 4300 1150 0 0 {name=qCW19b lab=vss}
+C {devices/capa.sym} 4500 1120 0 0 {name=CW20 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 4500 1090 0 0 {name=qCW20t lab=charge_n}
+C {devices/lab_pin.sym} 4500 1150 0 0 {name=qCW20b lab=vss}
+C {devices/capa.sym} 4700 1120 0 0 {name=CW21 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 4700 1090 0 0 {name=qCW21t lab=charge_sf_n}
+C {devices/lab_pin.sym} 4700 1150 0 0 {name=qCW21b lab=vss}
+C {devices/capa.sym} 4900 1120 0 0 {name=CW22 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 4900 1090 0 0 {name=qCW22t lab=boost}
+C {devices/lab_pin.sym} 4900 1150 0 0 {name=qCW22b lab=vss}

@@ -99,3 +99,35 @@ C {devices/capa.sym} 450 340 0 0 {name=CW4 m=1 value=5f footprint=1206 device="w
 C {devices/lab_pin.sym} 450 310 0 0 {name=l23 lab=bias_sf}
 C {devices/lab_pin.sym} 450 370 0 0 {name=l24 lab=vss}
 T {20 fF on pins that leave the core, 10 fF on the inter-cell net, 5 fF inside} 0 420 0 0 0.2 0.2 {}
+T {fast charge of gb and sb pull-down} 1800 -180 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -360 160 0 0 {name=p_charge_sf_n lab=charge_sf_n}
+C {devices/ipin.sym} -360 200 0 0 {name=p_en_n lab=en_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MSW
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=qMSWt lab=bias_sf}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=qMSWb lab=gb}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=qMSWg lab=charge_sf_n}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=qMSWu lab=vdd}
+T {small because every fF on gb lands on pk} 1930 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MSB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=qMSBt lab=sb}
+C {devices/lab_pin.sym} 1820 190 0 1 {name=qMSBb lab=vss}
+C {devices/lab_pin.sym} 1780 160 0 0 {name=qMSBg lab=en_n}
+C {devices/lab_pin.sym} 1820 160 0 1 {name=qMSBu lab=vss}
+T {holds sb at vss in power-down} 1930 150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 340 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 600 310 0 0 {name=qCW5t lab=en_n}
+C {devices/lab_pin.sym} 600 370 0 0 {name=qCW5b lab=vss}
