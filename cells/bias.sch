@@ -403,14 +403,14 @@ C {devices/lab_pin.sym} 3520 0 0 1 {name=qMPTu lab=vdd}
 T {1/16 of the master, 25 uA into the timer} 3630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 170 0 0 {name=CT
 model=cap_cmim
-w=15e-6
-l=15e-6
+w=17e-6
+l=17e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3500 140 0 0 {name=qCTt lab=timer}
 C {devices/lab_pin.sym} 3500 200 0 0 {name=qCTb lab=vss}
-T {0.34 pF, about 13 ns of pulse at ss_cold} 3650 160 0 0 0.2 0.2 {}
+T {0.43 pF, about 16 ns of pulse at ss_cold} 3650 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 320 0 0 {name=MTD
 l=0.13u
 w=4u
@@ -577,8 +577,8 @@ T {charge falls one stage after charge_n rises, so the boost stops (MPBS) before
 and g1 keeps the replica voltage. MSW has its own driver because a shared line couples gb to g1.} 4300 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 0 0 0 {name=MPB
 l=0.5u
-w=100u
-ng=20
+w=57u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -587,7 +587,7 @@ C {devices/lab_pin.sym} 5720 -30 0 1 {name=qMPBt lab=vdd}
 C {devices/lab_pin.sym} 5720 30 0 1 {name=qMPBb lab=boost}
 C {devices/lab_pin.sym} 5680 0 0 0 {name=qMPBg lab=pgate}
 C {devices/lab_pin.sym} 5720 0 0 1 {name=qMPBu lab=vdd}
-T {5/4 of the master, 0.5 mA into g1 during the pulse} 5830 -10 0 0 0.2 0.2 {}
+T {4/7 of MPCS, 0.29 mA into g1 during the pulse} 5830 -10 0 0 0.2 0.2 {}
 T {wire loads, fast charge} 3500 1040 0 0 0.3 0.3 {}
 C {devices/capa.sym} 3500 1120 0 0 {name=CW15 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 3500 1090 0 0 {name=qCW15t lab=timer}

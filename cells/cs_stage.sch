@@ -98,7 +98,7 @@ C {devices/ipin.sym} -360 200 0 0 {name=p_charge_n lab=charge_n}
 C {devices/ipin.sym} -360 240 0 0 {name=p_boost lab=boost}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MTGN
 l=0.13u
-w=2u
+w=1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=qMTGNu lab=vss}
 T {passes g1 below 0.4 V at ss_cold} 1630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 160 0 0 {name=MTGP
 l=0.13u
-w=4u
+w=2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 1520 160 0 1 {name=qMTGPu lab=bias_cs}
 T {body on bias_cs in its own n-well, passes g1 above 0.55 V} 1630 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 320 0 0 {name=MPBS
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -134,11 +134,11 @@ C {devices/lab_pin.sym} 1520 290 0 1 {name=qMPBSt lab=boost}
 C {devices/lab_pin.sym} 1520 350 0 1 {name=qMPBSb lab=g1}
 C {devices/lab_pin.sym} 1480 320 0 0 {name=qMPBSg lab=charge_n}
 C {devices/lab_pin.sym} 1520 320 0 1 {name=qMPBSu lab=vdd}
-T {wide enough to keep MPB saturated} 1630 310 0 0 0.2 0.2 {}
+T {small on g1, MPB keeps about 0.2 V} 1630 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=MNB
 l=0.13u
-w=14u
-ng=7
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1520 450 0 1 {name=qMNBt lab=g1}
 C {devices/lab_pin.sym} 1520 510 0 1 {name=qMNBb lab=boost_tail}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=qMNBg lab=g1}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=qMNBu lab=vss}
-T {equal to MRCS, holds g1 at the replica voltage} 1630 470 0 0 0.2 0.2 {}
+T {4 of the 7 fingers of MRCS, at its density} 1630 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MNBS
 l=0.13u
 w=20u
@@ -160,9 +160,9 @@ C {devices/lab_pin.sym} 1520 610 0 1 {name=qMNBSt lab=boost_tail}
 C {devices/lab_pin.sym} 1520 670 0 1 {name=qMNBSb lab=vss}
 C {devices/lab_pin.sym} 1480 640 0 0 {name=qMNBSg lab=charge}
 C {devices/lab_pin.sym} 1520 640 0 1 {name=qMNBSu lab=vss}
-T {under 10 mV at 0.5 mA} 1630 630 0 0 0.2 0.2 {}
-T {During the pulse g1 is a second replica: MPB feeds 0.5 mA through MPBS into MNB,
-so g1 charges at up to 1 mA with bias_cs and cannot overshoot.
+T {under 10 mV at the boost current} 1630 630 0 0 0.2 0.2 {}
+T {During the pulse g1 is a second replica. MPB feeds 0.29 mA through MPBS into MNB,
+so g1 charges at up to 0.8 mA with bias_cs and cannot overshoot.
 Each switch drain sits on g1 with its small inner diffusion.} 1500 760 0 0 0.2 0.2 {}
 C {devices/capa.sym} 750 340 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 750 310 0 0 {name=qCW6t lab=boost_tail}
