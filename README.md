@@ -22,16 +22,16 @@ Every figure below comes from the schematic (no layout has been drawn yet), from
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| S21 min over the band (dB) | at least 9 | 10.01 | 7.36 | 9.13 | 11.43 | 9.85 | unmet at ss_hot |
-| S11 max over the band (dB) | at most -6 | -3.24 | -2.60 | -3.13 | -3.88 | -3.32 | unmet at every corner |
-| noise figure max over the band (dB) | at most 6 | 4.67 | 5.83 | 3.97 | 3.72 | 5.38 | met |
-| Rollett k min, 0.5 to 20 GHz | above 1 | 37.7 | 46.0 | 44.1 | 34.3 | 36.4 | met |
+| S21 min over the band (dB) | at least 9 | 9.76 | 7.10 | 8.88 | 11.30 | 9.72 | unmet at ss_hot and ss_cold |
+| S11 max over the band (dB) | at most -6 | -3.23 | -2.59 | -3.12 | -3.86 | -3.31 | unmet at every corner |
+| noise figure max over the band (dB) | at most 6 | 4.77 | 5.95 | 4.05 | 3.79 | 5.49 | met |
+| Rollett k min, 0.5 to 20 GHz | above 1 | 38.9 | 47.4 | 45.4 | 35.4 | 37.6 | met |
 | abs(delta) max, 0.5 to 20 GHz | below 1 | 0.75 | 0.70 | 0.72 | 0.79 | 0.78 | met |
-| wake-up (ns) | at most 40 | 27.4 | 35.9 | 37.4 | 20.7 | 19.7 | met |
-| power-down current (uA) | at most 10, at ff_hot | 0.012 | 0.019 | 0.0001 | 0.0055 | 0.79 | met |
+| wake-up (ns) | at most 40 | 13.6 | 14.7 | 15.7 | 12.7 | 12.4 | met |
+| power-down current (uA) | at most 10, at ff_hot | 0.019 | 0.027 | 0.0033 | 0.014 | 0.98 | met |
 | active power (mW) | at most 24, at tt | 21.8 | 16.7 | 16.4 | 26.4 | 27.1 | met |
 
-With 20 fixed-seed mismatch samples at tt (sp bench), S21 min ranges from 9.85 to 10.17 dB, so the mismatch row is met. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model. At tt the worst S21 is at 10.6 GHz, the worst S11 at 3.1 GHz, and the worst noise figure at 10.6 GHz, where M2 and M1 make the largest device shares of the output noise after the source (26 % and 11 %, printed by the noise bench).
+The 20 fixed-seed mismatch samples at tt (sp bench) gave S21 min from 9.85 to 10.17 dB before the fast-charge path was added, and have not been run since. The wake-up at the crossings tt_lowv_hot, ss_hot_bcs and ss_cold_bcs reads 12.6, 12.6 and 13.6 ns, from a scratch configuration that holds those corners. The fast-charge path and its cost in gain are described in `doc/notes/fast-charge-switches.md` and `doc/notes/fast-charge-loading.md`. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model. At tt the worst S21 is at 10.6 GHz, the worst S11 at 3.1 GHz, and the worst noise figure at 10.6 GHz, where M2 and M1 make the largest device shares of the output noise after the source (26 % and 11 %, printed by the noise bench).
 
 ## Ports
 
