@@ -4,7 +4,7 @@ The receiver can switch the amplifier off for as little as 15 ns between bursts.
 
 ## Run
 
-A scratch copy of the wake bench under build/ holds `en` high from t = 0, low for 15 ns from 5 ns, and raises it again at 20 ns (50 % point at 20.1 ns). The reference run in the same deck keeps `en` high, and both runs are 145 ns long. The copy also reads g1, gb and the timer at the edge. It was run at ss_cold on the schematic with `signoff sim build/short/kitwell.toml wake --corner ss_cold --samples 0 -j 1`, where build/short/kitwell.toml is the project configuration with the wake bench pointed at the copy and an edge of 20.1 ns.
+A scratch copy of the wake bench under build/ holds `en` high from t = 0, low for 15 ns from 5 ns, and raises it again at 20 ns (50 % point at 20.1 ns). The reference run in the same deck keeps `en` high, and both runs are 145 ns long. The copy also reads g1, gb and the timer at the edge. It was run at ss_cold on the schematic with `signoff sim build/short/kitwell.toml wake --corner ss_cold --samples 0 -j 1`, where build/short/kitwell.toml is a scratch configuration that holds the ss_cold corner and points the wake bench at the copy, with an edge of 20.1 ns.
 
 | figure | value |
 | --- | --- |
