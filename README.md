@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no layout has been drawn yet), from
 | power-down current (uA) | at most 10, at ff_hot | 0.019 | 0.027 | 0.0033 | 0.014 | 0.98 | met |
 | active power (mW) | at most 24, at tt | 21.8 | 16.7 | 16.4 | 26.4 | 27.1 | met |
 
-With 20 fixed-seed mismatch samples at tt (sp bench), S21 min ranges from 9.54 to 9.95 dB, so the mismatch row is met. The wake-up at the crossings tt_lowv_hot, ss_hot_bcs and ss_cold_bcs reads 12.6, 12.6 and 13.6 ns, from a scratch configuration that holds those corners. The fast-charge path and its cost in gain are described in `doc/notes/fast-charge-switches.md` and `doc/notes/fast-charge-loading.md`. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model. At tt the worst S21 is at 10.6 GHz, the worst S11 at 3.1 GHz, and the worst noise figure at 10.6 GHz, where M2 and M1 make the largest device shares of the output noise after the source (26 % and 11 %, printed by the noise bench).
+With 20 fixed-seed mismatch samples at tt (sp bench), S21 min ranges from 9.54 to 9.95 dB, so the mismatch row is met. The wake-up at the seven crossings of the specified ranges reads 11.4 to 15.9 ns (worst at ss_highv_cold), from a scratch configuration that holds those corners. The fast-charge path and its cost in gain are described in `doc/notes/fast-charge-switches.md` and `doc/notes/fast-charge-loading.md`. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model. At tt the worst S21 is at 10.6 GHz, the worst S11 at 3.1 GHz, and the worst noise figure at 10.6 GHz, where M2 and M1 make the largest device shares of the output noise after the source (26 % and 11 %, printed by the noise bench).
 
 ## Ports
 

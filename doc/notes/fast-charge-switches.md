@@ -24,8 +24,12 @@ The charge that the gate network of M1 needs at ss_cold is about 7.5 pF (Cin 5.2
 | tt_lowv_hot | 12.8 | 12.6 |
 | ss_hot_bcs | 12.6 | 12.6 |
 | ss_cold_bcs | 13.3 | 13.6 |
+| ff_lowv_hot | 11.1 | 11.4 |
+| ss_highv_cold | 15.6 | 15.9 |
+| ff_cold_wcs | 14.7 | 14.9 |
+| ff_hot_wcs | 14.5 | 14.7 |
 
-The pulse is printed by the wake bench as `wake_pulse_ns`, from the 50 % point of `en` to the 50 % point of the fall of `charge`. The five locked corners come from `signoff sim signoff/kitwell.toml wake --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2`, and the crossings from the same bench in a scratch configuration under build/ that holds the crossing corners (`--corner tt_lowv_hot,ss_hot_bcs,ss_cold_bcs`). Every figure is from the schematic. The output is within 1 dB of the reference at most 0.4 ns after the pulse ends at every corner and crossing, and the pulse sets the wake-up because it loads both gates while it lasts.
+The pulse is printed by the wake bench as `wake_pulse_ns`, from the 50 % point of `en` to the 50 % point of the fall of `charge`. The five locked corners come from `signoff sim signoff/kitwell.toml wake --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2`, and the crossings from the same bench in a scratch configuration under build/ that holds the crossing corners (`--corner tt_lowv_hot,ss_hot_bcs,ss_cold_bcs` and `--corner ff_lowv_hot,ss_highv_cold,ff_cold_wcs,ff_hot_wcs`). Every figure is from the schematic. The output is within 1 dB of the reference at most 0.4 ns after the pulse ends at every corner and crossing, and the pulse sets the wake-up because it loads both gates while it lasts.
 
 ## Switch resistance at ss_cold
 
