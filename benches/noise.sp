@@ -27,12 +27,33 @@ wrdata noise.txt inoise_spectrum
 noise v(rfout) Vsrc lin 1 10.6e9 10.6e9 1
 let total = onoise_spectrum^2
 let noise_pct_source = 100*onoise_rsrc^2/total
-let noise_pct_m1 = 100*onoise_n.xdut.xcore.xcs.xm1.nsg13_lv_nmos^2/total
+let noise_pct_m1 = 0
+let noise_pct_m2 = 0
+let noise_pct_mb = 0
+
+* M1, M2 and Mb are repeated instances, so their shares are summed
+let k = 1
+while k <= 28
+  set idx = "$&k"
+  let noise_pct_m1 = noise_pct_m1 + 100*"onoise_n.xdut.xcore.xcs.xm1[$idx].nsg13_lv_nmos"^2/total
+  let k = k + 1
+end
+let k = 1
+while k <= 5
+  set idx = "$&k"
+  let noise_pct_m2 = noise_pct_m2 + 100*"onoise_n.xdut.xcore.xcg.xm2[$idx].nsg13_lv_nmos"^2/total
+  let k = k + 1
+end
+let k = 1
+while k <= 7
+  set idx = "$&k"
+  let noise_pct_mb = noise_pct_mb + 100*"onoise_n.xdut.xcore.xsf.xmb[$idx].nsg13_lv_nmos"^2/total
+  let k = k + 1
+end
+
 let noise_pct_rl1 = 100*onoise_n.xdut.xcore.xcs.xrl1.nr1^2/total
 let noise_pct_rb1 = 100*onoise_n.xdut.xcore.xcs.xrb1.nr1^2/total
-let noise_pct_m2 = 100*onoise_n.xdut.xcore.xcg.xm2.nsg13_lv_nmos^2/total
 let noise_pct_rl2 = 100*onoise_n.xdut.xcore.xcg.xrl2.nr1^2/total
-let noise_pct_mb = 100*onoise_n.xdut.xcore.xsf.xmb.nsg13_lv_nmos^2/total
 let noise_pct_mi = 100*onoise_n.xdut.xcore.xsf.xmi.nsg13_lv_nmos^2/total
 let noise_pct_rgb = 100*onoise_n.xdut.xcore.xsf.xrgb.nr1^2/total
 let noise_pct_m1_replica = 100*onoise_n.xdut.xcore.xbias.xmrcs.nsg13_lv_nmos^2/total

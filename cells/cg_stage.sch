@@ -24,11 +24,12 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=s2}
 T {C01 0.83 pF: with Ls it places the
 low-band Miller resonance near 3.1 GHz} 20 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=M2[1:5]
 l=0.14u
-w=40u
-ng=20
+w=8u
+ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -36,8 +37,8 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=d2}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=bias_cg}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=s2}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=vss}
-T {M2: 20 x 2u fingers at 3.3 mA. L 0.14u
-raises ro and lowers the CG input impedance} 340 -70 0 0 0.2 0.2 {}
+T {M2: 5 RF devices of 4 x 2u fingers, 3.3 mA.
+L 0.14u raises ro and lowers the CG input impedance} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cg2
 model=cap_cmim
 w=25.8e-6

@@ -12,11 +12,12 @@ C {devices/ipin.sym} -360 40 0 0 {name=p_bias_cs lab=bias_cs}
 C {devices/iopin.sym} -360 80 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -360 120 0 0 {name=p_vss lab=vss}
 T {Miller input stage} -40 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[1:28]
 l=0.13u
-w=224u
-ng=112
+w=8u
+ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -24,9 +25,9 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 112 x 2u fingers at 7.8 mA.
-Its Cgs and Miller Cgd resonate with Lg
-in band, so the width sets the match} 40 -70 0 0 0.2 0.2 {}
+T {M1: 28 RF devices of 4 x 2u fingers, 7.8 mA.
+Repeated so that the RF model's gate network
+is per device. The width sets the match with Lg} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
 w=8e-6
 l=1.9e-6

@@ -36,11 +36,12 @@ C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=bias_sf}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=gb}
 T {Rgb 5 kOhm: isolates the gate
 from bias_sf at RF} 320 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mb
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=Mb[1:7]
 l=0.13u
-w=56u
-ng=28
+w=8u
+ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -48,9 +49,9 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=gb}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=sb}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=sb}
-T {Mb: 28 x 2u fingers. Body on its source
-(isolated p-well) to avoid the body effect,
-about 0.5 into 50 Ohm} 640 -70 0 0 0.2 0.2 {}
+T {Mb: 7 RF devices of 4 x 2u fingers. Body on
+its source (isolated p-well, no isolbox drawn)
+to avoid the body effect, about 0.5 into 50 Ohm} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mi
 l=0.13u
 w=34u
