@@ -24,7 +24,7 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch cells/%.sym | setup
 	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/netlist; append XSCHEM_LIBRARY_PATH :$(CURDIR)' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; set netlist_dir $(CURDIR)/build/netlist; append XSCHEM_LIBRARY_PATH :$(CURDIR)' \
 	  -o $(CURDIR)/build/netlist $<
 	@grep -q '^\.ends' $@ || { echo "no subcircuit in $@" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@" >&2; rm -f $@; exit 1; }
