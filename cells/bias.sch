@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 720 480 0 1 {name=p32 lab=vss}
 T {4:1 copy of MREF1, 0.4 mA} 830 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 640 0 0 {name=MFDSW
 l=0.13u
-w=24u
-ng=12
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -131,10 +131,10 @@ C {devices/lab_pin.sym} 720 610 0 1 {name=p33 lab=pgate}
 C {devices/lab_pin.sym} 720 670 0 1 {name=p34 lab=feed_drain}
 C {devices/lab_pin.sym} 680 640 0 0 {name=p35 lab=en_buf}
 C {devices/lab_pin.sym} 720 640 0 1 {name=p36 lab=vss}
-T {feeder switch, wide for under 0.1 V drop at ss_cold} 830 630 0 0 0.2 0.2 {}
+T {feeder switch, wide so that MFD2 stays saturated at 1.08 V} 830 630 0 0 0.2 0.2 {}
 T {The diode and feeder are stacked pairs. A plain feeder sits about 0.3 V below the diode's Vds at ss,
 where the drain conductance of these devices costs 8 % of its current. Stacking keeps MREF1 and MFD1 at the same small Vds.} 660 770 0 0 0.2 0.2 {}
-T {pmos mirror, 20u / 0.5u per 0.1 mA} 1360 -180 0 0 0.3 0.3 {}
+T {pmos mirror, 40u / 0.3u per 0.1 mA} 1360 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPU
 l=0.13u
 w=2u
@@ -149,9 +149,9 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=p39 lab=en_buf}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=p40 lab=vdd}
 T {pulls pgate to vdd, within 10 mV in 5 ns} 1530 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 160 0 0 {name=MPM
-l=0.5u
-w=80u
-ng=16
+l=0.3u
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -160,11 +160,12 @@ C {devices/lab_pin.sym} 1420 130 0 1 {name=p41 lab=vdd}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=p42 lab=pgate}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=p43 lab=pgate}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=p44 lab=vdd}
-T {master, 0.4 mA, 5 um fingers} 1530 150 0 0 0.2 0.2 {}
+T {master, 0.4 mA, 5 um fingers. Wide and short for a low Vsg,
+which leaves the feeder its headroom at 1.08 V} 1530 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MPCS
-l=0.5u
-w=100u
-ng=20
+l=0.3u
+w=195u
+ng=39
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -173,11 +174,11 @@ C {devices/lab_pin.sym} 1420 290 0 1 {name=p45 lab=vdd}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=p46 lab=bias_cs}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=p47 lab=pgate}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=p48 lab=vdd}
-T {5/4 of master, 0.5 mA} 1530 310 0 0 0.2 0.2 {}
+T {about 6/5 of master, 0.48 mA} 1530 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MPCG
-l=0.5u
-w=80u
-ng=16
+l=0.3u
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -188,9 +189,9 @@ C {devices/lab_pin.sym} 1380 480 0 0 {name=p51 lab=pgate}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=p52 lab=vdd}
 T {equal to the master, 0.4 mA} 1530 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MPSK
-l=0.5u
-w=80u
-ng=16
+l=0.3u
+w=120u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -199,12 +200,12 @@ C {devices/lab_pin.sym} 1420 610 0 1 {name=p53 lab=vdd}
 C {devices/lab_pin.sym} 1420 670 0 1 {name=p54 lab=sink_rep}
 C {devices/lab_pin.sym} 1380 640 0 0 {name=p55 lab=pgate}
 C {devices/lab_pin.sym} 1420 640 0 1 {name=p56 lab=vdd}
-T {equal to the master, 0.4 mA} 1530 630 0 0 0.2 0.2 {}
+T {3/4 of master, 0.3 mA} 1530 630 0 0 0.2 0.2 {}
 T {replicas} 2060 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MRCS
 l=0.13u
-w=14u
-ng=7
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -213,9 +214,9 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=p57 lab=bias_cs}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=p58 lab=vss}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=p59 lab=bias_cs}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=p60 lab=vss}
-T {replica of M1, 7 of its 112 fingers (1:16), same L} 2230 -10 0 0 0.2 0.2 {}
+T {replica of M1, 3 of its 60 fingers (1:20), same L} 2230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 160 0 0 {name=MRCG
-l=0.14u
+l=0.13u
 w=4u
 ng=2
 m=1
@@ -226,11 +227,11 @@ C {devices/lab_pin.sym} 2120 130 0 1 {name=p61 lab=bias_cg}
 C {devices/lab_pin.sym} 2120 190 0 1 {name=p62 lab=vss}
 C {devices/lab_pin.sym} 2080 160 0 0 {name=p63 lab=bias_cg}
 C {devices/lab_pin.sym} 2120 160 0 1 {name=p64 lab=vss}
-T {replica of M2, 2 of its 20 fingers (1:10), same L} 2230 150 0 0 0.2 0.2 {}
+T {replica of M2, 2 of its 28 fingers (1:14), same L} 2230 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MRSK
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -239,7 +240,7 @@ C {devices/lab_pin.sym} 2120 290 0 1 {name=p65 lab=sink_rep}
 C {devices/lab_pin.sym} 2120 350 0 1 {name=p66 lab=vss}
 C {devices/lab_pin.sym} 2080 320 0 0 {name=p67 lab=sink_rep}
 C {devices/lab_pin.sym} 2120 320 0 1 {name=p68 lab=vss}
-T {replica of Mi, 1 of its 17 fingers} 2230 310 0 0 0.2 0.2 {}
+T {replica of Mi, 2 of its 34 fingers, so Mi runs at its density} 2230 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 500 0 0 {name=CCS
 model=cap_cmim
 w=36.45e-6

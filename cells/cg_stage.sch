@@ -15,17 +15,17 @@ C {devices/iopin.sym} -360 160 0 0 {name=p_vss lab=vss}
 T {common-gate stage} -40 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C01
 model=cap_cmim
-w=23.4e-6
-l=23.4e-6
+w=40e-6
+l=40e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=s2}
-T {C01 0.83 pF: with Ls it places the
-low-band Miller resonance near 3.1 GHz} 20 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=M2[1:5]
-l=0.14u
+T {C01 2.4 pF: passes M1's signal current
+to the CG source down to 3.1 GHz} 20 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=M2[1:7]
+l=0.13u
 w=8u
 ng=4
 m=1
@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=d2}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=bias_cg}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=s2}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=vss}
-T {M2: 5 RF devices of 4 x 2u fingers, 3.3 mA.
-L 0.14u raises ro and lowers the CG input impedance} 340 -70 0 0 0.2 0.2 {}
+T {M2: 7 RF devices of 4 x 2u fingers, 4.5 mA.
+Minimum L keeps its capacitance at s2 and d2 low} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cg2
 model=cap_cmim
 w=25.8e-6
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=vss}
 T {Cg2 1 pF: AC ground at the gate.
 It is also the wake-up load of bias_cg} 620 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RL2
-w=4e-6
-l=1.65e-6
+w=5.6e-6
+l=2.46e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -61,8 +61,8 @@ m=1
 }
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=pk}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=d2}
-T {RL2 125 Ohm: with Lpk 2.63 nH it
-peaks the gain near 8 GHz. 0.42 V drop} 920 -70 0 0 0.2 0.2 {}
+T {RL2 130 Ohm: with Lpk 2.28 nH it holds the
+gain up to 10.6 GHz. 0.58 V drop, 5.6u wide} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cdec
 model=cap_cmim
 w=36.5e-6

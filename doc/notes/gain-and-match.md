@@ -1,25 +1,40 @@
 # S21 against S11 at the low band edge
 
-The specification asks for S21 of at least 9 dB and S11 of at most -6 dB over 3.1 to 10.6 GHz. With the plan's topology, sizes and wire loads we could not meet both at tt, so the first cut holds S21 (the row that CI gates from the first release) and leaves S11 unmet.
+The specification asks for S21 of at least 9 dB and S11 of at most -6 dB over 3.1 to 10.6 GHz. With this topology the two trade at 3.1 GHz, and S21, the headline row, takes priority. S11 is driven to its best figure that costs no S21 at any corner, and the trade is kept below as a Pareto table.
 
-## What was run
+## Why they trade
 
-The chain was sized with differential-evolution sweeps of a scratch deck that holds the signal path of `lna/kitwell_lna.spice` with the kit's transistors, the coil model, the wire loads of the schematics, ideal R and C, and ideal bias currents into diode replicas with the decoupling of the bias block. Seventeen sizes were free (M1, RL1, C01, Ls, Lg, Cin, M2 and its length, Lc, RL2, Lpk, Cc, Mb, Mi and the three stage currents), with the headroom of d1, pk and the follower source held at tt. Each sweep ran 38 to 60 generations of 170 candidates at tt. The sweep script was scratch work and is not kept in the tree. The best points were then checked on the transistor-level amplifier with `signoff sim signoff/kitwell.toml sp --corner tt`, which agreed within 0.3 dB.
+The gate is matched by Lg in series with a mostly capacitive input. A series resonance holds |S11| under -6 dB over 3.1 to 10.6 GHz only if the input looks like 50 Ohm in series with at least 0.63 pF, and -8 dB needs 0.84 pF. The Miller branch (C01 with Ls, resonating near 3.1 GHz) is what should supply the extra low-band capacitance and real part. That needs a small C01 and a real Ls, and both cost gain: a small C01 starves the common-gate stage of signal at 3.1 GHz, and Ls degenerates M1. Every search below that was free to do so raised C01 to 2 to 3 pF and shrank Ls to a few tens of pH, and each one that held S11 down kept C01 under 1 pF.
 
-| sweep | constraint | best S21 min | its S11 max |
-|---|---|---|---|
-| gain only | none | 10.5 dB | -0.7 dB |
-| match at -6 dB | S11 max at most -6 dB | 6.5 dB | -6.0 dB |
-| match at -8 dB | S11 max at most -8 dB | 3.7 dB | -8.0 dB |
-| best match for S21 of 9.6 dB | S21 min at least 9.6 dB | 10.3 dB | -3.2 dB |
-| best match for S21 of 10 dB | S21 min at least 10 dB | 10.0 dB | -3.3 dB |
+## Attempts
 
-The fourth point was built. On the schematic it gives 10.0 dB and -3.2 dB at tt. S11 is -6 dB or better from 5 to 10.6 GHz (about -10 dB from 7 to 8 GHz) and rises to -3.2 dB at 3.1 GHz.
+Attempt 1 is the sweep of release 0.1, scored at tt alone with the plain transistor model. Attempts 2 to 7 were scored at tt, ss_hot, ss_hot_bcs and tt_lowv_hot together, on the scratch search deck described in the S21 note (the same deck that agreed with `signoff sim` to 0.01 dB), with M1, M2 and Mb as RF devices. The S11 weight is the penalty per dB by which S11 at tt or ss_hot exceeds the target, against 1 per dB of S21.
 
-## Why
+| attempt | S11 target and weight | candidates | S21 min, four corners | S11 max, tt and ss_hot | NF at ss_hot |
+|---|---|---|---|---|---|
+| 1 | release 0.1 sweeps, tt only | 6500 to 10200 per sweep | 10.0 (tt) | -3.2 (tt) | 5.83 |
+| 2 | -3 dB, 0.5 | 695 | 8.10 | -1.23 | 5.01 |
+| 3 | -3 dB, 0.2 | 600 | 8.52 | -1.01 | 4.87 |
+| 4 | -3 dB, 3 | 500 | 6.01 | -3.03 | 5.77 |
+| 5 | -2 dB, 3 | 400 | 7.34 | -1.99 | 5.26 |
+| 6 | -6 dB, 3 | 400 | 2.90 | -5.99 | 8.10 |
+| 7 | kept sizing (attempt 9 of the S21 note) | | 8.65 | -0.87 | 4.61 |
 
-The gate is matched by Lg in series with a mostly capacitive input. A series resonance holds |S11| under -6 dB over 3.1 to 10.6 GHz only if the input looks like 50 Ohm in series with at least 0.63 pF, and -8 dB needs 0.84 pF. The Miller branch (C01 with Ls, resonating near 3.1 GHz) is what should supply the extra low-band capacitance, but a small C01 also starves the common-gate stage of signal at 3.1 GHz, and a wide M1 costs effective fT at 10.6 GHz, where Gm falls as fT,eff/f. Below -3 dB, the sweeps show each further dB of S11 at 3.1 GHz costing about 1.4 dB of S21 at one band edge or the other.
+Attempt 7's figures come from `signoff sim signoff/kitwell.toml sp --corner CORNER --samples 0 -j 1` and `signoff sim build/crossings/kitwell.toml sp --corner CORNER --samples 0 -j 1` on the schematic. The first cut with the RF model (S21 3.75 dB, S11 -3.06 dB) is dominated by every point above.
+
+## Pareto
+
+Worst S21 of tt, ss_hot, ss_hot_bcs and tt_lowv_hot against the worst S11 of tt and ss_hot:
+
+| S21 min | S11 max | from |
+|---|---|---|
+| 8.65 dB | -0.87 dB | attempt 7 (kept) |
+| 7.34 dB | -1.99 dB | attempt 5 |
+| 6.01 dB | -3.03 dB | attempt 4 |
+| 2.90 dB | -5.99 dB | attempt 6 |
+
+Below -1 dB, each further dB of S11 costs 1.0 to 1.3 dB of S21, and reaching -6 dB costs about 6 dB. No point reaches 9 dB of S21 at all four corners, so there is no S21 to spare for the match. The kept sizing therefore has the best S21 and S11 of -0.87 dB at ss_hot (-1.10 dB at tt), worse than the first cut's -3.24 dB. Its noise figure is lower than the first cut's at every corner (4.61 dB at ss_hot against 5.83 dB).
 
 ## What comes next
 
-The levers outside the sweep ranges are a channel on M2 longer than 0.4 um and a drain load RL1 above 150 Ohm at a lower M1 current, and the sweeps have so far been scored at tt alone. The row stays in `signoff/pending` with its best figure until three recorded attempts show whether it can be met.
+The trade is set at 3.1 GHz by C01 and Ls, so a match that costs no S21 needs a path that adds low-band input capacitance without starving the CG stage, which a change of sizes alone did not find. The row stays pending with its best figure, and the attempts above are its record.

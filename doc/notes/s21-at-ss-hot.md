@@ -1,5 +1,43 @@
 # S21 at ss_hot
 
-With the sizes of the first cut, S21 at 10.6 GHz falls from 10.0 dB at tt to 7.4 dB at ss_hot (1.08 V, 85 C) on the schematic (`signoff sim signoff/kitwell.toml sp --corner ss_hot`). The same runs print the branch currents: M1 drops from 7.8 to 7.0 mA, M2 from 3.3 to 3.0 mA, and the follower with the bias block from 7.0 to 5.5 mA. The follower loses the most. Its source (Mi's drain) sits at vdd less Mb's Vgs, which the sp bench prints as 0.41 V at tt and 0.30 V at ss_hot, and at that voltage Mi, which runs at a high current density, has little headroom left (the case N7 of the design review). Mobility at 85 C takes the rest of the gain, which the band edge at 10.6 GHz feels first.
+S21 at 10.6 GHz is the figure that falls furthest between tt and ss_hot (1.08 V, 85 C), because gm1 and the follower's gm both drop with mobility and supply. Every sizing below is scored at tt, ss_hot, ss_hot_bcs (ss transistors at 1.08 V and 85 C with bcs passives) and tt_lowv_hot (tt at 1.08 V and 85 C) together, as the minimum S21 over 3.1 to 10.6 GHz at the worst of the four, with the noise figure at ss_hot in the score. The S11 side of the trade is in the note on gain and match.
 
-This was expected from the plan, which named S21 at ss_hot as the principal risk and set a schematic target of 10.5 dB there. It is not fixed in this cut. The row stands in `signoff/pending` with its figure. The fix will start from the follower, with a wider Mi at a lower current density so that it needs less headroom at 1.08 V, and a sizing sweep scored at ss_hot as well as tt.
+## Where the gain goes
+
+On the kept sizing at tt, an AC run with 50 Ohm at both ends shows the follower as the largest single loss. From gb to sb it gives about -5 dB into 50 Ohm at every frequency in band, where the CG stage gives 11.5 to 12.7 dB from d1 to d2 and M1 1 to 3 dB from its gate to d1 (3.1, 6.85 and 10.6 GHz, scratch AC deck on the kept sizes). At 10.6 GHz the gate capacitance of M1 and Mb under the pre-layout estimate sets the roll-off, and at ss_hot_bcs the low band edge (3.1 GHz) becomes the minimum, because the bcs capacitors are smaller. The follower's gain grows with its gm, but its width loads pk and its current is capped by Mi's headroom at 1.08 V, so it ends up where the 24 mW and the 50 mV margin meet.
+
+## Attempts
+
+Attempts 4 to 8 were scratch searches. The search deck held the lna_core netlist with M1, M2 and Mb each as one RF instance with m equal to the instance count, the bias block's real mirrors and replicas, the coil model and the sp and noise benches. It gave the same S21, S11 and margins as `signoff sim` on the schematic to 0.01 dB at tt and ss_hot. Each search was a seeded random local search over 15 to 18 sizes (M1, M2 and Mb instance counts, the M1 and M2 currents, RL1, RL2, C01, Cc, Cin, Cout, Mi's width, the sink replica's width, Lg, Ls, Lc and Lpk), with penalties for any margin under 50 mV (65 mV in attempt 8) at the three 1.08 V corners, power over 23.5 mW at tt, NF over 5.8 dB at ss_hot, k or delta out of limits, and a weak penalty for S11 above -3 dB. The scripts were scratch work and are not kept in the tree. Every kept sizing was then confirmed with `signoff sim` at the corners below.
+
+| attempt | what changed | candidates | tt | ss_hot | ss_hot_bcs | tt_lowv_hot | NF at ss_hot |
+|---|---|---|---|---|---|---|---|
+| 1 | first cut, plain transistor model | | 10.01 | 7.36 | 7.15 | 7.85 | 5.83 |
+| 2 | first cut with M1, M2 and Mb as RF devices | | 6.61 | 3.98 | 3.75 | 4.48 | 7.78 (search deck) |
+| 3 | headroom repair alone (Mb 5 instances, Mi 40 um, sink replica 4 um at 0.3 mA, pmos mirror 40u/0.3u per 0.1 mA, 96 um feeder switch) | | 5.98 | 3.74 | | | |
+| 4 | search from attempt 3 | 695 | 10.62 | 8.10 | 8.10 | 8.60 | 5.01 |
+| 5 | search with the M1 replica at about 0.5 mA | 600 | 11.24 | 8.53 | 8.52 | 9.11 | 4.87 |
+| 6 | as 5, with Cin, Cout and wider C01 and Cc free | 500 | 11.59 | 8.83 | 8.85 | 9.45 | 4.75 |
+| 7 | as 6, capacitors held to at most 45 um a side (60 and 70 um for Cout and Cin) | 400 | 11.47 | 8.74 | 8.78 | 9.34 | 4.80 |
+| 8 | as 7, sink replica width free, margins of 65 mV | 350 | 11.40 | 8.80 | 8.87 | 9.32 | 4.60 |
+| 9 | attempt 8 with Cin and Cc back at 5.2 pF and 1.9 pF (kept) | | 11.35 | 8.74 | 8.65 | 9.26 | 4.61 |
+
+Attempts 1 to 3 and 9 come from `signoff sim signoff/kitwell.toml sp --corner CORNER --samples 0 -j 1` on the schematic, and from `signoff sim build/crossings/kitwell.toml sp --corner CORNER --samples 0 -j 1` for the two crossings, where build/crossings/kitwell.toml is the project configuration without the lock include and with the seven crossing corners. Attempts 4 to 8 come from the search deck. The NF column is from the noise bench run the same way. Attempt 1 is from the review of release 0.1, and attempt 3 was run on the search deck at tt and ss_hot only.
+
+Attempt 6 was not kept because it pushed every capacitor to its bound. The kit's cap_cmim model has no bottom-plate capacitance, so the search saw a 7 pF capacitor as free. Attempt 9 restores the first cut's Cin and Cc, because the fast-charge paths of the wake-up are sized for those charges, and it costs 0.06 dB at ss_hot and 0.2 dB at ss_hot_bcs.
+
+## Kept sizing (attempt 9)
+
+| device | first cut | kept |
+|---|---|---|
+| M1 | 112 fingers of 2 um, 7.8 mA | 15 RF instances of 4 fingers of 2 um (120 um), 8.9 mA |
+| RL1 | 70 Ohm, 8 um wide | 76 Ohm, 9.7 um wide |
+| C01 | 0.83 pF | 2.4 pF |
+| M2 | 20 fingers of 2 um, L 0.14 um, 3.3 mA | 7 RF instances of 4 fingers of 2 um (56 um), L 0.13 um, 4.5 mA |
+| RL2 | 125 Ohm, 4 um wide | 130 Ohm, 5.6 um wide |
+| Mb | 28 fingers of 2 um | 9 RF instances of 4 fingers of 2 um (72 um) |
+| Mi | 34 um, 17 fingers | 68 um, 34 fingers, 4.6 mA |
+| Cout | 3.0 pF | 5.3 pF |
+| Lg, Ls, Lc, Lpk | 0.96, 0.139, 4.37, 2.63 nH | 0.75, 0.03, 3.27, 2.28 nH |
+
+The bias block changes for the headroom at 1.08 V are in the note on headroom. S21 still misses 9 dB at ss_hot (8.74 dB) and ss_hot_bcs (8.65 dB), and the row stays pending. The design's own levers are spent within 24 mW, so the next gains must come from the layout, where the extracted wiring replaces the pre-layout estimate (attempt 2 against the same sizes with pre_layout=0 was 4.6 dB apart at tt), or from a second look at the follower, which loses 5 dB into 50 Ohm.
