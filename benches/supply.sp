@@ -1,7 +1,9 @@
 * Kitwell supply current, enabled then powered down
 .include lna/coil.spice
 .include lna/kitwell_lna.spice
-.options method=gear reltol=1e-4
+* interp writes the output on the tstep grid. Without it the RF model's timestep
+* cuts after en falls can repeat a time point, which the reduction refuses.
+.options method=gear reltol=1e-4 interp
 
 * supplies and bench reference
 Vdd vdd 0 {vdd}
