@@ -40,3 +40,5 @@ print rg cg
 ## What the change cost
 
 With the first-cut sizes (M1 as 28 instances of four fingers, M2 as 5, Mb as 7), the RF model took S21 at tt from 10.01 dB to 6.61 dB and at ss_hot from 7.36 dB to 3.98 dB (`signoff sim signoff/kitwell.toml sp --corner tt`, and `--corner ss_hot`, on the schematic). Almost all of it is the pre-layout estimate. With pre_layout=0 on all three devices the same sizes give 11.18 dB at tt, and the estimate on M1 alone costs 1.4 dB, on Mb alone 0.8 dB and on M2 alone under 0.1 dB (scratch deck, tt). The gain chain was then re-sized against the estimate, as described in the S21 note.
+
+The kept sizes lean on Lpk to hold 10.6 GHz against the estimate. With pre_layout=0 on M1, M2 and Mb, the same sizes give S21 of 12.53, 10.38, 8.97 and 10.42 dB (minimum over the band) at tt, ss_hot, ss_hot_bcs and tt_lowv_hot, with 10.6 GHz now 3 to 5 dB above 3.1 GHz (scratch deck). The extracted core replaces the estimate with the drawn wiring, so the peaking (RL2, Lpk) will need another pass against the extraction.
