@@ -34,7 +34,7 @@ let noise_pct_mb = 0
 * M1, M2 and Mb are repeated instances, so their shares are summed.
 * $idx[] ends the variable name before the underscore of xm1_1_.
 let k = 1
-while k <= 15
+while k <= 9
   set idx = "$&k"
   let noise_pct_m1 = noise_pct_m1 + 100*"onoise_n.xdut.xcore.xcs.xm1_$idx[]_.nsg13_lv_nmos"^2/total
   let k = k + 1
@@ -46,7 +46,7 @@ while k <= 7
   let k = k + 1
 end
 let k = 1
-while k <= 9
+while k <= 4
   set idx = "$&k"
   let noise_pct_mb = noise_pct_mb + 100*"onoise_n.xdut.xcore.xsf.xmb_$idx[]_.nsg13_lv_nmos"^2/total
   let k = k + 1

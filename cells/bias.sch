@@ -164,8 +164,8 @@ T {master, 0.4 mA, 5 um fingers. Wide and short for a low Vsg,
 which leaves the feeder its headroom at 1.08 V} 1530 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MPCS
 l=0.3u
-w=195u
-ng=39
+w=220u
+ng=44
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -174,11 +174,11 @@ C {devices/lab_pin.sym} 1420 290 0 1 {name=p45 lab=vdd}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=p46 lab=bias_cs}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=p47 lab=pgate}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=p48 lab=vdd}
-T {about 6/5 of master, 0.48 mA} 1530 310 0 0 0.2 0.2 {}
+T {about 11/8 of master, 0.54 mA} 1530 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MPCG
 l=0.3u
-w=160u
-ng=32
+w=145u
+ng=29
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1420 450 0 1 {name=p49 lab=vdd}
 C {devices/lab_pin.sym} 1420 510 0 1 {name=p50 lab=bias_cg}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=p51 lab=pgate}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=p52 lab=vdd}
-T {equal to the master, 0.4 mA} 1530 470 0 0 0.2 0.2 {}
+T {about 9/10 of master, 0.36 mA} 1530 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MPSK
 l=0.3u
 w=120u
@@ -204,8 +204,8 @@ T {3/4 of master, 0.3 mA} 1530 630 0 0 0.2 0.2 {}
 T {replicas} 2060 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MRCS
 l=0.13u
-w=6u
-ng=3
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=p57 lab=bias_cs}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=p58 lab=vss}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=p59 lab=bias_cs}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=p60 lab=vss}
-T {replica of M1, 3 of its 60 fingers (1:20), same L} 2230 -10 0 0 0.2 0.2 {}
+T {replica of M1, 2 of its 36 fingers (1:18), same L and 4u fingers} 2230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 160 0 0 {name=MRCG
 l=0.13u
 w=4u

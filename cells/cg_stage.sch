@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=d2}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=bias_cg}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=s2}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=vss}
-T {M2: 7 RF devices of 4 x 2u fingers, 4.5 mA.
+T {M2: 7 RF devices of 4 x 2u fingers, 4.2 mA.
 Minimum L keeps its capacitance at s2 and d2 low} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cg2
 model=cap_cmim
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=vss}
 T {Cg2 1 pF: AC ground at the gate.
 It is also the wake-up load of bias_cg} 620 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RL2
-w=5.6e-6
-l=2.46e-6
+w=5e-6
+l=2.33e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -61,8 +61,8 @@ m=1
 }
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=pk}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=d2}
-T {RL2 130 Ohm: with Lpk 2.28 nH it holds the
-gain up to 10.6 GHz. 0.58 V drop, 5.6u wide} 920 -70 0 0 0.2 0.2 {}
+T {RL2 138 Ohm: with Lpk 2.3 nH it holds the
+gain up to 10.6 GHz. 0.58 V drop, 5u wide} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cdec
 model=cap_cmim
 w=36.5e-6

@@ -12,9 +12,9 @@ C {devices/ipin.sym} -360 40 0 0 {name=p_bias_cs lab=bias_cs}
 C {devices/iopin.sym} -360 80 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -360 120 0 0 {name=p_vss lab=vss}
 T {Miller input stage} -40 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[1:15]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[1:9]
 l=0.13u
-w=8u
+w=16u
 ng=4
 m=1
 rfmode=1
@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 15 RF devices of 4 x 2u fingers, 8.9 mA.
-Repeated so that the RF model's gate network is
-per device. Kept narrow for its fT at 10.6 GHz} 40 -70 0 0 0.2 0.2 {}
+T {M1: 9 RF devices of 4 x 4u fingers, 9.2 mA.
+Repeated so that the RF model's gate network is per
+device. 4u fingers carry less fixed capacitance per um} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
-w=9.7e-6
-l=2.55e-6
+w=9.8e-6
+l=2.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -39,9 +39,9 @@ m=1
 }
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1}
-T {RL1 76 Ohm: 0.67 V drop at 8.9 mA leaves
-M1 150 mV of margin at ss_hot. 9.7u wide
-for 1.04 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
+T {RL1 73 Ohm: 0.67 V drop at 9.2 mA leaves
+M1 160 mV of margin at ss_hot. 9.8u wide
+for 1.07 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb1
 w=1e-6
 l=4.35e-6

@@ -36,9 +36,9 @@ C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=bias_sf}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=gb}
 T {Rgb 5 kOhm: isolates the gate
 from bias_sf at RF} 320 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=Mb[1:9]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=Mb[1:4]
 l=0.13u
-w=8u
+w=16u
 ng=4
 m=1
 rfmode=1
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=gb}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=sb}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=sb}
-T {Mb: 9 RF devices of 4 x 2u fingers. Body on
+T {Mb: 4 RF devices of 4 x 4u fingers. Body on
 its source (isolated p-well, no isolbox drawn).
 Wide for a small overdrive, so sb sits high enough for Mi} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mi
@@ -68,14 +68,14 @@ T {Mi: 34 x 2u fingers, 17 times its replica at 0.3 mA.
 66 mV above saturation at ss_hot} 940 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cout
 model=cap_cmim
-w=59.4e-6
-l=59.4e-6
+w=60e-6
+l=60e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=sb}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=rfout}
-T {Cout 5.3 pF DC block, 10 Ohm at 3.1 GHz} 1220 -70 0 0 0.2 0.2 {}
+T {Cout 5.4 pF DC block, 10 Ohm at 3.1 GHz} 1220 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=Cdec
 model=cap_cmim
 w=36.5e-6

@@ -21,4 +21,4 @@ We fixed it by stacking. The lower device of each pair (4u/0.5u in the diode, 16
 
 The pmos copies still run 6 to 7 % low at ss_cold, where their Vsd is only 0.29 V against the master's 0.66 V. Longer or wider pmos gained 1 to 2 % for two to four times the gate area on pgate, so we kept 20u/0.5u per 0.1 mA.
 
-The mirror has since moved to 40u/0.3u per 0.1 mA and the feeder switch to 96 um, for headroom at 1.08 V. The copies now run 11 to 12 % low at ss_cold, and the note on headroom at low supply gives the figures.
+The mirror has since moved to 40u/0.3u per 0.1 mA and the feeder switch to 96 um, for headroom at 1.08 V. The copies now run 10 to 12 % low at ss_cold, and the note on headroom at low supply gives the figures.

@@ -12,12 +12,12 @@ The first cut missed it in the follower and the bias block. At ss_hot the sink M
 |---|---|---|---|
 | MRSK | 2 um, 0.4 mA | 4 um (2 x 2u), 0.3 mA | runs at Mi's current density, lower diode voltage for MPSK |
 | Mi | 34 um | 68 um, 17 times MRSK | same density as its replica |
-| Mb | 56 um | 72 um (9 RF devices of 4 x 2u) | less overdrive, sb higher |
+| Mb | 56 um | 64 um (4 RF devices of 4 x 4u) | less overdrive, sb higher |
 | pmos mirror | 20u/0.5u per 0.1 mA | 40u/0.3u per 0.1 mA | pgate 0.12 V higher at ss_hot |
 | MPSK | 80u, 0.4 mA | 120u, 0.3 mA | follows the sink replica current |
 | MFDSW | 24 um | 96 um | its drop at 1.08 V was what MFD2 lacked |
 
-The gate area on pgate grows by about 12 %, and the wake-up at ss_cold stays at 35.7 ns (`signoff sim signoff/kitwell.toml wake --corner ss_cold --samples 0 -j 1`, schematic, without the fast-charge path).
+The gate area on pgate grows by about 14 %, and the wake-up at ss_cold is 34.9 ns (`signoff sim signoff/kitwell.toml wake --corner ss_cold --samples 0 -j 1`, schematic, without the fast-charge path).
 
 ## Result
 
@@ -25,11 +25,11 @@ Margins in mV on the kept sizing, from `signoff sim signoff/kitwell.toml sp --co
 
 | corner | M1 | M2 | Mb | Mi | MPCS | MPCG | MPSK | MFD2 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 254 | 316 | 471 | 204 | 271 | 238 | 283 | 268 |
-| ss_hot | 150 | 200 | 491 | 66 | 100 | 65 | 113 | 82 |
-| ss_cold | 208 | 267 | 556 | 63 | 121 | 92 | 132 | 137 |
-| tt_lowv_hot | 157 | 207 | 431 | 100 | 152 | 117 | 164 | 133 |
+| tt | 267 | 333 | 466 | 204 | 312 | 254 | 283 | 268 |
+| ss_hot | 160 | 217 | 486 | 66 | 143 | 82 | 113 | 82 |
+| ss_cold | 217 | 282 | 548 | 65 | 159 | 106 | 132 | 137 |
+| tt_lowv_hot | 169 | 224 | 426 | 99 | 193 | 134 | 164 | 133 |
 
-Two things did not come out as planned. Mi's Vdsat (the model's vdss) is 0.27 V at ss_hot, not the 0.15 V that the plan aimed for. The PSP model keeps vdss near 0.2 V even at a third of this density, where Mi's current would halve, so we held the margin with Mb's width instead. The shorter pmos mirror also tracks its master less well at low Vsd. At ss_cold MPCS delivers 0.43 mA and MPCG 0.35 mA against the master's 0.39 mA scaled (0.48 and 0.39 mA), which is 11 to 12 % low where the first cut was 6 to 7 % low. The corner figures above already include it.
+Two things did not come out as planned. Mi's Vdsat (the model's vdss) is 0.27 V at ss_hot, not the 0.15 V that the plan aimed for. The PSP model still gives 0.19 V at a quarter of this density, where Mi's current would fall to a quarter, so we held the margin with Mb's width instead. The shorter pmos mirror also tracks its master less well at low Vsd. At ss_cold MPCS delivers 0.49 mA and MPCG 0.31 mA against the master's 0.39 mA scaled (0.54 and 0.36 mA), which is 10 to 12 % low where the first cut was 6 to 7 % low. The corner figures above already include it.
 
 The lower halves of the stacked iref diode and feeder (MREF1, MFD1) run in the linear region on purpose, at matched Vds (0.21 and 0.20 V at ss_hot, 0.16 and 0.15 V at ss_cold), as described in the bias note. They are not listed above.
