@@ -8,7 +8,7 @@ The gate is matched by Lg in series with a mostly capacitive input. A series res
 
 ## Attempts
 
-Attempt 1 is the sweep of release 0.1, scored at tt alone with the plain transistor model. Attempts 2 to 8 were scored at tt, ss_hot, ss_hot_bcs and tt_lowv_hot together, on the scratch search deck described in the S21 note (the same deck that agreed with `signoff sim` to 0.01 dB), with M1, M2 and Mb as RF devices. The S11 weight is the penalty per dB by which S11 at tt or ss_hot exceeds the target, against 1 per dB of S21.
+Attempt 1 is the sweep of release 0.1, scored at tt alone with the plain transistor model. Attempts 2 to 11 were scored at tt, ss_hot, ss_hot_bcs and tt_lowv_hot together, on the scratch search deck described in the S21 note (the same deck that agreed with `signoff sim` to 0.01 dB), with M1, M2 and Mb as RF devices. The S11 weight is the penalty per dB by which S11 at tt or ss_hot exceeds the target, against 1 per dB of S21.
 
 | attempt | S11 target and weight | candidates | S21 min, four corners | S11 max, tt and ss_hot | NF at ss_hot |
 |---|---|---|---|---|---|
@@ -20,6 +20,9 @@ Attempt 1 is the sweep of release 0.1, scored at tt alone with the plain transis
 | 6 | -6 dB, 3 | 400 | 2.90 | -5.99 | 8.10 |
 | 7 | -3 dB, 0.2, with 4 um fingers allowed on M1 and Mb | 300 | 9.42 | -0.87 | 4.55 |
 | 8 | kept sizing (attempt 10 of the S21 note) | | 9.42 | -0.88 | 4.55 |
+| 9 | -3 dB, 3, with 4 um fingers allowed | 289 | 6.66 | -3.00 | 5.68 |
+| 10 | -2 dB, 3, with 4 um fingers allowed | 300 | 7.95 | -2.00 | 5.80 |
+| 11 | -6 dB, 3, with 4 um fingers allowed | 300 | 3.72 | -6.01 | 7.14 |
 
 Attempt 8's figures come from `signoff sim signoff/kitwell.toml sp --corner CORNER --samples 0 -j 1` and `signoff sim build/crossings/kitwell.toml sp --corner CORNER --samples 0 -j 1` on the schematic. The first cut with the RF model (S21 3.75 dB, S11 -3.06 dB) is dominated by every point above.
 
@@ -30,11 +33,11 @@ Worst S21 of tt, ss_hot, ss_hot_bcs and tt_lowv_hot against the worst S11 of tt 
 | S21 min | S11 max | from |
 |---|---|---|
 | 9.42 dB | -0.88 dB | attempt 8 (kept) |
-| 7.34 dB | -1.99 dB | attempt 5 |
-| 6.01 dB | -3.03 dB | attempt 4 |
-| 2.90 dB | -5.99 dB | attempt 6 |
+| 7.95 dB | -2.00 dB | attempt 10 |
+| 6.66 dB | -3.00 dB | attempt 9 |
+| 3.72 dB | -6.01 dB | attempt 11 |
 
-Attempts 4 to 6 used 2 um fingers and attempt 8 4 um fingers, so the curve sits about 0.7 dB lower in S21 than one searched with 4 um fingers would. Below -1 dB, each further dB of S11 costs 1.0 to 1.3 dB of S21, and reaching -6 dB costs about 6 dB. The kept sizing has 0.42 dB of S21 above 9 dB at ss_hot, which would buy about 0.3 dB of S11. We kept that margin for S21 instead, because the isolation junction at sb, which no netlist carries, takes 0.3 to 0.4 dB of it. S11 is therefore -0.88 dB at ss_hot (-1.13 dB at tt), worse than the first cut's -3.24 dB. The noise figure is lower than the first cut's at every corner (4.55 dB at ss_hot against 5.83 dB).
+Attempts 9 to 11 repeat 4 to 6 with the 4 um fingers of the kept sizing, which raised S21 by 0.6 to 0.8 dB at the same S11, so the table holds only those. Below -1 dB, each further dB of S11 costs 1.0 to 1.3 dB of S21, and reaching -6 dB costs about 6 dB. The kept sizing has 0.42 dB of S21 above 9 dB at ss_hot, which would buy about 0.3 dB of S11. We kept that margin for S21 instead, because the isolation junction at sb, which no netlist carries, takes 0.3 to 0.4 dB of it. S11 is therefore -0.88 dB at ss_hot (-1.13 dB at tt), worse than the first cut's -3.24 dB. The noise figure is lower than the first cut's at every corner (4.55 dB at ss_hot against 5.83 dB).
 
 ## What comes next
 

@@ -8,7 +8,7 @@ On the kept sizing at tt, an AC run with 50 Ohm at both ends shows the follower 
 
 ## Attempts
 
-Attempts 4 to 8 and 10 were scratch searches. The search deck held the lna_core netlist with M1, M2 and Mb each as one RF instance with m equal to the instance count, the bias block's real mirrors and replicas, the coil model and the sp and noise benches. It gave the same S21, S11 and margins as `signoff sim` on the schematic to 0.01 dB at tt and ss_hot. Each search was a seeded random local search over 15 to 19 sizes (M1, M2 and Mb instance counts, the M1 and M2 currents, RL1, RL2, C01, Cc, Cin, Cout, Mi's width, the sink replica's width, the finger widths of M1 and Mb, Lg, Ls, Lc and Lpk), with penalties for any margin under 50 mV (65 mV in attempt 8) at the three 1.08 V corners, power over 23.5 mW at tt, NF over 5.8 dB at ss_hot, k or delta out of limits, and a weak penalty for S11 above -3 dB. The scripts were scratch work and are not kept in the tree. Every kept sizing was then confirmed with `signoff sim` at the corners below.
+Attempts 4 to 8 and 10 were scratch searches. The search deck held the lna_core netlist with M1, M2 and Mb each as one RF instance with m equal to the instance count, the bias block's real mirrors and replicas, the coil model and the sp and noise benches. It gave the same S21, S11 and margins as `signoff sim` on the schematic to 0.01 dB at tt and ss_hot. Each search was a seeded random local search over 15 to 19 sizes (M1, M2 and Mb instance counts, the M1 and M2 currents, RL1, RL2, C01, Cc, Cin, Cout, Mi's width, the sink replica's width, the finger widths of M1 and Mb, Lg, Ls, Lc and Lpk), with penalties for any margin under 50 mV (65 mV in attempts 8 and 10) at the three 1.08 V corners, power over 23.5 mW at tt, NF over 5.8 dB at ss_hot, k or delta out of limits, and a weak penalty for S11 above -3 dB. The scripts were scratch work and are not kept in the tree. Every kept sizing was then confirmed with `signoff sim` at the corners below.
 
 | attempt | what changed | candidates | tt | ss_hot | ss_hot_bcs | tt_lowv_hot | NF at ss_hot |
 |---|---|---|---|---|---|---|---|
