@@ -12,11 +12,12 @@ C {devices/ipin.sym} -360 40 0 0 {name=p_bias_cs lab=bias_cs}
 C {devices/iopin.sym} -360 80 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -360 120 0 0 {name=p_vss lab=vss}
 T {Miller input stage} -40 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[1:9]
 l=0.13u
-w=224u
-ng=112
+w=16u
+ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -24,12 +25,12 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 112 x 2u fingers at 7.8 mA.
-Its Cgs and Miller Cgd resonate with Lg
-in band, so the width sets the match} 40 -70 0 0 0.2 0.2 {}
+T {M1: 9 RF devices of 4 x 4u fingers, 9.2 mA.
+Repeated so that the RF model's gate network is per
+device. 4u fingers carry less fixed capacitance per um} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
-w=8e-6
-l=1.9e-6
+w=9.8e-6
+l=2.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -38,9 +39,9 @@ m=1
 }
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1}
-T {RL1 70 Ohm: 0.55 V drop at 7.8 mA
-leaves M1 headroom at 1.08 V. 8u wide
-for under 1.2 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
+T {RL1 73 Ohm: 0.67 V drop at 9.2 mA leaves
+M1 160 mV of margin at ss_hot. 9.8u wide
+for 1.07 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb1
 w=1e-6
 l=4.35e-6
@@ -137,8 +138,8 @@ C {devices/lab_pin.sym} 1520 320 0 1 {name=qMPBSu lab=vdd}
 T {small on g1, MPB keeps about 0.2 V} 1630 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=MNB
 l=0.13u
-w=8u
-ng=4
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -147,7 +148,7 @@ C {devices/lab_pin.sym} 1520 450 0 1 {name=qMNBt lab=g1}
 C {devices/lab_pin.sym} 1520 510 0 1 {name=qMNBb lab=boost_tail}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=qMNBg lab=g1}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=qMNBu lab=vss}
-T {4 of the 7 fingers of MRCS, at its density} 1630 470 0 0 0.2 0.2 {}
+T {one of the two 4 um fingers of MRCS, at its density} 1630 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MNBS
 l=0.13u
 w=20u
