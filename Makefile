@@ -8,7 +8,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: setup netlist sim test signoff check crossings clean
+.PHONY: setup netlist sim test signoff check crossings margins clean
 
 setup:
 	@for tool in ngspice xschem signoff; do \
@@ -57,6 +57,10 @@ check: test signoff
 # outside CI: every bench at the crossings of the specified ranges, into doc/crossings.md
 crossings: netlist
 	$(PYTHON) tools/crossings.py --jobs 2
+
+# outside CI: device margins and noise shares, which only the schematic can probe
+margins: netlist
+	$(PYTHON) tools/margins.py
 
 clean:
 	rm -rf build

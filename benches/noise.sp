@@ -24,46 +24,14 @@ noise v(rfout) Vsrc lin 76 3.1e9 10.6e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 
-* contributions at 10.6 GHz, in percent of the output noise
+* source and coil shares at 10.6 GHz, in percent of the output noise
 noise v(rfout) Vsrc lin 1 10.6e9 10.6e9 1
 let total = onoise_spectrum^2
 let noise_pct_source = 100*onoise_rsrc^2/total
-let noise_pct_m1 = 0
-let noise_pct_m2 = 0
-let noise_pct_mb = 0
-
-* M1, M2 and Mb are repeated instances, so their shares are summed.
-* $idx[] ends the variable name before the underscore of xm1_1_.
-let k = 1
-while k <= 9
-  set idx = "$&k"
-  let noise_pct_m1 = noise_pct_m1 + 100*"onoise_n.xdut.xcore.xcs.xm1_$idx[]_.nsg13_lv_nmos"^2/total
-  let k = k + 1
-end
-let k = 1
-while k <= 7
-  set idx = "$&k"
-  let noise_pct_m2 = noise_pct_m2 + 100*"onoise_n.xdut.xcore.xcg.xm2_$idx[]_.nsg13_lv_nmos"^2/total
-  let k = k + 1
-end
-let k = 1
-while k <= 4
-  set idx = "$&k"
-  let noise_pct_mb = noise_pct_mb + 100*"onoise_n.xdut.xcore.xsf.xmb_$idx[]_.nsg13_lv_nmos"^2/total
-  let k = k + 1
-end
-
-let noise_pct_rl1 = 100*onoise_n.xdut.xcore.xcs.xrl1.nr1^2/total
-let noise_pct_rb1 = 100*onoise_n.xdut.xcore.xcs.xrb1.nr1^2/total
-let noise_pct_rl2 = 100*onoise_n.xdut.xcore.xcg.xrl2.nr1^2/total
-let noise_pct_mi = 100*onoise_n.xdut.xcore.xsf.xmi.nsg13_lv_nmos^2/total
-let noise_pct_rgb = 100*onoise_n.xdut.xcore.xsf.xrgb.nr1^2/total
-let noise_pct_m1_replica = 100*onoise_n.xdut.xcore.xbias.xmrcs.nsg13_lv_nmos^2/total
-let noise_pct_m1_copy = 100*onoise_n.xdut.xcore.xbias.xmpcs.nsg13_lv_pmos^2/total
 let noise_pct_lg = 100*(onoise_r.xdut.xlg.rs^2 + onoise_r.xdut.xlg.rp^2)/total
 let noise_pct_ls = 100*(onoise_r.xdut.xls.rs^2 + onoise_r.xdut.xls.rp^2)/total
 let noise_pct_lc = 100*(onoise_r.xdut.xlc.rs^2 + onoise_r.xdut.xlc.rp^2)/total
 let noise_pct_lpk = 100*(onoise_r.xdut.xlpk.rs^2 + onoise_r.xdut.xlpk.rp^2)/total
-print noise_pct_source noise_pct_m1 noise_pct_rl1 noise_pct_rb1 noise_pct_m2 noise_pct_rl2 noise_pct_mb noise_pct_mi noise_pct_rgb noise_pct_m1_replica noise_pct_m1_copy noise_pct_lg noise_pct_ls noise_pct_lc noise_pct_lpk
+print noise_pct_source noise_pct_lg noise_pct_ls noise_pct_lc noise_pct_lpk
 .endc
 .end

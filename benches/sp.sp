@@ -28,19 +28,7 @@ let i_cg_ma = 1000*@r.xdut.xlc.rs[i]
 let i_rest_ma = i_vdd_ma - i_cs_ma - i_cg_ma
 let v_d1 = v(xdut.xcore.d1)
 let v_d2 = v(xdut.xcore.d2)
-let v_follower = v(xdut.xcore.xsf.sb)
-print i_vdd_ma i_cs_ma i_cg_ma i_rest_ma v_d1 v_d2 v_follower
-
-* saturation margins, Vds - Vdsat in mV (one instance of each repeated device)
-let margin_m1_mv = 1000*@n.xdut.xcore.xcs.xm1_1_.nsg13_lv_nmos[vsat]
-let margin_m2_mv = 1000*@n.xdut.xcore.xcg.xm2_1_.nsg13_lv_nmos[vsat]
-let margin_mb_mv = 1000*@n.xdut.xcore.xsf.xmb_1_.nsg13_lv_nmos[vsat]
-let margin_mi_mv = 1000*@n.xdut.xcore.xsf.xmi.nsg13_lv_nmos[vsat]
-let margin_mpcs_mv = 1000*@n.xdut.xcore.xbias.xmpcs.nsg13_lv_pmos[vsat]
-let margin_mpcg_mv = 1000*@n.xdut.xcore.xbias.xmpcg.nsg13_lv_pmos[vsat]
-let margin_mpsk_mv = 1000*@n.xdut.xcore.xbias.xmpsk.nsg13_lv_pmos[vsat]
-let margin_mfd2_mv = 1000*@n.xdut.xcore.xbias.xmfd2.nsg13_lv_nmos[vsat]
-print margin_m1_mv margin_m2_mv margin_mb_mv margin_mi_mv margin_mpcs_mv margin_mpcg_mv margin_mpsk_mv margin_mfd2_mv
+print i_vdd_ma i_cs_ma i_cg_ma i_rest_ma v_d1 v_d2
 
 sp lin 391 0.5e9 20e9
 wrs2p sp.s2p
