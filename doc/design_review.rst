@@ -22,24 +22,25 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
        raises F - 1 by about 1.2 at 10.6 GHz.
      - The CG source returns to vss through the choke Lc (``lna/kitwell_lna.spice``); the CG current
        is set by its gate from a replica on ``bias_cg``.
-     - ``benches/noise.sp`` at every corner in ``signoff run``; it prints the share of each main
-       device in the output noise at 10.6 GHz (``noise_pct_*``).
+     - ``benches/noise.sp`` at every corner in ``signoff run``; ``benches/noise_shares.sp``
+       (``make margins``) prints the share of each main device in the output noise at 10.6 GHz
+       on the schematic.
    * - N2
      - A
      - The gain chain was first budgeted at 6 GHz. At 10.6 GHz the port transconductance, the CG
        input impedance, the pk capacitance and the Cc divider give about 9 dB at tt and 6 dB at
        ss_hot.
-     - The chain was sized from sp sweeps scored at both band edges (note *S21 against S11 at the low band edge*).
-       S21 reads 10.0 dB at tt and 7.4 dB at ss_hot on the schematic, which stays unmet
-       (note *S21 at ss_hot*).
+     - The chain is sized from sp runs scored at both band edges and at four corners (note *S21
+       at ss_hot*). Release 0.2 reads 9.20 dB at ss_hot on the schematic, and R3 gives the
+       extracted core.
      - ``benches/sp.sp`` at every corner (rows s21_tt, s21, s21_mismatch), with the branch currents
        printed beside S21.
    * - N3
      - A
      - With a capacitive gate model the input cannot be matched at both band edges with Lg alone.
-     - The input was sized first from S11 at 3.1, 6 and 10.6 GHz. S11 is -6 dB or better from 5 to
-       10.6 GHz but only -3.2 dB at 3.1 GHz at tt, and the trade against S21 is recorded in
-       the note *S21 against S11 at the low band edge*.
+     - The input was sized first from S11 at 3.1, 6 and 10.6 GHz. Since R1 the gain takes
+       priority, and S11 reads -1.13 dB at 3.1 GHz at tt on the schematic. The trade against
+       S21 is recorded in the note *S21 against S11 at the low band edge*.
      - ``benches/sp.sp`` at every corner (rows s11, s11_stretch), which prints where the worst S11
        occurs.
    * - N4
@@ -68,33 +69,183 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
      - B
      - At ss_cold the follower source sits about 0.24 V above vss, and the Cc step when the CG
        current arrives turns the follower off until Rgb recharges Cc.
-     - Rgb 5 kOhm. Mi is not yet sized for its headroom: the follower source reads 0.30 V at
-       ss_hot, which costs S21 there (note *S21 at ss_hot*).
-     - ``benches/wake.sp`` at ss_cold in ``signoff run``, and ``benches/sp.sp``, which prints the
-       follower source voltage (``v_follower``) at every corner. Mi's Vdsat is not printed yet.
+     - Rgb 5 kOhm, with MSW shorting it during the fast-charge pulse (R5). Mi is sized for its
+       headroom (R2), and the follower source reads 0.34 V at ss_hot on the schematic.
+     - ``benches/wake.sp`` at every corner in ``signoff run``, with gb saved; ``make margins``
+       prints v_follower and Mi's margin.
    * - N8
      - B
      - M1's replica is a diode while M1 sits at vdd - RL1 I1, so I1 moves from -10 % to +13 %
        over corners; a narrow RL1 exceeds the rppd current density.
-     - RL1 is 8 um wide for 7.8 mA at tt and 8.8 mA at ff_hot, under 1.2 mA/um. The spread of
-       I1 is not yet carried into the gain at ss_hot.
+     - RL1 is 9.8 um wide, 1.07 mA/um at ff_hot. The spread of I1 is carried into the gain,
+       because every sizing is scored at tt, ss_hot, ss_hot_bcs and tt_lowv_hot together.
      - ``benches/sp.sp`` and ``benches/supply.sp`` print the M1 branch current at every corner.
    * - N9
      - B
      - Without decoupling the 5:1 pmos copy puts 25 times one mirror device's noise on M1's gate.
      - bias_cs is decoupled by 2 pF (CCS) at the replica.
-     - ``benches/noise.sp`` prints the shares of the M1 replica and its pmos copy.
+     - ``benches/noise_shares.sp`` (``make margins``) prints the shares of the M1 replica and its
+       pmos copy.
    * - N10
      - C
      - A noisy load makes .noise read high, and the .sp port's own noise is undocumented.
      - The noise deck uses a plain source behind a plain 50 Ohm resistor and a load with
        noisy=0, and F = 1 + (S_vin - 4kT Rs)/(4k T0 Rs).
      - ``tests/test_noise.py``: a matched pad of L dB reads L dB at 290 K and
-       1 + (L - 1) T/T0 at T, on a file written by ngspice.
+       1 + (L - 1) T/T0 at T. Only the 85 C case is a file written by ngspice (R11).
    * - N11
      - B
      - M1 and M2 both see the full vdd when off and leak about 5 uA together at ff_hot.
-     - M1 came out at 224 um, wider than the 160 um of the plan, because the input match needs its
-       capacitance. The power-down current still reads 0.79 uA at ff_hot on the schematic
-       (``signoff sim signoff/kitwell.toml supply --corner ff_hot``).
+     - M1 is 144 um in release 0.2. The power-down current reads 1.26 uA at ff_hot on the
+       schematic, with the sb pull-down (``signoff sim signoff/kitwell.toml supply --corner
+       ff_hot``).
      - ``benches/supply.sp`` at ff_hot (row pd_current).
+
+Review of release 0.1 and of plan revision 3
+--------------------------------------------
+
+Release 0.1 was reviewed by running its benches at the five corners and at seven crossings of
+the specified ranges, and revision 3 of the plan by one reviewer who saw only the specification,
+the plan and those findings. The rows below give each finding with the fix as built in release
+0.2 and what covers it. Schematic figures come from ``signoff sim signoff/kitwell.toml BENCH
+--corner CORNER --samples 0`` with the schematic view; extracted figures come from CI's ``signoff
+run signoff/kitwell.toml`` on the drawn core, capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - R1
+     - A
+     - S11 is -3.24 dB at tt and -2.60 dB at ss_hot at 3.1 GHz, and every sizing that reaches
+       -6 dB gives up 3 dB or more of S21.
+     - S21 takes priority. The S11 trade was searched eleven times on the RF transistor model and
+       kept as a Pareto of S21 min against S11 max (note *S21 against S11 at the low band edge*).
+       The kept sizing reads -0.88 dB at ss_hot on the schematic. The row stays unmet and is
+       listed in signoff/pending with its best figure.
+     - ``benches/sp.sp`` at every corner (rows s11, s11_stretch); the Pareto note with its runs.
+   * - R2
+     - A
+     - The follower's sink Mi is in triode at every 1.08 V point, and S21 misses at ss_hot and at
+       four crossings.
+     - Mi is 68 um at the current density of its replica MRSK (2 x 2 um at 0.3 mA), Mb four RF
+       devices of 4 x 4 um, and every pmos copy is 40u/0.3u per 0.1 mA (note *Headroom at
+       1.08 V*). Mi keeps 65 mV at ss_cold on the schematic.
+     - ``make margins`` (generated table doc/margins.md) at tt, ss_hot, ss_cold, tt_lowv_hot and
+       ss_hot_bcs; ``make crossings``.
+   * - R3
+     - A
+     - S21 reaches at most 8.49 dB at ss_hot in the 0.1 searches.
+     - Ten numbered attempts (note *S21 at ss_hot*) moved current into M1 and M2, used 4 um fingers
+       on M1 and Mb, and re-tuned C01, RL1, RL2, Cout and all four coils. The schematic holds
+       9.20 dB at ss_hot with the fast-charge path in place. The extracted core misses the row,
+       and the row stands in signoff/pending with its best figure (note *Gain of the extracted
+       core*).
+     - ``benches/sp.sp`` at every corner in CI (rows s21_tt, s21, s21_mismatch);
+       ``make crossings``.
+   * - R4
+     - B
+     - NF is 5.83 dB at ss_hot and 6.11 dB at ss_hot_bcs.
+     - NF at ss_hot was part of every sizing score. The kept sizing reads 4.55 dB at ss_hot on
+       the schematic before the fast-charge path was added.
+     - ``benches/noise.sp`` at every corner in CI (row nf); ``make crossings`` runs it where S21
+       is lowest.
+   * - R5
+     - B
+     - Wake-up is 37.4 ns at ss_cold, set by Rb1 with Cin and by Rgb with Cc.
+     - A fast-charge pulse after enable: MPB feeds g1 while MNB holds it at the replica voltage,
+       and MSW shorts Rgb (note *Fast charge of M1's and Mb's gates*). Wake-up reads 15.6 ns at
+       ss_cold on the schematic.
+     - ``benches/wake.sp`` at every corner in CI (row wake), with g1, gb, the pulse and the bias
+       lines saved; ``make crossings``.
+   * - R6
+     - B
+     - Mb's source floats in power-down, and the wake bench started from the operating point.
+     - MSB pulls sb to vss while en is low. The wake bench runs 20 ns active, 200 ns down, then
+       the enable edge, and its reference run holds en high for the same time.
+     - ``benches/wake.sp``; ``benches/supply.sp`` at ff_hot (row pd_current), which includes the
+       pull-down's leakage.
+   * - R7
+     - B
+     - Mb's body on its source needs an isolated p-well that the schematic does not hold.
+     - Mb keeps its body on sb in an isolated p-well in the drawn core, with the isolbox left out
+       of the schematic so that LVS matches. The junction's cost was checked once with the kit's
+       isolbox model: 0.3 to 0.4 dB of S21 for a compact well (note *Isolation junction at the
+       follower source*). Extraction does not carry that junction.
+     - LVS of ``signoff run signoff/lna_core.toml``; the note.
+   * - R8
+     - B
+     - MPCG has 3 mV and MFD2 -33 mV of margin at ss_hot.
+     - The pmos mirror is 40u/0.3u per 0.1 mA and the feeder switch MFDSW is 96 um. MPCG keeps
+       82 mV and MFD2 82 mV at ss_hot on the schematic.
+     - ``make margins``.
+   * - R9
+     - C
+     - The wake reduction measures only against the reference, returns 0 for a run that settles
+       before the edge, and types the edge in four places.
+     - ``kitwell wake`` reports the later of the settling times against the run's own final
+       amplitude and against the reference, fails when the output is within 1 dB before the
+       edge, and reads the edge from the saved v(en) in wake_en.txt.
+     - ``tests/test_wake.py``: a run ending 0.29 dB high with a 10 ns time constant reads 22.2 ns,
+       a run settled before the edge fails, edges read back from en traces, a real power-down.
+   * - R10
+     - C
+     - nf_6g_db is read at 6.1 GHz.
+     - The noise bench steps 0.1 GHz, and a spot figure with no sweep point within 1e-6 of its
+       frequency fails.
+     - ``tests/test_noise.py``: a 16-point sweep fails, a floating-point 6 GHz point reads.
+   * - R11
+     - C
+     - The table named coverage that the tree lacks, and the power-down current's sign was not
+       checked.
+     - The supply reduction fails on a negative mean power-down current beyond 1 pA. The wake
+       bench now saves the bias lines (N5, N7). Still not in the tree: N6's deck with en held
+       low, the input-stage runs of N2 and N3, and an ngspice case at 290 K for N10 (only the
+       85 C pad runs in ngspice).
+     - ``tests/test_supply.py``; this table.
+   * - R12
+     - C
+     - scikit-rf was imported by the tests alone, and the reader refused the Touchstone defaults.
+     - The sp figures come from a scikit-rf Network built from the data our reader checked, the
+       S12·S21 = 0 guard stays, the noise constants come from scipy.constants, and an option line
+       of ``# GHz`` alone reads as S MA R 50. The README says why the reader is our own.
+     - ``tests/test_sp.py`` and ``tests/test_touchstone.py``, including a defaulted option line.
+   * - R13
+     - A
+     - With Mb's body on vss the follower loses 0.7 to 1.4 dB at every corner.
+     - Body on sb in an isolated p-well is the baseline, as in R7. Body on vss was measured at
+       about 0.75 dB of S21 on the kept sizes and was not taken.
+     - As R7.
+   * - R14
+     - A
+     - The fast charge of M1's gate is limited by the replica's current, and the pulse must
+       outlast M2's turn-on.
+     - The pulse is timed by CT (0.43 pF cap_cmim) charged by MPT, a 1/16 copy of the master, so
+       it tracks the master over corners. The boost current (MPB, 0.275 mA) adds to MPCS during
+       the pulse, which lasts 15.4 ns at ss_cold, 1.3 times the computed charge time.
+     - ``benches/wake.sp`` prints wake_pulse_ns at every corner.
+   * - R15
+     - B
+     - An nmos switch stops conducting near 0.45 V at ss_cold.
+     - MSW across Rgb is a pmos. Across Rb1 a small transmission gate (MTGP in its own n-well)
+       evens out g1 near the end of the pulse, and the charge itself comes from MPB, because the
+       gate pair is 43 kOhm at 0.5 V at ss_cold.
+     - The DC sweep of each switch at ss_cold in the note *Fast charge of M1's and Mb's gates*.
+   * - R16
+     - B
+     - A pulse made from en and a delayed copy does not re-arm after 15 ns of power-down.
+     - MTD empties the timer from en_n, below 0.1 V 0.79 ns after en falls.
+     - The run at ss_cold after a 15 ns power-down (note *Wake-up after a short power-down*),
+       15.7 ns.
+   * - R17
+     - B
+     - The lumped RF model as one 112-finger instance gives 41 ohm of gate resistance.
+     - M1, M2 and Mb are sg13_lv_rf_nmos as repeated instances of four fingers (M1 nine of them),
+       5.6 ohm for M1 at 10.6 GHz; the extracted core is simulated finger by finger (note *RF
+       model of the signal transistors*).
+     - ``benches/sp.sp`` and ``benches/noise.sp`` on the extracted core at every corner in CI.

@@ -1,6 +1,6 @@
 # Headroom at 1.08 V
 
-Every transistor in the signal path and every mirror copy must keep Vds - Vdsat of at least 50 mV at ss_hot, ss_cold and tt at 1.08 V and 85 C. The sp bench prints that margin at the operating point for M1, M2, Mb, Mi, the three pmos copies and the feeder (margin_m1_mv and so on, from the model's own vsat, which is Vds less its vdss).
+Every transistor in the signal path and every mirror copy must keep Vds - Vdsat of at least 50 mV at ss_hot, ss_cold and tt at 1.08 V and 85 C. The operating-point deck benches/margins.sp prints that margin for M1, M2, Mb, Mi, the three pmos copies and the feeder (margin_m1_mv and so on, from the model's own vsat, which is Vds less its vdss), and `make margins` runs it on the schematic at the 1.08 V points into the generated table doc/margins.md. The sp bench printed the same figures until the core was drawn, because an extracted netlist renumbers its devices.
 
 ## What failed
 
@@ -21,7 +21,7 @@ The gate area on pgate grows by about 14 %, and the wake-up at ss_cold is 34.9 n
 
 ## Result
 
-Margins in mV on the kept sizing, from `signoff sim signoff/kitwell.toml sp --corner CORNER --samples 0 -j 1` (and build/crossings/kitwell.toml for tt_lowv_hot), on the schematic:
+Margins in mV on the kept sizing, from `signoff sim signoff/kitwell.toml sp --corner CORNER --samples 0 -j 1` while the sp bench still held the device probes (and build/crossings/kitwell.toml for tt_lowv_hot), on the schematic:
 
 | corner | M1 | M2 | Mb | Mi | MPCS | MPCG | MPSK | MFD2 |
 |---|---|---|---|---|---|---|---|---|
