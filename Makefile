@@ -8,7 +8,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: setup netlist sim test signoff check crossings margins clean
+.PHONY: setup netlist sim test signoff check crossings margins results clean
 
 setup:
 	@for tool in ngspice xschem signoff; do \
@@ -61,6 +61,10 @@ crossings: netlist
 # outside CI: device margins and noise shares, which only the schematic can probe
 margins: netlist
 	$(PYTHON) tools/margins.py
+
+# after signoff run: every row at every corner, schematic and extracted, into doc/results.md
+results: netlist
+	$(PYTHON) tools/results.py
 
 clean:
 	rm -rf build
