@@ -7,8 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist sim test signoff check clean
+.PHONY: setup netlist layout layout-png sim test signoff check clean
 
 setup:
 	@for tool in ngspice xschem signoff; do \
@@ -49,7 +51,20 @@ sim: netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+# Magic gives no exit status for a failed script, so the closing line of the log is checked
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
+	@grep -q '^lna_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+layout-png: build/layout/lna_core.gds
+	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png 1600
+
+signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
