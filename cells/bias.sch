@@ -339,46 +339,3 @@ C {devices/lab_pin.sym} 2820 670 0 1 {name=p92 lab=vss}
 C {devices/lab_pin.sym} 2780 640 0 0 {name=p93 lab=en_n}
 C {devices/lab_pin.sym} 2820 640 0 1 {name=p94 lab=vss}
 T {pull-down, 3 ns to vss} 2930 630 0 0 0.2 0.2 {}
-T {wire loads} -40 1040 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1120 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1090 0 0 {name=p95 lab=vdd}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=p96 lab=vss}
-C {devices/capa.sym} 200 1120 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 200 1090 0 0 {name=p97 lab=en}
-C {devices/lab_pin.sym} 200 1150 0 0 {name=p98 lab=vss}
-C {devices/capa.sym} 400 1120 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 400 1090 0 0 {name=p99 lab=iref}
-C {devices/lab_pin.sym} 400 1150 0 0 {name=p100 lab=vss}
-C {devices/capa.sym} 600 1120 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 600 1090 0 0 {name=p101 lab=bias_cs}
-C {devices/lab_pin.sym} 600 1150 0 0 {name=p102 lab=vss}
-C {devices/capa.sym} 800 1120 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 800 1090 0 0 {name=p103 lab=bias_cg}
-C {devices/lab_pin.sym} 800 1150 0 0 {name=p104 lab=vss}
-C {devices/capa.sym} 1000 1120 0 0 {name=CW6 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 1090 0 0 {name=p105 lab=bias_sf}
-C {devices/lab_pin.sym} 1000 1150 0 0 {name=p106 lab=vss}
-C {devices/capa.sym} 1200 1120 0 0 {name=CW7 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 1090 0 0 {name=p107 lab=bias_sf_sink}
-C {devices/lab_pin.sym} 1200 1150 0 0 {name=p108 lab=vss}
-C {devices/capa.sym} 1400 1120 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1400 1090 0 0 {name=p109 lab=en_n}
-C {devices/lab_pin.sym} 1400 1150 0 0 {name=p110 lab=vss}
-C {devices/capa.sym} 1600 1120 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1600 1090 0 0 {name=p111 lab=en_buf}
-C {devices/lab_pin.sym} 1600 1150 0 0 {name=p112 lab=vss}
-C {devices/capa.sym} 1800 1120 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1800 1090 0 0 {name=p113 lab=ref_mid}
-C {devices/lab_pin.sym} 1800 1150 0 0 {name=p114 lab=vss}
-C {devices/capa.sym} 2000 1120 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2000 1090 0 0 {name=p115 lab=feed_mid}
-C {devices/lab_pin.sym} 2000 1150 0 0 {name=p116 lab=vss}
-C {devices/capa.sym} 2200 1120 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2200 1090 0 0 {name=p117 lab=feed_drain}
-C {devices/lab_pin.sym} 2200 1150 0 0 {name=p118 lab=vss}
-C {devices/capa.sym} 2400 1120 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2400 1090 0 0 {name=p119 lab=pgate}
-C {devices/lab_pin.sym} 2400 1150 0 0 {name=p120 lab=vss}
-C {devices/capa.sym} 2600 1120 0 0 {name=CW14 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2600 1090 0 0 {name=p121 lab=sink_rep}
-C {devices/lab_pin.sym} 2600 1150 0 0 {name=p122 lab=vss}

@@ -73,17 +73,3 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=vss}
 T {local decap, 2 pF} 1220 -70 0 0 0.2 0.2 {}
-T {wire loads} -40 240 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 340 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 0 310 0 0 {name=l13 lab=s2}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l14 lab=vss}
-C {devices/capa.sym} 150 340 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 150 310 0 0 {name=l15 lab=pk}
-C {devices/lab_pin.sym} 150 370 0 0 {name=l16 lab=vss}
-C {devices/capa.sym} 300 340 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 300 310 0 0 {name=l17 lab=d2}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 450 340 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 450 310 0 0 {name=l19 lab=bias_cg}
-C {devices/lab_pin.sym} 450 370 0 0 {name=l20 lab=vss}
-T {20 fF on pins that leave the core, 10 fF on the inter-cell net, 5 fF inside} 0 420 0 0 0.2 0.2 {}

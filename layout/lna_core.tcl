@@ -428,13 +428,19 @@ foreach item $stubs {
 }
 foreach port $ports {
     lassign $port net side
-    lassign [dict get $span $net] left right
     if {$side eq "right"} {
-        dict set span $net [list $left $right_edge]
+        set xa [expr {$right_edge - 1.0}]
+        set xb $right_edge
     } else {
-        set xp [dict get $pin_x $net]
-        dict set span $net [list [expr {min($left, $xp - 1.2)}] [expr {max($right, $xp + 1.2)}]]
+        set xa [expr {[dict get $pin_x $net] - 1.2}]
+        set xb [expr {$xa + 2.4}]
     }
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] left right
+        set xa [expr {min($left, $xa)}]
+        set xb [expr {max($right, $xb)}]
+    }
+    dict set span $net [list $xa $xb]
 }
 dict for {net extent} $span {
     lassign [dict get $track $net] ya yb

@@ -18,7 +18,7 @@ The leaf cells are xschem schematics in `cells/`, the top level and the lumped c
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn yet), from `signoff sim signoff/kitwell.toml BENCH --corner CORNER` on this tree. The limits are the specification's. Rows that are not met are listed in `signoff/pending` with their reasons.
+Every figure below comes from the schematic, from `signoff sim signoff/kitwell.toml BENCH --corner CORNER` on this tree, because `signoff/kitwell.toml` does not simulate the drawn core yet. The limits are the specification's. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -33,6 +33,10 @@ Every figure below comes from the schematic (no layout has been drawn yet), from
 
 With 20 fixed-seed mismatch samples at tt (sp bench), S21 min ranges from 9.85 to 10.17 dB, so the mismatch row is met. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model. At tt the worst S21 is at 10.6 GHz, the worst S11 at 3.1 GHz, and the worst noise figure at 10.6 GHz, where M2 and M1 make the largest device shares of the output noise after the source (26 % and 11 %, printed by the noise bench).
 
+## Layout
+
+The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 402 x 120 um (48,093 um2), and `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match. Its row on the extracted core is not measured yet, and S21 on the extracted core is far below the schematic's (3.97 dB at tt, `doc/notes/extracted-core-gain.md`).
+
 ## Ports
 
 | port | direction | description |
@@ -46,13 +50,15 @@ With 20 fixed-seed mismatch samples at tt (sp bench), S21 min ranges from 9.85 t
 
 ## Using it
 
-The two commands below do all of the set-up on a fresh machine (the Python packages are installed with pip when missing):
+The commands below do all of the set-up on a fresh machine (the Python packages are installed with pip when missing):
 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the cells and runs every bench at the typical corner, then prints the table of figures; it exits non-zero while any row is missed at tt |
 | `make check` | runs the pytest suite of the reduction code, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
+| `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`, which judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, Magic, KLayout's Python module (found through `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`, which judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
