@@ -43,7 +43,8 @@ set bottom_row {
     mirror
 }
 
-# pmos master and copies, interdigitated by unit between two tied-off dummies
+# pmos master and copies, interdigitated by unit between two tied-off dummies:
+# name units drain, and the unit's parameters where they are not the default
 set mirror_unit {w 5 l 0.5 nf 4}
 set mirror {
     {MPM  4 pgate}
@@ -92,6 +93,7 @@ set stub 0.26
 # full-length stripe vias come too close to the gate bars (M2.b) on all but the narrowest fingers
 set plain {guard 1 conn_gates 1}
 set short_stripes {viasrc 80 viadrn 80}
+set no_vias {viasrc 0 viadrn 0}
 
 # drawing helpers
 proc q {value} {
@@ -162,6 +164,10 @@ proc mos_wires {inst boundary parameters nets wide} {
     set suffix [expr {$nf > 1 ? {0 1} : {{} {}}}]
     lassign [spot $inst/D[lindex $suffix 0]] first yc
     set pitch [expr {[lindex [spot $inst/S[lindex $suffix 1]] 0] - $first}]
+    if {$nf == 1 && $w < 1} {
+        narrow_wires $inst $boundary $nets $first $pitch $yc
+        return
+    }
     set half [expr {min(($w - 0.37) / 2.0, 0.4 * $w - 0.05)}]
     set band [expr {min(0.6, $half - 0.11)}]
     set drain_band [list [expr {$yc + $half - $band}] [expr {$yc + $half}]]
@@ -209,6 +215,32 @@ proc mos_wires {inst boundary parameters nets wide} {
     stub $gate $xt [expr {$yg - 0.16}] $stub up
 
     ring_tie $body [expr {$x0 - 0.2}] $y1
+}
+
+# single fingers under 1 um: the generator's stripe vias would sit 0.105 um from
+# the gate pads, so the stripes are taken up on Metal2 patches of our own instead
+proc narrow_wires {inst boundary nets first pitch yc} {
+    lassign $boundary x0 y0 x1 y1
+    lassign $nets drain gate source body
+    foreach net [list $drain $source] x [list $first [expr {$first + $pitch}]] side {-1 1} {
+        set xs [expr {$x + $side * 0.4}]
+        via 1 [expr {$x - 0.1}] [expr {$yc - 0.1}] [expr {$x + 0.1}] [expr {$yc + 0.1}]
+        rect metal2 [expr {min($x - $side * 0.15, $x + $side * 0.65)}] [expr {$yc - 0.1}] \
+            [expr {max($x - $side * 0.15, $x + $side * 0.65)}] [expr {$yc + 0.1}]
+        rect metal3 [expr {$xs - 0.1}] [expr {$yc - 0.16}] [expr {$xs + 0.1}] [expr {$yc + 0.6}]
+        via {2 3} [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+        stub $net $xs [expr {$yc - 0.16}] 0.2 up
+    }
+
+    lassign [spot $inst/G] xg yg
+    rect metal2 [expr {$xg - 0.255}] [expr {$y0 + 0.225}] [expr {$xg + 0.255}] [expr {$y0 + 0.515}]
+    rect metal2 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$y1 + 0.55}]
+    rect metal3 [expr {$xg - 0.13}] [expr {$y1 + 0.15}] [expr {$xg + 0.13}] [expr {$y1 + 0.75}]
+    via {2 3} [expr {$xg - 0.1}] [expr {$y1 + 0.2}] [expr {$xg + 0.1}] [expr {$y1 + 0.5}]
+    stub $gate $xg [expr {$y1 + 0.15}] 0.2 up
+
+    rect metal1 [expr {$x0 - 0.45}] [expr {$y1 - 0.08}] [expr {$x0 + 0.05}] [expr {$y1 + 0.42}]
+    ring_tie $body [expr {$x0 - 0.45}] $y1
 }
 
 # rppd: one tap on each end pad, the far one reached over the body
@@ -318,9 +350,10 @@ set channel_top $y
 set units {}
 set remaining {}
 foreach entry $mirror {
-    lassign $entry name count drain
+    lassign $entry name count drain parameters
     dict set remaining $name $count
     dict set mirror_drain $name $drain
+    dict set mirror_size $name [expr {[llength $parameters] ? $parameters : $mirror_unit}]
 }
 set dummy {vdd vdd vdd vdd}
 lappend units [list MPD0 pmos 1 $mirror_unit $dummy]
@@ -330,7 +363,7 @@ while {[llength [dict filter $remaining value {[1-9]*}]]} {
         set name [lindex $entry 0]
         if {[dict get $remaining $name] > 0} {
             dict incr remaining $name -1
-            lappend units [list ${name}_$index pmos 1 $mirror_unit \
+            lappend units [list ${name}_$index pmos 1 [dict get $mirror_size $name] \
                 [list [dict get $mirror_drain $name] pgate vdd vdd]]
             incr index
         }
@@ -382,6 +415,8 @@ foreach entry $row {
         set x [expr {$x + $margin}]
         if {$gen in {nmos pmos} && [dict get $parameters w] >= 2} {
             lappend extra {*}$short_stripes
+        } elseif {$gen in {nmos pmos} && [dict get $parameters w] < 1} {
+            lappend extra {*}$no_vias
         }
         lassign [place $cell $inst $x 0 [concat $extra $parameters]] bx0 by0 bx1 by1
         set height [expr {$by1 - $by0 - 0.92}]

@@ -1,6 +1,6 @@
 # Gain of the extracted core
 
-On the extracted core, S21 at tt falls from 9.06 dB (schematic) to 3.97 dB, both at 10.6 GHz. The transistors are not the cause. With every capacitor of the extraction taken out, the same netlist gives 11.02 dB, which we take to come from the RF model finger by finger (pre_layout=0) against the schematic's instances of four fingers; that difference was not looked into further. The loss comes from 40 to 150 fF on each node of the signal path, where the schematic had carried 5 to 20 fF of estimated wire load.
+On the extracted core, S21 at tt falls from 9.06 dB (schematic) to 3.97 dB, both at 10.6 GHz. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 11.03 dB. We take that rise to come from the RF model finger by finger (pre_layout=0) against the schematic's instances of four fingers, but did not look into it further. The loss comes from the extracted capacitance, up to 150 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
 
 ## What was run
 
@@ -9,22 +9,24 @@ The figures come from `signoff sim CONFIG sp --corner tt --samples 0 -j 1`, wher
 | extracted netlist | S21 min (dB) | S11 max (dB) |
 |---|---|---|
 | as extracted | 3.97 | -3.30 |
-| without any wiring capacitance | 11.02 | -3.03 |
-| without the capacitance on d1 | +1.1 | |
-| without the capacitance on g1 | +2.1 | |
-| without the capacitance on s1 | +0.5 | |
-| without the capacitance on d2, s2 and pk | +2.7 | |
-| without the capacitance on sb, gb and rfout | +3.9 | |
-
-The node shares were taken on the first drawing with M1 as four cells of 28 fingers (3.73 dB as extracted), so they are given as gains over that figure.
+| without any capacitance from the extraction | 11.03 | -3.03 |
+| without the capacitance on d1 | 5.03 | -2.92 |
+| without the capacitance on g1 | 5.95 | -3.06 |
+| without the capacitance on s1 | 4.41 | -3.26 |
+| without the capacitance on g_in | 4.19 | -3.29 |
+| without the capacitance on d2, s2 and pk | 6.57 | -3.34 |
+| without the capacitance on sb, gb and rfout | 7.86 | -3.31 |
 
 ## Cause
 
-Most of the capacitance is in the devices as the kit draws them and in the capacitor plates, not in the channel:
-- a 28-finger RF cell from the generator, extracted alone, has 12.7 fF from its gate ring to the substrate and 15 fF between its drain and source stripes, so M1 as four such cells put about 50 fF on g1 and 60 fF between d1 and s1;
-- a MIM bottom plate, extracted alone, has 9.5 fF per 1000 um2 to the substrate, which comes to about 33 fF on g1 from Cin, 19 fF on rfout from Cout and 12 fF on gb from Cc, the nets on the second (bottom) pin in the schematic.
+Most of the capacitance is in the devices as the kit draws them and in the capacitor plates, not in the channel. We extracted the core once more with every device and its own straps but without the channel, trunks and stubs (Magic on a copy of the script under build/), and summed the capacitance on each terminal:
+- each 56-finger cell of M1 has 39.5 fF on its gate, 44.9 fF on its drain and 43.8 fF on its source, so M1 alone puts 79 fF on g1 and 90 fF on d1, against 139 fF and 111 fF on the whole extracted core;
+- M2 has 16.0 fF on its gate and 16.4 fF on its drain, Mb 21.1 fF on its gate and 22.0 fF on its source;
+- a MIM bottom plate has 9.5 fF per 1000 um2 to the substrate (one 29.5 um square extracted alone), which comes to about 33 fF on g1 from Cin, 19 fF on rfout from Cout and 12 fF on gb from Cc, the nets on the second (bottom) pin in the schematic.
 
 Our first drawing made it worse by tapping every finger of the RF transistors. The drain and source stubs then ran side by side on Metal4 up to their trunks, and d1 to s1 came to 256 fF, d2 to s2 70 fF and vdd to sb 169 fF. S21 was -1.53 dB. We changed the RF transistors to one 1 um stub per terminal and cell, which gave 3.69 dB, then ordered the trunks so that a quiet line sits between RF nets (3.73 dB) and drew M1 as two cells of 56 fingers instead of four of 28, which shortens the gate rings (3.97 dB).
+
+The other benches were run the same way at tt on the extracted core. The noise deck without its per-device shares gives a noise figure of 6.84 dB at 10.6 GHz (the specification's limit is 6 dB), and `benches/wake.sp`, which needs no change, gives a wake-up of 28.6 ns.
 
 ## Open
 
