@@ -26,7 +26,17 @@ Most of the capacitance is in the devices as the kit draws them and in the capac
 
 Our first drawing made it worse by tapping every finger of the RF transistors. The drain and source stubs then ran side by side on Metal4 up to their trunks, and d1 to s1 came to 256 fF, d2 to s2 70 fF and vdd to sb 169 fF. S21 was -1.53 dB. We changed the RF transistors to one 1 um stub per terminal and cell, which gave 3.69 dB, then ordered the trunks so that a quiet line sits between RF nets (3.73 dB) and drew M1 as two cells of 56 fingers instead of four of 28, which shortens the gate rings (3.97 dB).
 
-The other benches were run the same way at tt on the extracted core. The noise deck without its per-device shares gives a noise figure of 6.84 dB at 10.6 GHz (the specification's limit is 6 dB), and `benches/wake.sp`, which needs no change, gives a wake-up of 28.6 ns.
+At the five corners, with the same copies:
+
+| corner | S21 min (dB) | S11 max (dB) | k min | abs(delta) max |
+|---|---|---|---|---|
+| tt | 3.97 | -3.30 | 55.4 | 0.75 |
+| ss_hot | 0.99 | -2.71 | 67.5 | 0.69 |
+| ss_cold | 2.96 | -3.21 | 63.6 | 0.72 |
+| ff_cold | 5.79 | -3.89 | 49.8 | 0.79 |
+| ff_hot | 4.02 | -3.37 | 53.5 | 0.78 |
+
+The other benches were run the same way at tt on the extracted core. The noise deck without its per-device shares gives a noise figure of 6.84 dB at 10.6 GHz (the specification's limit is 6 dB), and `benches/wake.sp`, which needs no change, gives a wake-up of 28.6 ns. The supply bench did not finish within signoff's 30 minutes on the extracted core, against about 6.5 minutes on the schematic, so that bench's run time needs a look before `signoff/kitwell.toml` can simulate the drawn core.
 
 ## Open
 
