@@ -53,9 +53,10 @@ set mirror {
     {MPSK 4 sink_rep}
 }
 
-# top row, left to right: name side nets (top plate, bottom plate)
+# top row, left to right: name side nets (top plate, bottom plate), and where
+# the plate taps sit when not both at the left (apart: top left, bottom right)
 set top_row {
-    {Cin    59    {g_in g1}}
+    {Cin    59    {g_in g1}          apart}
     {C01    23.4  {d1 s2}}
     {Cg2    25.8  {bias_cg vss}}
     {Cc     35.4  {d2 gb}}
@@ -289,15 +290,15 @@ proc iso_wires {boundary} {
 }
 
 # capacitor plates: bottom plate tab on Metal5, top plate tab on TopMetal1
-proc cap_wires {x0 y0 nets} {
+proc cap_wires {x0 y0 x1 nets tabs} {
     global wide_stub
     lassign $nets top bottom
-    set xb [expr {$x0 + 2.0}]
+    set xb [expr {$tabs eq "left" ? $x0 + 2.0 : $x1 - 2.0}]
     rect metal5 [expr {$xb - 0.5}] [expr {$y0 - 4.1}] [expr {$xb + 0.5}] [expr {$y0 + 0.05}]
     via {2 3 4} [expr {$xb - 0.5}] [expr {$y0 - 4.1}] [expr {$xb + 0.5}] [expr {$y0 - 3.1}]
     stub $bottom $xb [expr {$y0 - 3.1}] $wide_stub down
 
-    set xt [expr {$x0 + 5.0}]
+    set xt [expr {$tabs eq "right" ? $x1 - 5.0 : $x0 + 5.0}]
     rect metal6 [expr {$xt - 1.0}] [expr {$y0 - 3.1}] [expr {$xt + 1.0}] [expr {$y0 + 1.5}]
     rect metal5 [expr {$xt - 0.6}] [expr {$y0 - 4.2}] [expr {$xt + 0.6}] [expr {$y0 - 1.8}]
     via 5 [expr {$xt - 0.31}] [expr {$y0 - 2.61}] [expr {$xt + 0.31}] [expr {$y0 - 1.99}]
@@ -306,7 +307,7 @@ proc cap_wires {x0 y0 nets} {
 }
 
 # a side over 30 um is split into abutting squares that share both plates
-proc capacitor {name x0 y0 side nets} {
+proc capacitor {name x0 y0 side nets tabs} {
     set count [expr {int(ceil($side / 30.0))}]
     set unit [expr {floor(100.0 * $side / $count) / 100.0}]
     set pitch [expr {$unit + 1.2}]
@@ -321,7 +322,7 @@ proc capacitor {name x0 y0 side nets} {
         rect metal5 $x0 $y0 $x1 $y1
         rect metal6 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x1 - 0.8}] [expr {$y1 - 0.8}]
     }
-    cap_wires $x0 $y0 $nets
+    cap_wires $x0 $y0 $x1 $nets $tabs
     return $x1
 }
 
@@ -442,8 +443,11 @@ set right_edge $x
 set cap_y [expr {$channel_top + $cap_drop}]
 set x $cap_gap
 foreach entry $top_row {
-    lassign $entry name side nets
-    set x [expr {[capacitor $name $x $cap_y $side $nets] + $cap_gap}]
+    lassign $entry name side nets tabs
+    if {$tabs eq ""} {
+        set tabs left
+    }
+    set x [expr {[capacitor $name $x $cap_y $side $nets $tabs] + $cap_gap}]
 }
 set right_edge [expr {max($right_edge, $x) + 2.0}]
 
