@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png sim test signoff check clean
+.PHONY: setup netlist layout layout-png sim test signoff check crossings clean
 
 setup:
 	@for tool in ngspice xschem signoff; do \
@@ -68,6 +68,10 @@ signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# outside CI: every bench at the crossings of the specified ranges, into doc/crossings.md
+crossings: netlist
+	$(PYTHON) tools/crossings.py --jobs 2
 
 clean:
 	rm -rf build

@@ -12,9 +12,9 @@ C {devices/ipin.sym} -360 40 0 0 {name=p_bias_cs lab=bias_cs}
 C {devices/iopin.sym} -360 80 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -360 120 0 0 {name=p_vss lab=vss}
 T {Miller input stage} -40 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[1:28]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[1:9]
 l=0.13u
-w=8u
+w=16u
 ng=4
 m=1
 rfmode=1
@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 28 RF devices of 4 x 2u fingers, 7.8 mA.
-Repeated so that the RF model's gate network
-is per device. The width sets the match with Lg} 40 -70 0 0 0.2 0.2 {}
+T {M1: 9 RF devices of 4 x 4u fingers, 9.2 mA.
+Repeated so that the RF model's gate network is per
+device. 4u fingers carry less fixed capacitance per um} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
-w=8e-6
-l=1.9e-6
+w=9.8e-6
+l=2.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -39,9 +39,9 @@ m=1
 }
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1}
-T {RL1 70 Ohm: 0.55 V drop at 7.8 mA
-leaves M1 headroom at 1.08 V. 8u wide
-for under 1.2 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
+T {RL1 73 Ohm: 0.67 V drop at 9.2 mA leaves
+M1 160 mV of margin at ss_hot. 9.8u wide
+for 1.07 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb1
 w=1e-6
 l=4.35e-6
@@ -76,3 +76,75 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=vss}
 T {local decap, 2 pF} 1220 -70 0 0 0.2 0.2 {}
+T {fast charge of g1} 1500 -180 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -360 160 0 0 {name=p_charge lab=charge}
+C {devices/ipin.sym} -360 200 0 0 {name=p_charge_n lab=charge_n}
+C {devices/ipin.sym} -360 240 0 0 {name=p_boost lab=boost}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MTGN
+l=0.13u
+w=1u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=qMTGNt lab=g1}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=qMTGNb lab=bias_cs}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=qMTGNg lab=charge}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=qMTGNu lab=vss}
+T {passes g1 below 0.4 V at ss_cold} 1630 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 160 0 0 {name=MTGP
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=qMTGPt lab=bias_cs}
+C {devices/lab_pin.sym} 1520 190 0 1 {name=qMTGPb lab=g1}
+C {devices/lab_pin.sym} 1480 160 0 0 {name=qMTGPg lab=charge_n}
+C {devices/lab_pin.sym} 1520 160 0 1 {name=qMTGPu lab=bias_cs}
+T {body on bias_cs in its own n-well, passes g1 above 0.55 V} 1630 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 320 0 0 {name=MPBS
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 290 0 1 {name=qMPBSt lab=boost}
+C {devices/lab_pin.sym} 1520 350 0 1 {name=qMPBSb lab=g1}
+C {devices/lab_pin.sym} 1480 320 0 0 {name=qMPBSg lab=charge_n}
+C {devices/lab_pin.sym} 1520 320 0 1 {name=qMPBSu lab=vdd}
+T {small on g1, MPB keeps about 0.2 V} 1630 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=MNB
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 450 0 1 {name=qMNBt lab=g1}
+C {devices/lab_pin.sym} 1520 510 0 1 {name=qMNBb lab=boost_tail}
+C {devices/lab_pin.sym} 1480 480 0 0 {name=qMNBg lab=g1}
+C {devices/lab_pin.sym} 1520 480 0 1 {name=qMNBu lab=vss}
+T {one of the two 4 um fingers of MRCS, at its density} 1630 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MNBS
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 610 0 1 {name=qMNBSt lab=boost_tail}
+C {devices/lab_pin.sym} 1520 670 0 1 {name=qMNBSb lab=vss}
+C {devices/lab_pin.sym} 1480 640 0 0 {name=qMNBSg lab=charge}
+C {devices/lab_pin.sym} 1520 640 0 1 {name=qMNBSu lab=vss}
+T {under 10 mV at the boost current} 1630 630 0 0 0.2 0.2 {}
+T {During the pulse g1 is a second replica. MPB feeds 0.29 mA through MPBS into MNB,
+so g1 charges at up to 0.8 mA with bias_cs and cannot overshoot.
+Each switch drain sits on g1 with its small inner diffusion.} 1500 760 0 0 0.2 0.2 {}

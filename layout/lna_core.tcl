@@ -10,62 +10,88 @@ load lna_core -silent
 set bottom_row {
     {pin_g_in  gap    1 {width 6}                     {g_in}}
     {pin_s1    gap    1 {width 6}                     {s1}}
-    {M1        rfnmos 2 {w 2 l 0.13 nf 56}            {d1 g1 s1 vss}                wide}
-    {MRCS      nmos   1 {w 2 l 0.13 nf 7}             {bias_cs bias_cs vss vss}}
+    {M1        rfnmos 2 {w 4 l 0.13 nf 18}            {d1 g1 s1 vss}                wide}
+    {MRCS      nmos   1 {w 4 l 0.13 nf 2}             {bias_cs bias_cs vss vss}}
+    {MNB       nmos   1 {w 4 l 0.13 nf 1}             {g1 g1 boost_tail vss}}
+    {MNBS      nmos   1 {w 5 l 0.13 nf 4}             {boost_tail charge vss vss}}
+    {MTGN      nmos   2 {w 0.5 l 0.13 nf 1}           {g1 charge bias_cs vss}}
     {MDCS      nmos   1 {w 2 l 0.13 nf 1}             {bias_cs en_n vss vss}}
     {Rb1       rppd   1 {w 1 l 4.35}                  {bias_cs g1 vss}}
-    {RL1       rppd   1 {w 8 l 1.9}                   {vdd d1 vss}}
-    {M2        rfnmos 1 {w 2 l 0.14 nf 20}            {d2 bias_cg s2 vss}           wide}
-    {MRCG      nmos   1 {w 2 l 0.14 nf 2}             {bias_cg bias_cg vss vss}}
+    {MTGP      pmos   1 {w 1 l 0.13 nf 2}             {g1 charge_n bias_cs bias_cs}}
+    {MPBS      pmos   1 {w 4 l 0.13 nf 2}             {g1 charge_n boost vdd}}
+    {RL1       rppd   1 {w 9.8 l 2.5}                 {vdd d1 vss}}
+    {M2        rfnmos 1 {w 2 l 0.13 nf 28}            {d2 bias_cg s2 vss}           wide}
+    {MRCG      nmos   1 {w 2 l 0.13 nf 2}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
     {pin_s2    gap    1 {width 6}                     {s2}}
-    {RL2       rppd   1 {w 4 l 1.65}                  {pk d2 vss}}
+    {RL2       rppd   1 {w 5 l 2.33}                  {pk d2 vss}}
     {pin_pk    gap    1 {width 6}                     {pk}}
     {Rgb       rppd   1 {w 1 l 19}                    {bias_sf gb vss}}
-    {Mb        isonmos 1 {w 2 l 0.13 nf 28}           {vdd gb sb sb}                wide}
-    {Mi        nmos   1 {w 2 l 0.13 nf 17}            {sb bias_sf_sink vss vss}}
-    {MRSK      nmos   1 {w 2 l 0.13 nf 1}             {sink_rep sink_rep vss vss}}
+    {MSW       pmos   1 {w 1 l 0.13 nf 2}             {gb charge_sf_n bias_sf vdd}}
+    {Mb        isonmos 1 {w 4 l 0.13 nf 16}           {vdd gb sb sb}                wide}
+    {Mi        nmos   1 {w 2 l 0.13 nf 34}            {sb bias_sf_sink vss vss}}
+    {MRSK      nmos   1 {w 2 l 0.13 nf 2}             {sink_rep sink_rep vss vss}}
+    {MSB       nmos   1 {w 1 l 0.13 nf 1}             {sb en_n vss vss}}
     {pin_rfout gap    1 {width 6}                     {rfout}}
     {MDSK      nmos   1 {w 2 l 0.13 nf 1}             {bias_sf_sink en_n vss vss}}
     {RSK       rppd   1 {w 1 l 3.6}                   {sink_rep bias_sf_sink vss}}
     {MSFN      nmos   1 {w 2 l 0.13 nf 1}             {bias_sf en_n vss vss}}
-    {MFDSW     nmos   1 {w 2 l 0.13 nf 12}            {pgate en_buf feed_drain vss}}
+    {MFDSW     nmos   1 {w 2 l 0.13 nf 48}            {pgate en_buf feed_drain vss}}
     {MFD2      nmos   1 {w 4 l 0.5 nf 16}             {feed_drain iref feed_mid vss}}
     {MFD1      nmos   1 {w 2 l 0.5 nf 8}              {feed_mid iref vss vss}}
     {MREF2     nmos   1 {w 4 l 0.5 nf 4}              {iref iref ref_mid vss}}
     {MREF1     nmos   1 {w 2 l 0.5 nf 2}              {ref_mid iref vss vss}}
     {MEN1N     nmos   1 {w 2 l 0.13 nf 1}             {en_n en vss vss}}
     {MEN2N     nmos   1 {w 1 l 0.13 nf 1}             {en_buf en_n vss vss}}
+    {MTD       nmos   1 {w 4 l 0.13 nf 1}             {timer en_n vss vss}}
+    {MFC1N     nmos   1 {w 0.5 l 0.13 nf 1}           {pulse_a timer vss vss}}
+    {MFC2N     nmos   1 {w 0.5 l 0.13 nf 1}           {pulse_b pulse_a vss vss}}
+    {MFC3N     nmos   1 {w 1 l 0.13 nf 1}             {pulse_c pulse_b vss vss}}
+    {MFC4N     nmos   1 {w 2 l 0.13 nf 1}             {charge_n pulse_c vss vss}}
+    {MFC5N     nmos   1 {w 4 l 0.13 nf 1}             {charge charge_n vss vss}}
+    {MFC6N     nmos   1 {w 1 l 0.13 nf 1}             {charge_sf_n pulse_c vss vss}}
     {MEN1P     pmos   1 {w 4 l 0.13 nf 1}             {en_n en vdd vdd}}
     {MEN2P     pmos   1 {w 2 l 0.13 nf 1}             {en_buf en_n vdd vdd}}
     {MPU       pmos   1 {w 2 l 0.13 nf 1}             {pgate en_buf vdd vdd}}
     {MSFP      pmos   1 {w 5 l 0.13 nf 4}             {bias_sf en_n vdd vdd}}
+    {MFC1P     pmos   1 {w 1 l 0.13 nf 1}             {pulse_a timer vdd vdd}}
+    {MFC2P     pmos   1 {w 1 l 0.13 nf 1}             {pulse_b pulse_a vdd vdd}}
+    {MFC3P     pmos   1 {w 2 l 0.13 nf 1}             {pulse_c pulse_b vdd vdd}}
+    {MFC4P     pmos   1 {w 4 l 0.13 nf 1}             {charge_n pulse_c vdd vdd}}
+    {MFC5P     pmos   1 {w 8 l 0.13 nf 1}             {charge charge_n vdd vdd}}
+    {MFC6P     pmos   1 {w 2 l 0.13 nf 1}             {charge_sf_n pulse_c vdd vdd}}
     mirror
 }
 
 # pmos master and copies, interdigitated by unit between two tied-off dummies:
 # name units drain, and the unit's parameters where they are not the default
-set mirror_unit {w 5 l 0.5 nf 4}
+set mirror_unit {w 5 l 0.3 nf 8}
 set mirror {
-    {MPM  4 pgate}
-    {MPCS 5 bias_cs}
-    {MPCG 4 bias_cg}
-    {MPSK 4 sink_rep}
+    {MPM   4 pgate}
+    {MPCS  5 bias_cs}
+    {MPCG  3 bias_cg}
+    {MPSK  3 sink_rep}
+    {MPB   2 boost}
+    {MPCS4 1 bias_cs  {w 5 l 0.3 nf 4}}
+    {MPCG5 1 bias_cg  {w 5 l 0.3 nf 5}}
+    {MPB6  1 boost    {w 5 l 0.3 nf 6}}
+    {MPT   1 timer    {w 5 l 0.3 nf 2}}
 }
 
 # top row, left to right: name side nets (top plate, bottom plate), and where
 # the plate taps sit when not both at the left (apart: top left, bottom right)
 set top_row {
     {Cin    59    {g_in g1}          apart}
-    {C01    23.4  {d1 s2}}
+    {C01    40    {d1 s2}}
     {Cg2    25.8  {bias_cg vss}}
     {Cc     35.4  {d2 gb}}
-    {Cout   44.7  {sb rfout}}
+    {Cout   60    {sb rfout}}
     {CCS    36.45 {bias_cs vss}}
     {Cdec1  36.5  {vdd vss}}
     {Cdec2  36.5  {vdd vss}}
     {Cdec3  36.5  {vdd vss}}
     {CSK    18.2  {bias_sf_sink vss}}
+    {CT     17    {timer vss}}
 }
 
 # channel trunks from the bottom up: net width
@@ -73,7 +99,9 @@ set trunks {
     {vss 2.0} {s1 2.0} {bias_cs 0.3} {d1 1.0} {en_n 0.3} {g1 0.6} {bias_cg 0.3}
     {s2 1.0} {iref 0.3} {d2 1.0} {feed_mid 0.3} {pk 1.0} {ref_mid 0.3} {gb 0.6}
     {feed_drain 0.3} {sb 1.0} {en_buf 0.3} {rfout 1.0} {bias_sf 0.3}
-    {bias_sf_sink 0.3} {sink_rep 0.3} {pgate 0.3} {en 0.3} {g_in 1.0} {vdd 2.0}
+    {bias_sf_sink 0.3} {sink_rep 0.3} {pgate 0.3} {en 0.3}
+    {charge 0.3} {charge_n 0.3} {charge_sf_n 0.3} {boost 0.3} {boost_tail 0.3}
+    {timer 0.3} {pulse_a 0.3} {pulse_b 0.3} {pulse_c 0.3} {g_in 1.0} {vdd 2.0}
 }
 
 # ports in schematic order, and where each ends
