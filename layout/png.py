@@ -1,4 +1,4 @@
-# Renders the drawn core to a PNG for the documentation; the output is a generated file
+# Renders the drawn core to doc/layout.png, a generated file (make layout-png)
 import sys
 
 import klayout.db as db
