@@ -27,7 +27,7 @@ At the five corners, with the same copies:
 | ff_cold | 10.30 | -1.25 | 24.5 | 0.64 |
 | ff_hot | 8.43 | -1.11 | 26.6 | 0.62 |
 
-The noise figure on the extracted core is 3.87 dB at tt and 10.6 GHz (3.34 dB on the schematic). The supply bench did not finish within signoff's 30 minutes on the extracted core of the previous sizes, against about 6.5 minutes on the schematic, so its run time needs a look before `signoff/kitwell.toml` can simulate the drawn core.
+The noise figure on the extracted core is 3.87 dB at tt and 10.6 GHz (3.34 dB on the schematic), and `benches/wake.sp`, which runs on the extracted netlist as it is, gives a wake-up of 16.7 ns at tt after about 14 minutes of simulation. The supply bench did not finish within signoff's 30 minutes on the extracted core of the previous sizes, against about 6.5 minutes on the schematic, so its run time needs a look before `signoff/kitwell.toml` can simulate the drawn core.
 
 ## Cause
 
