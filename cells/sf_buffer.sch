@@ -86,20 +86,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l16 lab=vss}
 T {local decap, 2 pF} 1520 -70 0 0 0.2 0.2 {}
-T {wire loads} -40 240 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 340 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 0 310 0 0 {name=l17 lab=rfout}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 150 340 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 150 310 0 0 {name=l19 lab=gb}
-C {devices/lab_pin.sym} 150 370 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 300 340 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 300 310 0 0 {name=l21 lab=sb}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 450 340 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 450 310 0 0 {name=l23 lab=bias_sf}
-C {devices/lab_pin.sym} 450 370 0 0 {name=l24 lab=vss}
-T {20 fF on pins that leave the core, 10 fF on the inter-cell net, 5 fF inside} 0 420 0 0 0.2 0.2 {}
 T {fast charge of gb and sb pull-down} 1800 -180 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -360 160 0 0 {name=p_charge_sf_n lab=charge_sf_n}
 C {devices/ipin.sym} -360 200 0 0 {name=p_en_n lab=en_n}
@@ -129,6 +115,3 @@ C {devices/lab_pin.sym} 1820 190 0 1 {name=qMSBb lab=vss}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=qMSBg lab=en_n}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=qMSBu lab=vss}
 T {holds sb at vss in power-down} 1930 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 340 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 600 310 0 0 {name=qCW5t lab=en_n}
-C {devices/lab_pin.sym} 600 370 0 0 {name=qCW5b lab=vss}
