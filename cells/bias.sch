@@ -340,49 +340,6 @@ C {devices/lab_pin.sym} 2820 670 0 1 {name=p92 lab=vss}
 C {devices/lab_pin.sym} 2780 640 0 0 {name=p93 lab=en_n}
 C {devices/lab_pin.sym} 2820 640 0 1 {name=p94 lab=vss}
 T {pull-down, 3 ns to vss} 2930 630 0 0 0.2 0.2 {}
-T {wire loads} -40 1040 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1120 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1090 0 0 {name=p95 lab=vdd}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=p96 lab=vss}
-C {devices/capa.sym} 200 1120 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 200 1090 0 0 {name=p97 lab=en}
-C {devices/lab_pin.sym} 200 1150 0 0 {name=p98 lab=vss}
-C {devices/capa.sym} 400 1120 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 400 1090 0 0 {name=p99 lab=iref}
-C {devices/lab_pin.sym} 400 1150 0 0 {name=p100 lab=vss}
-C {devices/capa.sym} 600 1120 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 600 1090 0 0 {name=p101 lab=bias_cs}
-C {devices/lab_pin.sym} 600 1150 0 0 {name=p102 lab=vss}
-C {devices/capa.sym} 800 1120 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 800 1090 0 0 {name=p103 lab=bias_cg}
-C {devices/lab_pin.sym} 800 1150 0 0 {name=p104 lab=vss}
-C {devices/capa.sym} 1000 1120 0 0 {name=CW6 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 1090 0 0 {name=p105 lab=bias_sf}
-C {devices/lab_pin.sym} 1000 1150 0 0 {name=p106 lab=vss}
-C {devices/capa.sym} 1200 1120 0 0 {name=CW7 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 1090 0 0 {name=p107 lab=bias_sf_sink}
-C {devices/lab_pin.sym} 1200 1150 0 0 {name=p108 lab=vss}
-C {devices/capa.sym} 1400 1120 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1400 1090 0 0 {name=p109 lab=en_n}
-C {devices/lab_pin.sym} 1400 1150 0 0 {name=p110 lab=vss}
-C {devices/capa.sym} 1600 1120 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1600 1090 0 0 {name=p111 lab=en_buf}
-C {devices/lab_pin.sym} 1600 1150 0 0 {name=p112 lab=vss}
-C {devices/capa.sym} 1800 1120 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1800 1090 0 0 {name=p113 lab=ref_mid}
-C {devices/lab_pin.sym} 1800 1150 0 0 {name=p114 lab=vss}
-C {devices/capa.sym} 2000 1120 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2000 1090 0 0 {name=p115 lab=feed_mid}
-C {devices/lab_pin.sym} 2000 1150 0 0 {name=p116 lab=vss}
-C {devices/capa.sym} 2200 1120 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2200 1090 0 0 {name=p117 lab=feed_drain}
-C {devices/lab_pin.sym} 2200 1150 0 0 {name=p118 lab=vss}
-C {devices/capa.sym} 2400 1120 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2400 1090 0 0 {name=p119 lab=pgate}
-C {devices/lab_pin.sym} 2400 1150 0 0 {name=p120 lab=vss}
-C {devices/capa.sym} 2600 1120 0 0 {name=CW14 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2600 1090 0 0 {name=p121 lab=sink_rep}
-C {devices/lab_pin.sym} 2600 1150 0 0 {name=p122 lab=vss}
 T {fast-charge pulse} 3500 -180 0 0 0.3 0.3 {}
 C {devices/opin.sym} -560 240 0 0 {name=p_charge lab=charge}
 C {devices/opin.sym} -560 280 0 0 {name=p_charge_n lab=charge_n}
@@ -589,28 +546,3 @@ C {devices/lab_pin.sym} 5720 30 0 1 {name=qMPBb lab=boost}
 C {devices/lab_pin.sym} 5680 0 0 0 {name=qMPBg lab=pgate}
 C {devices/lab_pin.sym} 5720 0 0 1 {name=qMPBu lab=vdd}
 T {half of MPCS, 0.275 mA into g1 during the pulse} 5830 -10 0 0 0.2 0.2 {}
-T {wire loads, fast charge} 3500 1040 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3500 1120 0 0 {name=CW15 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 3500 1090 0 0 {name=qCW15t lab=timer}
-C {devices/lab_pin.sym} 3500 1150 0 0 {name=qCW15b lab=vss}
-C {devices/capa.sym} 3700 1120 0 0 {name=CW16 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 3700 1090 0 0 {name=qCW16t lab=pulse_a}
-C {devices/lab_pin.sym} 3700 1150 0 0 {name=qCW16b lab=vss}
-C {devices/capa.sym} 3900 1120 0 0 {name=CW17 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 3900 1090 0 0 {name=qCW17t lab=pulse_b}
-C {devices/lab_pin.sym} 3900 1150 0 0 {name=qCW17b lab=vss}
-C {devices/capa.sym} 4100 1120 0 0 {name=CW18 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 4100 1090 0 0 {name=qCW18t lab=pulse_c}
-C {devices/lab_pin.sym} 4100 1150 0 0 {name=qCW18b lab=vss}
-C {devices/capa.sym} 4300 1120 0 0 {name=CW19 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 4300 1090 0 0 {name=qCW19t lab=charge}
-C {devices/lab_pin.sym} 4300 1150 0 0 {name=qCW19b lab=vss}
-C {devices/capa.sym} 4500 1120 0 0 {name=CW20 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 4500 1090 0 0 {name=qCW20t lab=charge_n}
-C {devices/lab_pin.sym} 4500 1150 0 0 {name=qCW20b lab=vss}
-C {devices/capa.sym} 4700 1120 0 0 {name=CW21 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 4700 1090 0 0 {name=qCW21t lab=charge_sf_n}
-C {devices/lab_pin.sym} 4700 1150 0 0 {name=qCW21b lab=vss}
-C {devices/capa.sym} 4900 1120 0 0 {name=CW22 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 4900 1090 0 0 {name=qCW22t lab=boost}
-C {devices/lab_pin.sym} 4900 1150 0 0 {name=qCW22b lab=vss}
