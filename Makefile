@@ -13,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: setup netlist layout layout-png sim test signoff check crossings margins results clean
 
 setup:
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@$(PYTHON) -c 'import numpy, scipy, skrf, pytest' 2>/dev/null || \
@@ -34,7 +34,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym | setup
 build/netlist/lna_core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym)
 
 # every bench runs even after a miss; the exit status is that of the worst bench
-sim: netlist
+sim: netlist layout
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/kitwell.toml $$bench --corner tt || status=1; \
@@ -70,7 +70,7 @@ signoff: netlist layout
 check: test signoff
 
 # outside CI: every bench at the crossings of the specified ranges, into doc/crossings.md
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) tools/crossings.py --jobs 2
 
 # outside CI: device margins and noise shares, which only the schematic can probe
@@ -78,7 +78,7 @@ margins: netlist
 	$(PYTHON) tools/margins.py
 
 # after signoff run: every row at every corner, schematic and extracted, into doc/results.md
-results: netlist
+results: netlist layout
 	$(PYTHON) tools/results.py
 
 clean:

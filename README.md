@@ -18,24 +18,24 @@ The leaf cells are xschem schematics in `cells/`, the top level and the lumped c
 
 ## Results
 
-Every figure below comes from the schematic, from `signoff sim signoff/kitwell.toml BENCH --corner CORNER` on this tree, because `signoff/kitwell.toml` does not simulate the drawn core yet. They were taken while the leaf schematics still carried their estimated wire loads, which left them when the core was drawn, so the schematic now reads higher (S21 of 13.05 dB at tt). The limits are the specification's. Rows that are not met are listed in `signoff/pending` with their reasons.
+The limits are the specification's, and every row that is not met is listed in `signoff/pending` with its reason. The extracted figures come from `signoff sim signoff/kitwell.toml BENCH --corner CORNER --samples 0` on the drawn core (capacitance only, the configuration that CI signs off), and the schematic figures from the same command with `--schematic` (no wire loads). `make results` writes every row at every corner from the last `signoff run` into doc/results.md.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| S21 min over the band (dB) | at least 9 | 9.76 | 7.10 | 8.88 | 11.30 | 9.72 | unmet at ss_hot and ss_cold |
-| S11 max over the band (dB) | at most -6 | -3.23 | -2.59 | -3.12 | -3.86 | -3.31 | unmet at every corner |
-| noise figure max over the band (dB) | at most 6 | 4.77 | 5.95 | 4.05 | 3.79 | 5.49 | met |
-| Rollett k min, 0.5 to 20 GHz | above 1 | 38.9 | 47.4 | 45.4 | 35.4 | 37.6 | met |
-| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.75 | 0.70 | 0.72 | 0.79 | 0.78 | met |
-| wake-up (ns) | at most 40 | 13.6 | 14.7 | 15.7 | 12.7 | 12.4 | met |
-| power-down current (uA) | at most 10, at ff_hot | 0.019 | 0.027 | 0.0033 | 0.014 | 0.98 | met |
-| active power (mW) | at most 24, at tt | 21.8 | 16.7 | 16.4 | 26.4 | 27.1 | met |
+| row | limit | extracted tt | extracted worst | schematic tt | schematic worst | status |
+|---|---|---|---|---|---|---|
+| S21 min over the band (dB) | at least 9 | 8.27 | 5.35 (ss_hot) | 13.05 | 10.71 (ss_hot) | unmet on the extracted core |
+| S11 max over the band (dB) | at most -6 | -1.00 | -0.80 (ss_hot) | -1.11 | -0.86 (ss_hot) | unmet |
+| noise figure max over the band (dB) | at most 6 | 3.87 | 5.34 (ss_hot) | 3.34 | 4.37 (ss_hot) | met |
+| Rollett k min, 0.5 to 20 GHz | above 1 | 26.7 | 24.5 (ff_cold) | 22.3 | 19.8 (ff_cold) | met |
+| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.58 | 0.64 (ff_cold) | 0.57 | 0.63 (ff_cold) | met |
+| wake-up (ns) | at most 40 | 16.7 | 21.1 (ss_cold) | 13.6 | 15.6 (ss_cold) | met |
+| power-down current (uA), ff_hot | at most 10 | | 1.26 | | 1.26 | met |
+| active power (mW), tt | at most 24 | 23.4 | | 23.4 | | met |
 
-With 20 fixed-seed mismatch samples at tt (sp bench), S21 min ranges from 9.54 to 9.95 dB, so the mismatch row is met. The wake-up at the seven crossings of the specified ranges reads 11.4 to 15.9 ns (worst at ss_highv_cold), from a scratch configuration that holds those corners. The fast-charge path and its cost in gain are described in `doc/notes/fast-charge-switches.md` and `doc/notes/fast-charge-loading.md`. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model. At tt the worst S21 is at 10.6 GHz, the worst S11 at 3.1 GHz, and the worst noise figure at 10.6 GHz, where M2 and M1 make the largest device shares of the output noise after the source (26 % and 11 %, printed by the noise bench).
+Every S21 minimum falls at 10.6 GHz, and every S11 maximum at 3.1 GHz. The drawn core loses about 5 dB at the top of the band against the schematic, mostly in the capacitance of g1 and of the CG stage's nodes, and the attempts on it are kept in the note *Gain of the extracted core*. The schematic wake-up figures were taken before the wire loads left the schematics. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the schematic. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
 
 ## Layout
 
-The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 528 x 128 um (67,307 um2), and `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match. Its row on the extracted core is not measured by that run yet, and on a copy of the sp deck S21 on the extracted core is 8.27 dB at tt and 5.35 dB at ss_hot, against 13.05 dB at tt on the schematic without wire loads (`doc/notes/extracted-core-gain.md`).
+The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 528 x 128 um (67,307 um2), and `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, reads 8.27 dB at tt and 5.35 dB at ss_hot, against 13.05 dB at tt on the schematic without wire loads (note *Gain of the extracted core*).
 
 ## Ports
 
@@ -58,6 +58,9 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make check` | runs the pytest suite of the reduction code, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
+| `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI |
+| `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
+| `make results` | after `signoff run`, tabulates every row on both netlists into `doc/results.md`; outside CI |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
