@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from crossings import table, toml_value
+
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = ROOT / "signoff" / "kitwell.toml"
 LIMITS = ROOT / "signoff" / "kitwell.limits.toml"
@@ -25,21 +27,6 @@ DECKS = {"sp": "benches/margins.sp", "noise": "benches/noise_shares.sp"}
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 MARGIN_FLOOR_MV = 50
-
-
-def toml_value(value):
-    if isinstance(value, str):
-        return '"' + value.replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    return repr(value)
-
-
-def table(header, entries):
-    return "\n".join([header] + [f"{key} = {toml_value(value)}"
-                                 for key, value in entries.items()]) + "\n\n"
 
 
 def configuration():

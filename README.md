@@ -31,7 +31,7 @@ The limits are the specification's, and every row that is not met is listed in `
 | power-down current (uA), ff_hot | at most 10 | | 1.26 | | 1.26 | met |
 | active power (mW), tt | at most 24 | 23.4 | | 23.4 | | met |
 
-Every S21 minimum falls at 10.6 GHz, and every S11 maximum at 3.1 GHz. The drawn core loses about 5 dB at the top of the band against the schematic, mostly in the capacitance of g1 and of the CG stage's nodes, and the attempts on it are kept in the note *Gain of the extracted core*. The schematic wake-up figures were taken before the wire loads left the schematics. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the schematic. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
+Every S21 minimum falls at 10.6 GHz, and every S11 maximum at 3.1 GHz. The drawn core loses about 5 dB at the top of the band against the schematic, mostly in the capacitance of g1 and of the CG stage's nodes, and the attempts on it are kept in the note *Gain of the extracted core*. The schematic wake-up figures were taken before the wire loads left the schematics. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the schematic while it still carried its estimated wire loads, so they read lower than the schematic does now. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
 
 ## Layout
 

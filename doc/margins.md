@@ -26,13 +26,13 @@ Shares of the output noise at 10.6 GHz at tt, in percent:
 
 | device | share |
 |---|---|
-| m1 | 18.86 |
-| rl1 | 3.99 |
-| rb1 | 3.16 |
-| m2 | 14.36 |
-| rl2 | 1.90 |
-| mb | 3.68 |
-| mi | 3.19 |
-| rgb | 0.30 |
+| m1 | 19.03 |
+| rl1 | 3.88 |
+| rb1 | 3.26 |
+| m2 | 13.03 |
+| rl2 | 2.89 |
+| mb | 2.79 |
+| mi | 2.35 |
+| rgb | 0.28 |
 | m1_replica | 0.00 |
 | m1_copy | 0.01 |

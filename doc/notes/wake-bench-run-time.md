@@ -1,0 +1,9 @@
+# Run time of the wake bench
+
+With M1, M2 and Mb as repeated RF instances, the old wake bench (two 120 ns runs at a 4 ps step) took 112 s at tt instead of 23 s, and the bench that starts from a real power-down (two 345 ns runs) took 7 min 48 s on the schematic. ngspice limits its step to the print step when no maximum step is given, so the 200 ns of power-down ran at 4 ps although nothing in it needs that.
+
+## Fix
+
+The tone now starts 20 ns before the enable edge, and both runs give a maximum step of 20 ps (at least eight points per tone period). The same deck then took 2 min 33 s at tt with the same wake-up (11.40 ns), and the reference amplitude read 0.14 dB lower in both runs alike, which the settling criterion does not see (scratch copies of the bench under build/, schematic, `signoff sim ... wake --corner tt --samples 0 -j 1`). The wake reduction reads the leakage in the last 10 ns before the edge for the same reason.
+
+On the extracted core one corner still takes about 15 minutes, so the whole sign-off runs longer than 30 minutes. This is listed in signoff/pending.
