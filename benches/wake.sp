@@ -40,7 +40,6 @@ print wake_pulse_ns
 linearize v(rfout) v(en)
 wrdata wake_on.txt v(rfout)
 wrdata wake_en.txt v(en)
-wrdata wake_nodes.txt v(xdut.xcore.xcs.g1) v(xdut.xcore.xsf.gb) v(xdut.xcore.charge) v(xdut.xcore.bias_cs) v(xdut.xcore.bias_cg) v(xdut.xcore.bias_sf) v(xdut.xcore.bias_sf_sink) v(xdut.xcore.xbias.pgate)
 
 alterparam held=1
 reset
