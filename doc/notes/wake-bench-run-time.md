@@ -6,4 +6,4 @@ With M1, M2 and Mb as repeated RF instances, the old wake bench (two 120 ns runs
 
 The tone now starts 20 ns before the enable edge, and both runs give a maximum step of 20 ps (at least eight points per tone period). The same deck then took 2 min 33 s at tt with the same wake-up (11.40 ns), and the reference amplitude read 0.14 dB lower in both runs alike, which the settling criterion does not see (scratch copies of the bench under build/, schematic, `signoff sim ... wake --corner tt --samples 0 -j 1`). The wake reduction reads the leakage in the last 10 ns before the edge for the same reason.
 
-On the extracted core one corner still takes about 15 minutes, so the whole sign-off runs longer than 30 minutes. This is listed in signoff/pending.
+On the extracted core one corner takes about 13 minutes with the other benches running beside it. The whole of .ci/run on a clean clone of main (with both configurations) took about 20 minutes on 8 cores, with the spec check of signoff/kitwell.toml at 780 s.
