@@ -24,9 +24,15 @@ Rload rfout 0 50
 
 Xdut rfin rfout en iref vdd 0 kitwell_lna
 
-.save v(vdd) v(rfout) v(en) v(xdut.xcore.xcs.g1) v(xdut.xcore.xsf.gb) v(xdut.xcore.charge)
+* M1's gate, the follower's gate, the pulse and the bias lines. The schematic
+* names subcell nets with dots (xcs.g1), the extracted core with underscores
+* (xcs_g1); ngspice drops the .save of a name the netlist lacks, so both are listed
+* and wake_nodes.raw holds whichever exist.
+.save v(vdd) v(rfout) v(en) v(xdut.xcore.charge)
 .save v(xdut.xcore.bias_cs) v(xdut.xcore.bias_cg) v(xdut.xcore.bias_sf)
-.save v(xdut.xcore.bias_sf_sink) v(xdut.xcore.xbias.pgate)
+.save v(xdut.xcore.bias_sf_sink)
+.save v(xdut.xcore.xcs.g1) v(xdut.xcore.xsf.gb) v(xdut.xcore.xbias.pgate)
+.save v(xdut.xcore.xcs_g1) v(xdut.xcore.xsf_gb) v(xdut.xcore.xbias_pgate)
 
 .control
 set num_threads=1
@@ -37,6 +43,7 @@ let half = v(vdd)[0]/2
 meas tran pulse_s trig v(en) val=$&half rise=1 targ v(xdut.xcore.charge) val=$&half fall=1
 let wake_pulse_ns = 1e9*pulse_s
 print wake_pulse_ns
+write wake_nodes.raw
 linearize v(rfout) v(en)
 wrdata wake_on.txt v(rfout)
 wrdata wake_en.txt v(en)

@@ -218,7 +218,7 @@ T {replica of M1, 2 of its 36 fingers (1:18), same L and 4u fingers} 2230 -10 0 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 160 0 0 {name=MRCG
 l=0.13u
 w=4u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -227,11 +227,11 @@ C {devices/lab_pin.sym} 2120 130 0 1 {name=p61 lab=bias_cg}
 C {devices/lab_pin.sym} 2120 190 0 1 {name=p62 lab=vss}
 C {devices/lab_pin.sym} 2080 160 0 0 {name=p63 lab=bias_cg}
 C {devices/lab_pin.sym} 2120 160 0 1 {name=p64 lab=vss}
-T {replica of M2, 2 of its 28 fingers (1:14), same L} 2230 150 0 0 0.2 0.2 {}
+T {replica of M2, 1 of its 14 fingers (1:14), same L and 4u finger} 2230 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MRSK
 l=0.13u
 w=4u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

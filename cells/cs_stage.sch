@@ -57,15 +57,15 @@ T {Rb1 1.2 kOhm: far above the source,
 and 6 ns with Cin for wake-up} 620 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Cin
 model=cap_cmim
-w=59e-6
-l=59e-6
+w=37.5e-6
+l=37.5e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=g_in}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=g1}
-T {Cin 5.2 pF DC block,
-under 10 Ohm at 3.1 GHz} 920 -70 0 0 0.2 0.2 {}
+T {Cin 2.1 pF DC block, 24 Ohm at 3.1 GHz: its Metal5
+plate to substrate loads g1, so no larger than S21 needs} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cdec
 model=cap_cmim
 w=36.5e-6

@@ -14,15 +14,15 @@ C {devices/iopin.sym} -360 120 0 0 {name=p_vss lab=vss}
 T {source-follower buffer} -40 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc
 model=cap_cmim
-w=35.4e-6
-l=35.4e-6
+w=21e-6
+l=21e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=d2}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gb}
-T {Cc 1.9 pF: 0.97 divider
-against the Mb gate} 20 -70 0 0 0.2 0.2 {}
+T {Cc 0.66 pF: 0.92 divider against the Mb gate;
+its plate to substrate loads pk, so kept small} 20 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rgb
 w=1e-6
 l=19e-6
@@ -55,7 +55,7 @@ Wide for a small overdrive, so sb sits high enough for Mi} 640 -70 0 0 0.2 0.2 {
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mi
 l=0.13u
 w=68u
-ng=34
+ng=17
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l9 lab=sb}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=bias_sf_sink}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 lab=vss}
-T {Mi: 34 x 2u fingers, 17 times its replica at 0.3 mA.
+T {Mi: 17 x 4u fingers, 17 times its replica at 0.3 mA.
 66 mV above saturation at ss_hot} 940 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cout
 model=cap_cmim

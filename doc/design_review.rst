@@ -126,14 +126,15 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
        -6 dB gives up 3 dB or more of S21.
      - S21 takes priority. The S11 trade was searched eleven times on the RF transistor model and
        kept as a Pareto of S21 min against S11 max (note *S21 against S11 at the low band edge*).
-       The kept sizing reads -0.88 dB at ss_hot on the schematic. The row stays unmet and is
-       listed in signoff/pending with its best figure.
+       The kept sizing reads -0.61 dB at ss_hot on the extracted core (-0.88 dB on the schematic
+       before Cin was cut for the drawn capacitance). The row stays unmet and is listed in
+       signoff/pending with its best figure.
      - ``benches/sp.sp`` at every corner (rows s11, s11_stretch); the Pareto note with its runs.
    * - R2
      - A
      - The follower's sink Mi is in triode at every 1.08 V point, and S21 misses at ss_hot and at
        four crossings.
-     - Mi is 68 um at the current density of its replica MRSK (2 x 2 um at 0.3 mA), Mb four RF
+     - Mi is 68 um at the current density of its replica MRSK (one 4 um finger at 0.3 mA), Mb four RF
        devices of 4 x 4 um, and every pmos copy is 40u/0.3u per 0.1 mA (note *Headroom at
        1.08 V*). Mi keeps 65 mV at ss_cold on the schematic.
      - ``make margins`` (generated table doc/margins.md) at tt, ss_hot, ss_cold, tt_lowv_hot and
@@ -143,24 +144,25 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
      - S21 reaches at most 8.49 dB at ss_hot in the 0.1 searches.
      - Ten numbered attempts (note *S21 at ss_hot*) moved current into M1 and M2, used 4 um fingers
        on M1 and Mb, and re-tuned C01, RL1, RL2, Cout and all four coils. The schematic holds
-       9.20 dB at ss_hot with the fast-charge path in place. The extracted core misses the row,
-       and the row stands in signoff/pending with its best figure (note *Gain of the extracted
-       core*).
-     - ``benches/sp.sp`` at every corner in CI (rows s21_tt, s21, s21_mismatch);
-       ``make crossings``.
+       9.20 dB at ss_hot with the fast-charge path in place. On the extracted core fourteen more
+       attempts (note *Gain of the extracted core*) cut Cin and Cc against their plate capacitance,
+       moved M2 and Mi to 4 um fingers and re-tuned Lc. It reads 9.82 dB at tt and 6.88 dB at
+       ss_hot, so the row stands in signoff/pending at ss_hot with that figure.
+     - ``benches/sp.sp`` at every corner in CI on the extracted core (rows s21_tt, s21,
+       s21_mismatch); ``make crossings``.
    * - R4
      - B
      - NF is 5.83 dB at ss_hot and 6.11 dB at ss_hot_bcs.
-     - NF at ss_hot was part of every sizing score. The kept sizing reads 4.55 dB at ss_hot on
-       the schematic before the fast-charge path was added.
+     - NF at ss_hot was part of every sizing score. The kept sizing reads 4.86 dB at ss_hot on
+       the extracted core (``signoff run signoff/kitwell.toml``).
      - ``benches/noise.sp`` at every corner in CI (row nf); ``make crossings`` runs it where S21
        is lowest.
    * - R5
      - B
      - Wake-up is 37.4 ns at ss_cold, set by Rb1 with Cin and by Rgb with Cc.
      - A fast-charge pulse after enable: MPB feeds g1 while MNB holds it at the replica voltage,
-       and MSW shorts Rgb (note *Fast charge of M1's and Mb's gates*). Wake-up reads 15.6 ns at
-       ss_cold on the schematic.
+       and MSW shorts Rgb (note *Fast charge of M1's and Mb's gates*). Wake-up reads 21.1 ns at
+       ss_cold on the extracted core (``signoff run signoff/kitwell.toml``).
      - ``benches/wake.sp`` at every corner in CI (row wake), with g1, gb, the pulse and the bias
        lines saved; ``make crossings``.
    * - R6

@@ -20,8 +20,8 @@ set bottom_row {
     {MTGP      pmos   1 {w 1 l 0.13 nf 2}             {g1 charge_n bias_cs bias_cs}}
     {MPBS      pmos   1 {w 4 l 0.13 nf 2}             {g1 charge_n boost vdd}}
     {RL1       rppd   1 {w 9.8 l 2.5}                 {vdd d1 vss}}
-    {M2        rfnmos 1 {w 2 l 0.13 nf 28}            {d2 bias_cg s2 vss}           wide}
-    {MRCG      nmos   1 {w 2 l 0.13 nf 2}             {bias_cg bias_cg vss vss}}
+    {M2        rfnmos 1 {w 4 l 0.13 nf 14}            {d2 bias_cg s2 vss}           wide}
+    {MRCG      nmos   1 {w 4 l 0.13 nf 1}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
     {pin_s2    gap    1 {width 6}                     {s2}}
     {RL2       rppd   1 {w 5 l 2.33}                  {pk d2 vss}}
@@ -29,8 +29,8 @@ set bottom_row {
     {Rgb       rppd   1 {w 1 l 19}                    {bias_sf gb vss}}
     {MSW       pmos   1 {w 1 l 0.13 nf 2}             {gb charge_sf_n bias_sf vdd}}
     {Mb        isonmos 1 {w 4 l 0.13 nf 16}           {vdd gb sb sb}                wide}
-    {Mi        nmos   1 {w 2 l 0.13 nf 34}            {sb bias_sf_sink vss vss}}
-    {MRSK      nmos   1 {w 2 l 0.13 nf 2}             {sink_rep sink_rep vss vss}}
+    {Mi        nmos   1 {w 4 l 0.13 nf 17}            {sb bias_sf_sink vss vss}}
+    {MRSK      nmos   1 {w 4 l 0.13 nf 1}             {sink_rep sink_rep vss vss}}
     {MSB       nmos   1 {w 1 l 0.13 nf 1}             {sb en_n vss vss}}
     {pin_rfout gap    1 {width 6}                     {rfout}}
     {MDSK      nmos   1 {w 2 l 0.13 nf 1}             {bias_sf_sink en_n vss vss}}
@@ -81,10 +81,10 @@ set mirror {
 # top row, left to right: name side nets (top plate, bottom plate), and where
 # the plate taps sit when not both at the left (apart: top left, bottom right)
 set top_row {
-    {Cin    59    {g_in g1}          apart}
+    {Cin    37.5  {g_in g1}          apart}
     {C01    40    {d1 s2}}
     {Cg2    25.8  {bias_cg vss}}
-    {Cc     35.4  {d2 gb}}
+    {Cc     21    {d2 gb}}
     {Cout   60    {sb rfout}}
     {CCS    36.45 {bias_cs vss}}
     {Cdec1  36.5  {vdd vss}}

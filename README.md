@@ -18,24 +18,25 @@ The leaf cells are xschem schematics in `cells/`, the top level and the lumped c
 
 ## Results
 
-The limits are the specification's, and every row that is not met is listed in `signoff/pending` with its reason. The extracted figures come from `signoff sim signoff/kitwell.toml BENCH --corner CORNER --samples 0` on the drawn core (capacitance only, the configuration that CI signs off), and the schematic figures from the same command with `--schematic` (no wire loads). `make results` writes every row at every corner from the last `signoff run` into doc/results.md.
+The limits are the specification's, and every row that is not met is listed in `signoff/pending` with its reason. The extracted figures come from `signoff run signoff/kitwell.toml` on the drawn core, with capacitance only, as CI signs it off (every bench at the five corners, and 20 mismatch samples at tt). The schematic figures come from `make results`, which runs `signoff sim signoff/kitwell.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` for each bench (no wire loads), and which writes every row at every corner, on both netlists, into doc/results.md.
 
 | row | limit | extracted tt | extracted worst | schematic tt | schematic worst | status |
 |---|---|---|---|---|---|---|
-| S21 min over the band (dB) | at least 9 | 8.27 | 5.35 (ss_hot) | 13.05 | 10.71 (ss_hot) | unmet on the extracted core |
-| S11 max over the band (dB) | at most -6 | -1.00 | -0.80 (ss_hot) | -1.11 | -0.86 (ss_hot) | unmet |
-| noise figure max over the band (dB) | at most 6 | 3.87 | 5.34 (ss_hot) | 3.34 | 4.37 (ss_hot) | met |
-| Rollett k min, 0.5 to 20 GHz | above 1 | 26.7 | 24.5 (ff_cold) | 22.3 | 19.8 (ff_cold) | met |
-| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.58 | 0.64 (ff_cold) | 0.57 | 0.63 (ff_cold) | met |
-| wake-up (ns) | at most 40 | 16.7 | 21.1 (ss_cold) | 13.6 | 15.6 (ss_cold) | met |
-| power-down current (uA), ff_hot | at most 10 | | 1.26 | | 1.26 | met |
-| active power (mW), tt | at most 24 | 23.4 | | 23.4 | | met |
+| S21 min over the band (dB) | at least 9 | 9.82 | 6.88 (ss_hot) | 11.22 | 9.06 (ss_hot) | met at tt, unmet at ss_hot on the extracted core |
+| S21 min with mismatch, 20 samples at tt (dB) | at least 9 | 9.65 to 10.03 | | | | met |
+| S11 max over the band (dB) | at most -6 | -0.80 | -0.61 (ss_hot) | -0.92 | -0.70 (ss_hot) | unmet |
+| noise figure max over the band (dB) | at most 6 | 3.53 | 4.86 (ss_hot) | 3.56 | 4.74 (ss_hot) | met |
+| Rollett k min, 0.5 to 20 GHz | above 1 | 20.8 | 19.5 (ff_cold) | 20.6 | 18.8 (ff_cold) | met |
+| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.58 | 0.64 (ff_cold) | 0.57 | 0.64 (ff_cold) | met |
+| wake-up (ns) | at most 40 | 16.9 | 21.1 (ss_cold) | 12.7 | 14.6 (ss_cold) | met |
+| power-down current (uA), ff_hot | at most 10 | | 1.29 | | 1.29 | met |
+| active power (mW), tt | at most 24 | 23.77 | | 23.77 | | met |
 
-Every S21 minimum falls at 10.6 GHz, and every S11 maximum at 3.1 GHz. The drawn core loses about 5 dB at the top of the band against the schematic, mostly in the capacitance of g1 and of the CG stage's nodes, and the attempts on it are kept in the note *Gain of the extracted core*. The schematic wake-up figures were taken before the wire loads left the schematics. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the schematic while it still carried its estimated wire loads, so they read lower than the schematic does now. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
+On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 14); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
 
 ## Layout
 
-The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 528 x 128 um (67,307 um2), and `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, reads 8.27 dB at tt and 5.35 dB at ss_hot, against 13.05 dB at tt on the schematic without wire loads (note *Gain of the extracted core*).
+The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 510 x 128 um (65,160 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, reads 9.82 dB at tt and 6.88 dB at ss_hot (note *Gain of the extracted core*).
 
 ## Ports
 
@@ -58,7 +59,7 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make check` | runs the pytest suite of the reduction code, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
-| `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI |
+| `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
 | `make results` | after `signoff run`, tabulates every row on both netlists into `doc/results.md`; outside CI |
 

@@ -6,7 +6,7 @@ The core `lna_core` is drawn by one Magic Tcl script, `layout/lna_core.tcl`, whi
 
 ## Floorplan
 
-The devices sit in two rows around one routing channel. Transistors and resistors are in the bottom row, capacitors in the top row, and the signal runs left to right in the order of the block diagram: Cin over M1, C01 and Cg2 over M2, Cc and Cout over the follower, and the bias block with the decaps at the right. Each replica sits next to its main device with the same finger width and orientation (MRCS and the boost diode MNB beside M1, MRCG beside M2, MRSK beside Mi), and the fast-charge switches sit next to the resistor they bridge (MTGN and MTGP by Rb1, MSW by Rgb). The pmos master and its copies are one row of 8-finger units, interleaved unit by unit (MPM, MPCS, MPCG, MPSK, MPB, then the shorter units that make up the odd finger counts, and MPT) between two dummy units whose terminals are all on vdd, so LVS drops them.
+The devices sit in two rows around one routing channel. Transistors and resistors are in the bottom row, capacitors in the top row, and the signal runs left to right in the order of the block diagram: Cin over M1, C01 and Cg2 over M2, Cc and Cout towards the follower, and the bias block with the decaps at the right. Each replica sits next to its main device with the same finger width and orientation (MRCS and the boost diode MNB beside M1, MRCG beside M2, MRSK beside Mi), and the fast-charge switches sit next to the resistor they bridge (MTGN and MTGP by Rb1, MSW by Rgb). The pmos master and its copies are one row of 8-finger units, interleaved unit by unit (MPM, MPCS, MPCG, MPSK, MPB, then the shorter units that make up the odd finger counts, and MPT) between two dummy units whose terminals are all on vdd, so LVS drops them.
 
 Every net has one Metal3 trunk in the channel. A bottom-row terminal reaches its trunk on a Metal4 stub and a top-row terminal on a Metal2 stub, so a stub only ever meets its own trunk. Inside a transistor the stripes of the generator are strapped on Metal3, drains along the top of the fingers and sources along the bottom, and the gate is taken off the top gate bar. The RF transistors (M1, M2, Mb) get one 1 um stub per terminal and cell. An earlier version tapped every finger, which interleaved drain and source stubs on Metal4 and put about 250 fF between d1 and s1.
 
@@ -30,4 +30,4 @@ Three generator settings are there to pass DRC. Plain devices with fingers of 2 
 
 ## Results
 
-`signoff run signoff/lna_core.toml -j 2` on this tree gives DRC with no errors, LVS matched, the planted layout fault caught by LVS, and an area of 67,307 um2 (528 x 128 um). The row on the extracted core is not measured by that run, because `benches/sp.sp` probes devices and inner nets by their schematic names, which the flat extracted netlist does not keep (v(xdut.xcore.xsf.sb) is xsf_sb there, and the devices are renumbered). On a copy of the deck without those prints, S21 on the extracted core is 8.27 dB at tt and 5.35 dB at ss_hot (see the note on the gain of the extracted core).
+`signoff run signoff/lna_core.toml -j 2` on this tree gives DRC with no errors, LVS matched, the planted layout fault caught by LVS, and an area of 65,160 um2 (510 x 128 um). Its one row, S21 on the extracted core from `benches/sp.sp`, reads 9.82 dB at tt and 6.88 dB at ss_hot, the worst of the five corners (note *Gain of the extracted core*, which also holds the attempts on the drawing and on the sizes against its capacitance).

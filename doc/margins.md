@@ -11,14 +11,14 @@ Vds - Vdsat in mV (at least 50 mV at every 1.08 V point):
 | device | tt | ss_hot | ss_cold | tt_lowv_hot | ss_hot_bcs |
 |---|---|---|---|---|---|
 | m1 | 267 | 160 | 217 | 169 | 247 |
-| m2 | 333 | 217 | 282 | 224 | 295 |
-| mb | 466 | 486 | 548 | 426 | 486 |
+| m2 | 308 | 194 | 257 | 202 | 275 |
+| mb | 467 | 487 | 549 | 427 | 487 |
 | mfd2 | 268 | 82 | 137 | 133 | 82 |
-| mi | 204 | 66 | 65 | 99 | 66 |
-| mpcg | 254 | 82 | 106 | 134 | 82 |
+| mi | 205 | 66 | 65 | 100 | 66 |
+| mpcg | 271 | 99 | 123 | 150 | 99 |
 | mpcs | 312 | 143 | 159 | 193 | 143 |
-| mpsk | 283 | 113 | 132 | 164 | 113 |
-| follower source sb to vss (mV) | 472 | 336 | 305 | 382 | 336 |
+| mpsk | 299 | 129 | 148 | 180 | 129 |
+| follower source sb to vss (mV) | 471 | 334 | 303 | 380 | 334 |
 
 Margins under the floor: none.
 
@@ -26,13 +26,13 @@ Shares of the output noise at 10.6 GHz at tt, in percent:
 
 | device | share |
 |---|---|
-| m1 | 19.03 |
-| rl1 | 3.88 |
-| rb1 | 3.26 |
-| m2 | 13.03 |
-| rl2 | 2.89 |
-| mb | 2.79 |
-| mi | 2.35 |
-| rgb | 0.28 |
+| m1 | 20.21 |
+| rl1 | 4.16 |
+| rb1 | 3.10 |
+| m2 | 11.10 |
+| rl2 | 2.82 |
+| mb | 2.63 |
+| mi | 2.27 |
+| rgb | 0.27 |
 | m1_replica | 0.00 |
 | m1_copy | 0.01 |

@@ -1,6 +1,6 @@
 # Gain of the extracted core
 
-On the extracted core, S21 at tt falls from 13.05 dB (schematic without wire loads) to 8.27 dB, both at 10.6 GHz, so the row s21 on the drawn core is missed at every corner but ff_cold. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 13.36 dB. The loss comes from the extracted capacitance, up to 120 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
+On the extracted core as first drawn, S21 at tt fell from 13.05 dB (schematic without wire loads) to 8.27 dB, both at 10.6 GHz, so the row s21 on the drawn core was missed at every corner but ff_cold. Attempts 11 to 14 below brought it to 9.82 dB at tt and 6.88 dB at ss_hot. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 13.36 dB. The loss comes from the extracted capacitance, up to 120 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
 
 ## What was run
 
@@ -73,6 +73,28 @@ A higher RL2 raises the low band (13.5 dB at 3.1 GHz in attempt 2) and loses the
 
 The five corners as drawn, from `signoff sim signoff/kitwell.toml sp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 3` on the extracted core, are 8.27, 5.35, 7.56, 10.30 and 8.43 dB, all at 10.6 GHz.
 
+## Attempts 8 to 13
+
+Attempts 8 to 10 ran on copies of the same run decks, as above, with scratch scripts under build/ that were not kept. Attempts 11 to 13 were drawn: each changed the schematics and `layout/lna_core.tcl`, was built with `make netlist layout`, and was scored with `signoff sim signoff/kitwell.toml sp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5` on the extracted core.
+
+8. The coils alone, on the core as drawn. Lg from 0.3 to 1.0 nH at tt and ss_hot peaks at 0.45 to 0.58 nH (8.29 and 5.35 dB). Lc from 2.0 to 4.0 nH against Lpk from 1.6 to 2.6 nH at ss_hot gives at best 5.66 dB (Lc 2.0 nH, Lpk 2.3 nH).
+9. The instance counts, on the core as drawn at tt, by dropping or repeating extracted fingers (the extracted capacitance of the wiring left as it was). Mb with 8, 12, 20 or 24 of its 16 fingers gives 7.78, 8.25, 8.12 and 7.90 dB, and M1 with 28 or 44 fingers 8.10 and 7.99 dB. Mi with 44 fingers instead of 34 gives 8.54 dB, but draws 1.2 mA more, which the 24 mW at tt does not allow. The sizes are at their optimum against this capacitance.
+10. Which capacitance costs most. With the extracted capacitance of one net removed at a time, at tt, gb gives 11.60 dB, d2 10.46, g1 10.32, d1 9.30, s2 9.14, sb 8.90, rfout 8.44 and none 8.27. Of gb's 60 fF, the 20 fF to vss, nearly all of it Cc's bottom plate, is worth 1.34 dB. Cc (1.9 pF) is 20 times the follower's gate, and Cin (5.2 pF) far more than the gate needs, so each carries more plate than its divider needs. With both scaled on the extracted netlist together with their plate capacitance, Cc at 0.35 of its area and Cin at 0.4 give 9.37 dB at tt and 6.44 dB at ss_hot, and with Lc lowered to 1.4 to 1.6 nH about 9.9 and 7.0 dB. Lc then tunes s2 against its own capacitance near the top of the band, and below 1.4 nH the minimum moves to 3.1 GHz.
+11. Drawn: Cin 37.5 um a side (2.1 pF), Cc 21 um (0.66 pF), Lc 1.5 nH.
+12. Drawn: M2 as 7 RF instances of 2 fingers of 4 um (56 um as before, 14 fingers) and its replica as one 4 um finger, because the RF model adds a fixed capacitive width to every finger and the straps of 2 um fingers carry more capacitance per micron.
+13. Drawn: Mi as 17 fingers of 4 um (68 um as before) and its replica as one 4 um finger.
+14. Lc chosen on the worst of tt, ss_hot and the two crossings ss_hot_bcs and tt_lowv_hot (`make crossings` and copies of its run decks). With Lc at 1.5 nH, ss_hot_bcs falls to 6.41 dB at 3.1 GHz, because its bcs capacitors are smaller and the choke takes more of the CG stage's signal at the low edge. The worst of the four is 6.41 dB at 1.5 nH, 6.77 dB at 1.65 nH, 6.88 dB at 1.8 nH and 6.77 dB at 2.1 nH, so Lc is 1.8 nH (kept).
+
+| attempt | S21 tt (dB) | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1, as drawn | 8.27 | 5.35 | 7.56 | 10.30 | 8.43 |
+| 11 | 9.52 | 6.59 | 8.83 | 11.38 | 9.24 |
+| 12 | 9.88 | 6.94 | 9.20 | 11.51 | 9.36 |
+| 13 | 9.96 | 7.02 | 9.29 | 11.56 | 9.40 |
+| 14 (kept) | 9.82 | 6.88 | 9.16 | 11.87 | 9.95 |
+
+In attempts 11 to 13, S21's minimum sits at 10.6 GHz at tt, ss_hot and ss_cold, and at 3.1 GHz at the two ff corners, whose bcs capacitors are smaller; in attempt 14 it sits at 10.6 GHz at all five. With attempt 13 drawn, the coils were swept again (Lg 0.50 and 0.58 nH, Lc 1.3 and 1.5 nH, Lpk 2.2 and 2.4 nH at tt, ss_hot and ff_hot): no pair beats the kept one by more than 0.1 dB at one corner without losing more at another. Lc 1.3 nH gains 0.1 dB at ss_hot and loses 0.4 dB at tt and 0.5 dB at ff_hot, where the low edge falls. The smaller Cc and Cin also leave less charge for the fast-charge paths of the wake-up, and the noise figure at ss_hot falls from 5.34 to 4.93 dB with the higher gain. Active power at tt rises from 23.4 to 23.83 mW with Lc at 1.5 nH, because the lower resistance of the smaller Lc lowers s2 and lets M2 draw its designed current, and is 23.77 mW with Lc at 1.8 nH.
+
 ## Open
 
-The row s21 on the extracted core is missed by 0.7 dB at tt and 3.7 dB at ss_hot, and neither the coils, RL1, RL2 nor the plates of the coupling capacitors close it. The loss sits in the capacitance of g1 and of the CG stage's nodes, so what is left is the drawing of those nodes (shorter g1 and s2 trunks, Cin's bottom plate and M1's gates closer together) and M1's and M2's widths sized against the extracted capacitance. None of these was tried, and each needs `make layout` and `signoff run signoff/lna_core.toml` for DRC and LVS.
+With attempt 14, S21 on the extracted core meets its 9 dB at tt (9.82 dB), ss_cold, ff_cold and ff_hot, and misses at ss_hot by 2.12 dB (6.88 dB at 10.6 GHz), with the crossings in doc/crossings.md. The capacitance that is left is spread over the signal path: removed one net at a time (on attempt 11), each of gb, g1, d2, d1, s2 and sb is worth 0.5 to 0.9 dB at tt, and none of it is a long trunk. At ss_hot the whole band is low (about 11 dB at its best frequency), because gm falls with mobility and the 1.08 V supply squeezes M1 and the follower's sink, while the power limit applies at tt, where about 0.2 mW is left. The row s21 stays pending at ss_hot with the figure above. Two levers were not tried: a bias that raises the current at slow and hot corners within the same power at tt, and moving the fast-charge switches' junctions off g1.

@@ -39,6 +39,18 @@ Worst S21 of tt, ss_hot, ss_hot_bcs and tt_lowv_hot against the worst S11 of tt 
 
 Attempts 9 to 11 repeat 4 to 6 with the 4 um fingers of the kept sizing, which raised S21 by 0.6 to 0.8 dB at the same S11, so the table holds only those. Below -1 dB, each further dB of S11 costs 1.0 to 1.3 dB of S21, and reaching -6 dB costs about 6 dB. The kept sizing has 0.42 dB of S21 above 9 dB at ss_hot, which would buy about 0.3 dB of S11. We kept that margin for S21 instead, because the isolation junction at sb, which no netlist carries, takes 0.3 to 0.4 dB of it. S11 is therefore -0.88 dB at ss_hot (-1.13 dB at tt), worse than the first cut's -3.24 dB. The noise figure is lower than the first cut's at every corner (4.55 dB at ss_hot against 5.83 dB).
 
+## On the extracted core
+
+The drawn core moved both figures (note *Gain of the extracted core*). As first drawn it gave S21 of 8.27 dB at tt and 5.35 dB at ss_hot with S11 of -1.00 and -0.80 dB. Attempt 14 of that note, with Cin cut from 5.2 to 2.1 pF, Cc from 1.9 to 0.66 pF and Lc from 3.1 to 1.8 nH, gives 9.82 and 6.88 dB of S21 with S11 of -0.80 and -0.61 dB (`signoff sim signoff/kitwell.toml sp --corner tt,ss_hot --samples 0` on the extracted core). The smaller Cin takes 0.2 dB of S11 for about 1.2 dB of S21 at both corners.
+
+One more point of the trade came from the scratch copies of the extracted run decks used for attempt 10 of that note (Cc at 0.35 of its area, Cin at 0.4, Lc 1.6 nH): C01 at 0.6 of its area gives S11 of -1.18 dB at tt and -0.90 dB at ss_hot against -0.80 and -0.60 dB, for S21 of 9.70 and 6.84 dB against 9.83 and 6.91 dB. It costs S21 at both corners, so it was not drawn.
+
+| S21 min, tt and ss_hot | S11 max, tt and ss_hot | from |
+|---|---|---|
+| 6.88 dB | -0.61 dB | attempt 14 of the extracted-core note, drawn (kept) |
+| 6.84 dB | -0.90 dB | attempt 10 of that note on scratch decks, with C01 at 0.6 of its area |
+| 5.35 dB | -0.80 dB | the core as first drawn |
+
 ## What comes next
 
 The trade is set at 3.1 GHz by C01 and Ls, so a match that costs no S21 needs a path that adds low-band input capacitance without starving the CG stage, which a change of sizes alone did not find. The row stays pending with its best figure, and the attempts above are its record.
