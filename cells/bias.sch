@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 2120 290 0 1 {name=p65 lab=sink_rep}
 C {devices/lab_pin.sym} 2120 350 0 1 {name=p66 lab=vss}
 C {devices/lab_pin.sym} 2080 320 0 0 {name=p67 lab=sink_rep}
 C {devices/lab_pin.sym} 2120 320 0 1 {name=p68 lab=vss}
-T {replica of Mi, 2 of its 34 fingers, so Mi runs at its density} 2230 310 0 0 0.2 0.2 {}
+T {replica of Mi, 1 of its 17 fingers (1:17), same L and 4u finger, so Mi runs at its density} 2230 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 500 0 0 {name=CCS
 model=cap_cmim
 w=36.45e-6

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=d2}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=bias_cg}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=s2}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=vss}
-T {M2: 7 RF devices of 2 x 4u fingers, 4.2 mA; 4u fingers
+T {M2: 7 RF devices of 2 x 4u fingers, 4.4 mA at tt; 4u fingers
 carry less strap and fringe capacitance per um than 2u.
 Minimum L keeps its capacitance at s2 and d2 low} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cg2

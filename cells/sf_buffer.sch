@@ -21,8 +21,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=d2}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gb}
-T {Cc 0.66 pF: 0.92 divider against the Mb gate;
-its plate to substrate loads pk, so kept small} 20 -70 0 0 0.2 0.2 {}
+T {Cc 0.66 pF: about 0.92 divider against the Mb gate;
+its plate to substrate loads d2 and gb, so kept small} 20 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rgb
 w=1e-6
 l=19e-6

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # import the package from this work tree whichever way pytest is started
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+# the outside-CI tools import their shared module, tools/simtools.py, as a script would
+if str(ROOT / "tools") not in sys.path:
+    sys.path.insert(0, str(ROOT / "tools"))
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 

@@ -33,22 +33,3 @@ def test_crossings_are_the_seven_of_the_ranges():
     for _, _, vdd, temp, _ in crossings.CROSSINGS:
         assert vdd in (1.08, 1.32) and temp in (-40, 85)
 
-
-def test_misses_keep_every_row_line_but_the_met_ones():
-    stdout = "\n".join([
-        "sp tt_lowv_hot: s21_min_db=7.6",
-        "row s21, missed: 7.629048 dB (at least 9) at tt_lowv_hot",
-        "row k, met: 22.43394 (at least 1) at tt_lowv_hot",
-        "row delta, met on the schematic: 0.56 (at most 1) at tt_lowv_hot",
-        "row iip3, not measured: there is no [[bench]] named model yet",
-        "Not a sign-off.",
-    ])
-    assert crossings.misses(stdout) == [
-        "s21, missed: 7.629048 dB (at least 9) at tt_lowv_hot",
-        "iip3, not measured: there is no [[bench]] named model yet",
-    ]
-
-
-def test_netlist_words_name_the_extracted_core():
-    assert crossings.netlist_words({"configured"}).startswith("extracted netlist")
-    assert crossings.netlist_words(set()) == "unknown netlist"

@@ -3,12 +3,13 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from simtools import misses, netlist_words, summaries, table, toml_value
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = ROOT / "signoff" / "kitwell.toml"
@@ -43,26 +44,6 @@ FIGURES = [
     ("supply", "p_active_mw", "active power (mW)"),
     ("supply", "i_pd_ua", "power-down current (uA)"),
 ]
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    return repr(value)
-
-
-def table(header, entries):
-    lines = [header]
-    lines += [f"{key} = {toml_value(value)}" for key, value in entries.items()]
-    return "\n".join(lines) + "\n\n"
 
 
 def configuration(crossing):
@@ -94,15 +75,6 @@ def configuration(crossing):
     return text
 
 
-MET = re.compile(r"^row \S+, met\b")
-
-
-def misses(stdout):
-    """The row lines of a signoff sim output that are not met (missed, not measured, ...)."""
-    return [line.removeprefix("row ") for line in stdout.splitlines()
-            if line.startswith("row ") and not MET.match(line)]
-
-
 def run(crossing, bench):
     name = crossing[0]
     config = WORK / f"crossing_{name}.toml"
@@ -120,12 +92,7 @@ def read(crossing, bench):
     name = crossing[0]
     log = WORK / f"{name}.{bench}.log"
     stdout = log.read_text() if log.is_file() else ""
-    figures = {}
-    for line in stdout.splitlines():
-        match = SUMMARY.match(line)
-        if match and match.group(1) == bench and match.group(2) == name:
-            for key, value in PAIR.findall(match.group(3)):
-                figures[key] = float(value)
+    figures = summaries(stdout, bench).get(name, {})
     values = ROOT / "build" / "signoff" / f"crossing_{name}.sim.{bench}" / "spec" / "values.csv"
     rows = {}
     if values.is_file():
@@ -143,14 +110,6 @@ def cell(results, name, bench, figure):
         return "no figure"
     value = outcome["figures"].get(figure)
     return "not printed" if value is None else f"{value:.4g}"
-
-
-def netlist_words(netlists):
-    """signoff's netlist column: 'configured' is the configuration's layout key, here extracted."""
-    words = {"configured": "extracted netlist (the configuration's layout key, capacitance only)",
-             "schematic": "schematic netlist"}
-    return " and ".join(words.get(netlist, f"{netlist} netlist") for netlist in sorted(netlists)) \
-        or "unknown netlist"
 
 
 def report(results, noise_at, netlists):
@@ -205,13 +164,12 @@ def main():
 
     WORK.mkdir(parents=True, exist_ok=True)
     tasks = [(crossing, bench) for bench in BENCHES for crossing in CROSSINGS]
-    if arguments.report_only:
-        outcomes = [read(*task) for task in tasks]
-    else:
+    fetch = read if arguments.report_only else run
+    if not arguments.report_only:
         for crossing in CROSSINGS:
             (WORK / f"crossing_{crossing[0]}.toml").write_text(configuration(crossing))
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            outcomes = list(pool.map(lambda task: run(*task), tasks))
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        outcomes = list(pool.map(lambda task: fetch(*task), tasks))
     results = {(crossing[0], bench): outcome for (crossing, bench), outcome in zip(tasks, outcomes)}
 
     measured = [(results[(crossing[0], "sp")]["figures"].get("s21_min_db"), crossing)
@@ -221,10 +179,7 @@ def main():
     if measured:
         lowest = min(measured, key=lambda entry: entry[0])[1]
         noise_at = lowest[0]
-        if arguments.report_only:
-            results[(lowest[0], "noise")] = read(lowest, "noise")
-        else:
-            results[(lowest[0], "noise")] = run(lowest, "noise")
+        results[(lowest[0], "noise")] = fetch(lowest, "noise")
 
     netlists = {record["netlist"] for outcome in results.values()
                 for record in outcome["rows"].values()}

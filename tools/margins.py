@@ -2,13 +2,12 @@
 """Print the saturation margins and the core's noise shares from the schematic into doc/margins.md."""
 
 import argparse
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from crossings import table, toml_value
+from simtools import summaries, table, toml_value
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = ROOT / "signoff" / "kitwell.toml"
@@ -24,8 +23,6 @@ EXTRA_CORNERS = [
      "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 ]
 DECKS = {"sp": "benches/margins.sp", "noise": "benches/noise_shares.sp"}
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 MARGIN_FLOOR_MV = 50
 
 
@@ -56,13 +53,7 @@ def run(bench, corners):
         cwd=ROOT, capture_output=True, text=True,
     )
     (CONFIG.parent / f"{bench}.log").write_text(result.stdout + result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = SUMMARY.match(line)
-        if match and match.group(1) == bench:
-            figures[match.group(2)] = {key: float(value)
-                                       for key, value in PAIR.findall(match.group(3))}
-    return figures
+    return summaries(result.stdout, bench)
 
 
 def main():

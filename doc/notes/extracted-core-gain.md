@@ -93,7 +93,7 @@ Attempts 8 to 10 ran on copies of the same run decks, as above, with scratch scr
 | 13 | 9.96 | 7.02 | 9.29 | 11.56 | 9.40 |
 | 14 (kept) | 9.82 | 6.88 | 9.16 | 11.87 | 9.95 |
 
-In attempts 11 to 13, S21's minimum sits at 10.6 GHz at tt, ss_hot and ss_cold, and at 3.1 GHz at the two ff corners, whose bcs capacitors are smaller; in attempt 14 it sits at 10.6 GHz at all five. With attempt 13 drawn, the coils were swept again (Lg 0.50 and 0.58 nH, Lc 1.3 and 1.5 nH, Lpk 2.2 and 2.4 nH at tt, ss_hot and ff_hot): no pair beats the kept one by more than 0.1 dB at one corner without losing more at another. Lc 1.3 nH gains 0.1 dB at ss_hot and loses 0.4 dB at tt and 0.5 dB at ff_hot, where the low edge falls. The smaller Cc and Cin also leave less charge for the fast-charge paths of the wake-up, and the noise figure at ss_hot falls from 5.34 to 4.93 dB with the higher gain. Active power at tt rises from 23.4 to 23.83 mW with Lc at 1.5 nH, because the lower resistance of the smaller Lc lowers s2 and lets M2 draw its designed current, and is 23.77 mW with Lc at 1.8 nH.
+In attempts 11 to 13, S21's minimum sits at 10.6 GHz at tt, ss_hot and ss_cold, and at 3.1 GHz at the two ff corners, whose bcs capacitors are smaller; in attempt 14 it sits at 10.6 GHz at all five. With attempt 13 drawn, the coils were swept again (Lg 0.50 and 0.58 nH, Lc 1.3 and 1.5 nH, Lpk 2.2 and 2.4 nH at tt, ss_hot and ff_hot): no pair beats the kept one by more than 0.1 dB at one corner without losing more at another. Lc 1.3 nH gains 0.1 dB at ss_hot and loses 0.4 dB at tt and 0.5 dB at ff_hot, where the low edge falls. The smaller Cc and Cin also leave less charge for the fast-charge paths of the wake-up. With the higher gain, the noise figure at ss_hot falls from 5.34 dB to 4.93 dB in attempt 13 (`signoff sim signoff/kitwell.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`) and reads 4.86 dB in attempt 14 (`signoff run signoff/kitwell.toml`), both on the extracted core. Active power at tt rises from 23.4 to 23.83 mW in attempt 13, because the smaller Lc has less resistance, which lowers s2 and lets M2 draw its designed current. It is 23.77 mW in attempt 14. Both figures come from the supply bench on the extracted core, the first from `signoff sim signoff/kitwell.toml supply --corner tt,ff_hot --samples 0 -j 2` and the second from `signoff run`.
 
 ## Open
 
