@@ -2,7 +2,7 @@
 
 LEAVES := cs_stage cg_stage sf_buffer bias
 CELLS := $(LEAVES) lna_core
-BENCHES := sp noise wake supply
+BENCHES := sp noise wake supply model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import ReductionError
+from .modelbench import run_model_bench
 from .noise import reduce_noise_file
 from .sp import reduce_sp_file
 from .supply import reduce_supply_file
@@ -55,6 +56,7 @@ def build_parser():
                         help="supply voltage (default: $SIGNOFF_VDD)")
     supply.add_argument("--negate", action="store_true",
                         help="the file holds the current into the supply source")
+    bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
     return parser
 
 
@@ -83,6 +85,8 @@ def run_folder(given):
 
 def reduce(arguments):
     folder = run_folder(arguments.dir)
+    if arguments.bench == "model":
+        return run_model_bench(folder.resolve())
     if arguments.bench == "sp":
         return reduce_sp_file(folder / "sp.s2p")
     if arguments.bench == "noise":

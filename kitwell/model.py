@@ -1,0 +1,242 @@
+"""Fits of the behavioural model's parameters, and the figures taken on it."""
+
+import numpy as np
+from scipy.constants import Boltzmann as BOLTZMANN
+from scipy.constants import zero_Celsius as ZERO_CELSIUS
+from scipy.optimize import least_squares
+
+from .errors import ReductionError
+
+SOURCE_OHM = 50.0
+SECOND_OHM = 1.0e3
+
+# the bias state is within 1 dB of its end value after ln(1/SETTLE_SHARE) time constants
+SETTLE_SHARE = 1.0 - 10.0 ** (-1.0 / 20.0)
+
+
+def check_finite(values, what):
+    values = np.asarray(values)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ReductionError(f"{what}: empty or non-finite values")
+    return values
+
+
+# input network
+
+def fit_input_network(freq_hz, zin):
+    """Series R, L and C that fit the input impedance over the band, by linear least squares."""
+    freq_hz = check_finite(freq_hz, "input frequencies").astype(float)
+    zin = check_finite(zin, "input impedance").astype(complex)
+    omega = 2 * np.pi * freq_hz
+
+    # Im Z = w L - 1/(w C) is linear in L and 1/C; the columns are scaled to
+    # order one, or lstsq drops the 1/w column as a negligible singular value
+    scale = np.median(omega)
+    columns = np.column_stack([omega / scale, -scale / omega])
+    (inductance, elastance), *_ = np.linalg.lstsq(columns, zin.imag, rcond=None)
+    inductance /= scale
+    elastance *= scale
+    resistance = float(np.mean(zin.real))
+    if resistance <= 0 or elastance <= 0 or inductance < 0:
+        raise ReductionError(
+            f"input impedance does not fit a series RLC (R {resistance:.4g} ohm, "
+            f"L {inductance:.4g} H, 1/C {elastance:.4g} 1/F)"
+        )
+    return resistance, float(inductance), float(1.0 / elastance)
+
+
+def input_impedance(freq_hz, resistance, inductance, capacitance):
+    omega = 2 * np.pi * np.asarray(freq_hz, dtype=float)
+    return resistance + 1j * omega * inductance + 1.0 / (1j * omega * capacitance)
+
+
+def gate_share(freq_hz, resistance, inductance, capacitance):
+    """Voltage across the network's capacitor over the voltage at rfin."""
+    omega = 2 * np.pi * np.asarray(freq_hz, dtype=float)
+    return (1.0 / (1j * omega * capacitance)) / input_impedance(
+        freq_hz, resistance, inductance, capacitance)
+
+
+# band poles
+
+def pole_magnitude(freq_hz, gain, pole_hz):
+    return gain / np.sqrt(1.0 + (np.asarray(freq_hz, dtype=float) / pole_hz) ** 2)
+
+
+def fit_pole(freq_hz, transfer, what="transfer"):
+    """Gain and corner of a single real pole fitted to |transfer| in dB."""
+    freq_hz = check_finite(freq_hz, what).astype(float)
+    magnitude = np.abs(check_finite(transfer, what))
+    if np.any(magnitude <= 0):
+        raise ReductionError(f"{what}: zero magnitude")
+    target = 20 * np.log10(magnitude)
+
+    def error(x):
+        gain, pole_hz = np.exp(x)
+        return 20 * np.log10(pole_magnitude(freq_hz, gain, pole_hz)) - target
+
+    start = np.log([magnitude[0] * np.sqrt(2.0), freq_hz[len(freq_hz) // 2]])
+    result = least_squares(error, start, bounds=(start - [5.0, 10.0], start + [5.0, 10.0]))
+    if not result.success:
+        raise ReductionError(f"{what}: pole fit did not converge ({result.message})")
+    gain, pole_hz = np.exp(result.x)
+    return float(gain), float(pole_hz)
+
+
+def resonance_magnitude(freq_hz, gain, centre_hz, quality):
+    ratio = np.asarray(freq_hz, dtype=float) / centre_hz
+    return gain / np.sqrt(1.0 + quality ** 2 * (ratio - 1.0 / ratio) ** 2)
+
+
+def fit_resonance(freq_hz, transfer, what="transfer"):
+    """Gain, centre and Q of a parallel RLC band-pass fitted to |transfer| in dB."""
+    freq_hz = check_finite(freq_hz, what).astype(float)
+    magnitude = np.abs(check_finite(transfer, what))
+    if np.any(magnitude <= 0):
+        raise ReductionError(f"{what}: zero magnitude")
+    target = 20 * np.log10(magnitude)
+
+    def error(x):
+        return 20 * np.log10(resonance_magnitude(freq_hz, *np.exp(x))) - target
+
+    peak = int(np.argmax(magnitude))
+    start = np.log([magnitude[peak], freq_hz[peak], 1.0])
+    result = least_squares(error, start, bounds=(start - [5.0, 5.0, 5.0], start + [5.0, 5.0, 5.0]))
+    if not result.success:
+        raise ReductionError(f"{what}: band-pass fit did not converge ({result.message})")
+    gain, centre_hz, quality = np.exp(result.x)
+    return float(gain), float(centre_hz), float(quality)
+
+
+def fit_flat(freq_hz, transfer, what="transfer"):
+    """Constant gain that fits |transfer| in dB over the band."""
+    check_finite(freq_hz, what)
+    magnitude = np.abs(check_finite(transfer, what))
+    if np.any(magnitude <= 0):
+        raise ReductionError(f"{what}: zero magnitude")
+    return float(10 ** (np.mean(20 * np.log10(magnitude)) / 20))
+
+
+# third-order term
+
+def cubic_term(gate_v, drain_a, what="transfer sweep"):
+    """Slope and relative third-order coefficient of a current around the sweep's centre."""
+    gate_v = check_finite(gate_v, what).astype(float)
+    drain_a = check_finite(drain_a, what).astype(float)
+    if gate_v.size < 7 or gate_v.size != drain_a.size:
+        raise ReductionError(f"{what}: need at least 7 matching points")
+    centre = gate_v[len(gate_v) // 2]
+    offset = gate_v - centre
+    coefficients = np.polynomial.polynomial.polyfit(offset, drain_a, 5)
+    slope, third = coefficients[1], coefficients[3]
+    if slope <= 0:
+        raise ReductionError(f"{what}: transconductance {slope:.4g} S is not positive")
+    return float(slope), float(third / slope)
+
+
+def iip3_closed_form_dbm(cubic, gate_share_magnitude, source_ohm=SOURCE_OHM):
+    """IIP3 of i = gm (v + cubic v^3) behind a network that passes gate_share of the source."""
+    if cubic == 0:
+        raise ReductionError("no third-order term, IIP3 is unbounded")
+    amplitude_squared = 4.0 / (3.0 * abs(cubic)) / gate_share_magnitude ** 2
+    watts = amplitude_squared / (8.0 * source_ohm)
+    return float(10 * np.log10(watts / 1e-3))
+
+
+# two tones
+
+def tone_amplitudes(time, value, frequencies_hz):
+    """Amplitude of each tone by correlation over a whole number of their common periods."""
+    time = check_finite(time, "tone time").astype(float)
+    value = check_finite(value, "tone trace").astype(float)
+    step = np.diff(time)
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * np.mean(step):
+        raise ReductionError("tone trace: time grid is not uniform")
+    amplitudes = {}
+    for frequency in frequencies_hz:
+        phase = 2j * np.pi * frequency * time
+        amplitudes[frequency] = float(2 * np.abs(np.mean(value * np.exp(-phase))))
+    return amplitudes
+
+
+def iip3_from_tones(tone_dbm, time, value, low_hz, high_hz):
+    """IIP3 in dBm from the output of two equal tones of tone_dbm each."""
+    lower_product = 2 * low_hz - high_hz
+    upper_product = 2 * high_hz - low_hz
+    amplitudes = tone_amplitudes(time, value, [low_hz, high_hz, lower_product, upper_product])
+    fundamental = 0.5 * (amplitudes[low_hz] + amplitudes[high_hz])
+    product = 0.5 * (amplitudes[lower_product] + amplitudes[upper_product])
+    if fundamental <= 0 or product <= 0:
+        raise ReductionError("tone trace: no fundamental or no third-order product")
+    ratio_db = 20 * np.log10(fundamental / product)
+    return float(tone_dbm + ratio_db / 2), float(ratio_db)
+
+
+# bias settling
+
+def settle_times(time, enable, current, vdd):
+    """Times from the en edges to 1 dB of the enabled current, rising and falling."""
+    time = check_finite(time, "bias time").astype(float)
+    enable = check_finite(enable, "en").astype(float)
+    current = check_finite(current, "bias current").astype(float)
+    high = enable > 0.5 * vdd
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    if edges.size != 2 or high[edges[0]] or not high[edges[1]]:
+        raise ReductionError("bias run: en must rise once and fall once")
+    rise_s = np.interp(0.5 * vdd, enable[edges[0]:edges[0] + 2], time[edges[0]:edges[0] + 2])
+    fall_s = np.interp(-0.5 * vdd, -enable[edges[1]:edges[1] + 2], time[edges[1]:edges[1] + 2])
+
+    window = (time > fall_s - 10e-9) & (time < fall_s)
+    final = float(np.mean(current[window]))
+    if final <= 0:
+        raise ReductionError("bias run: no current while enabled")
+
+    on = (time >= rise_s) & (time < fall_s)
+    outside = np.flatnonzero(on & (np.abs(current / final - 1) > SETTLE_SHARE))
+    if outside.size == 0:
+        raise ReductionError("bias run: the current was settled at the en edge")
+    on_s = time[outside[-1]] - rise_s
+    if on_s > 0.8 * (fall_s - rise_s):
+        raise ReductionError("bias run: the current did not settle while en was high")
+
+    off = time >= fall_s
+    above = np.flatnonzero(off & (current > SETTLE_SHARE * final))
+    if above.size == 0:
+        raise ReductionError("bias run: the current was gone at the falling edge")
+    if above[-1] == len(time) - 1:
+        raise ReductionError("bias run: the current did not fall after en fell")
+    off_s = time[above[-1] + 1] - fall_s
+    return float(on_s), float(off_s)
+
+
+def time_constant(settle_s):
+    return settle_s / np.log(1.0 / SETTLE_SHARE)
+
+
+# noise
+
+def input_noise(inoise, temp_c, source_ohm=SOURCE_OHM):
+    """Noise voltage density squared that the amplifier adds at its input."""
+    added = float(inoise) ** 2 - 4 * BOLTZMANN * (temp_c + ZERO_CELSIUS) * source_ohm
+    if added <= 0:
+        raise ReductionError(f"input noise {inoise:.4g} V/rtHz is below the source's own")
+    return added
+
+
+# the model's own S21
+
+def chain_s21(freq_hz, parameters):
+    """S21 of the model's equations between 50 ohm ports, with the bias state at 1."""
+    p = parameters
+    omega = 2 * np.pi * np.asarray(freq_hz, dtype=float)
+    zin = input_impedance(freq_hz, p["r_in"], p["l_in"], p["c_in"])
+    gate = (1.0 / (1j * omega * p["c_in"])) / (SOURCE_OHM + zin)
+    ratio = np.asarray(freq_hz, dtype=float) / p["f_first"]
+    first = -p["gm"] * p["r_first"] / (1 + 1j * p["q_first"] * (ratio - 1 / ratio)) * gate
+    second = p["gain_second"] / (1 + 1j * freq_hz / p["f_second"]) * first
+    out = p["gain_out"] * second * SOURCE_OHM / (SOURCE_OHM + p["r_out"])
+    return 2 * out
+
+
+def db(value):
+    return float(20 * np.log10(np.abs(value)))

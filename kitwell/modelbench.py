@@ -1,0 +1,276 @@
+"""The model bench: block runs on the transistors, the fit, and the model's own runs."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .errors import ReductionError
+from .textfile import read_columns
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+SOURCE = ROOT / "model" / "kitwell_lna.va"
+CORE = "lna_core"
+TOP = "kitwell_lna"
+PROBED_NETS = ["bias_cs", "d1", "d2"]
+SPOT_HZ = 6.0e9
+TONES_HZ = (6.00e9, 6.01e9)
+TONE_DBM = -30.0
+TONE_WINDOW_S = (30e-9, 130e-9)
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LOG_FAILURES = re.compile(
+    r"^(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)", re.I | re.M)
+
+
+def environment(name):
+    text = os.environ.get(name, "").strip()
+    if not text:
+        raise ReductionError(f"${name} is not set")
+    return text
+
+
+def environment_float(name):
+    text = environment(name)
+    try:
+        return float(text)
+    except ValueError:
+        raise ReductionError(f"${name} = '{text}' is not a number") from None
+
+
+# netlists
+
+def subcircuit(text, name):
+    """Lines of one .subckt block, with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            start = index
+        elif start is not None and words and words[0].lower() == ".ends":
+            return lines[start:index + 1]
+    raise ReductionError(f"no complete subcircuit {name}")
+
+
+def with_ports(block, new_name, nets):
+    """The subcircuit under a new name, with some of its inner nets as extra ports."""
+    header = block[0].split()
+    body = block[1:-1]
+    known = {word for line in body if line.strip() and not line.lstrip().startswith("*")
+             for word in line.split()[1:]}
+    for net in nets:
+        if net in header[2:]:
+            raise ReductionError(f"{net} is already a port of {header[1]}")
+        if net not in known:
+            raise ReductionError(f"net {net} is not in {header[1]}")
+    return [" ".join([".subckt", new_name, *header[2:], *nets]), *body, ".ends"]
+
+
+def probe_subcircuits(netlist_text, top_text, nets=PROBED_NETS):
+    """Copies of the core and the top level that bring the probed nets out."""
+    core = with_ports(subcircuit(netlist_text, CORE), CORE + "_probe", nets)
+
+    top = subcircuit(top_text, TOP)
+    header = top[0].split()
+    body = []
+    instances = 0
+    for line in top[1:-1]:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == CORE:
+            line = " ".join([*words[:-1], *nets, CORE + "_probe"])
+            instances += 1
+        body.append(line)
+    if instances != 1:
+        raise ReductionError(f"{TOP} holds {instances} instances of {CORE}, expected one")
+    top = [" ".join([".subckt", "kitwell_probe", *header[2:], *nets]), *body, ".ends"]
+    return "\n".join(["* probe copies: the same devices, with inner nets as ports", *core, "",
+                      *top, ""])
+
+
+# runs
+
+def run_deck(folder, name, decks=DECKS):
+    deck = folder / f"{name}.sp"
+    shutil.copyfile(decks / f"{name}.sp", deck)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failure = LOG_FAILURES.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise ReductionError(f"ngspice {name}.sp failed: {reason} (see {log})")
+
+
+def columns(folder, file_name, count, min_rows=2):
+    return read_columns(folder / file_name, count, min_rows)
+
+
+def complex_pairs(data, first):
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+def write_setup(folder, osdi):
+    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in KIT_OSDI]
+    lines.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    top = ROOT / "lna" / "kitwell_lna.spice"
+    (folder / "amplifier.spice").write_text("\n".join([
+        "* transistors of the corner under test",
+        f".include {header}",
+        f".include {ROOT / 'lna' / 'coil.spice'}",
+        f".include {top}",
+        f".include {netlist}",
+        "",
+    ]))
+    probes = probe_subcircuits(netlist.read_text(errors="replace"), top.read_text())
+    (folder / "blocks.spice").write_text(".include amplifier.spice\n" + probes)
+
+
+def compile_model(folder):
+    target = folder / "kitwell_lna.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.exists():
+        raise ReductionError(f"openvaf failed on {SOURCE.name} (see {folder / 'openvaf.log'})")
+    return target
+
+
+# block runs and the fit
+
+def fit_blocks(folder, vdd, temp_c, iref):
+    parameters = {}
+
+    # input stage
+    run_deck(folder, "input")
+    operating = columns(folder, "op.txt", 5, min_rows=1)[0]
+    i_active, v_iref, v_gate, v_drain = operating[1:]
+    data = columns(folder, "input.txt", 7)
+    freq_hz = data[:, 0]
+    v_in, i_in, v_first = complex_pairs(data, 1), complex_pairs(data, 3), complex_pairs(data, 5)
+    r_in, l_in, c_in = model.fit_input_network(freq_hz, v_in / i_in)
+    parameters.update(r_in=r_in, l_in=l_in, c_in=c_in)
+
+    (folder / "transfer_point.spice").write_text(
+        f".param vgate={v_gate:.9g} vdrain={v_drain:.9g}\n")
+    run_deck(folder, "transfer")
+    sweep = columns(folder, "transfer.txt", 2, min_rows=7)
+    gm, cubic = model.cubic_term(sweep[:, 0], sweep[:, 1], "input stage transfer")
+    first = (v_first / v_in) / model.gate_share(freq_hz, r_in, l_in, c_in)
+    gain_first, f_first, q_first = model.fit_resonance(freq_hz, first, "input stage gain")
+    parameters.update(gm=gm, cubic=cubic, r_first=gain_first / gm, f_first=f_first,
+                      q_first=q_first)
+
+    # common-gate stage and follower
+    run_deck(folder, "cg")
+    data = columns(folder, "cg.txt", 5)
+    check_grid(freq_hz, data[:, 0], "cg.txt")
+    gain_second, f_second = model.fit_pole(
+        freq_hz, complex_pairs(data, 3) / complex_pairs(data, 1), "common-gate gain")
+    parameters.update(gain_second=gain_second, f_second=f_second)
+
+    run_deck(folder, "buffer")
+    data = columns(folder, "buffer.txt", 5)
+    check_grid(freq_hz, data[:, 0], "buffer.txt")
+    follower = model.fit_flat(freq_hz, complex_pairs(data, 3) / complex_pairs(data, 1),
+                              "follower gain")
+    data = columns(folder, "output.txt", 3)
+    check_grid(freq_hz, data[:, 0], "output.txt")
+    loaded = complex_pairs(data, 1)
+    r_out = float(np.mean((1.0 / (1.0 / loaded - 1.0 / model.SOURCE_OHM)).real))
+    if r_out <= 0:
+        raise ReductionError(f"follower output resistance {r_out:.4g} ohm is not positive")
+    parameters.update(r_out=r_out, gain_out=follower * (model.SOURCE_OHM + r_out) / model.SOURCE_OHM)
+
+    # noise
+    run_deck(folder, "noise")
+    data = columns(folder, "noise.txt", 2)
+    spot = int(np.argmin(np.abs(data[:, 0] - SPOT_HZ)))
+    if abs(data[spot, 0] - SPOT_HZ) > 1e-6 * SPOT_HZ:
+        raise ReductionError("noise.txt has no point at 6 GHz")
+    parameters["noise_in"] = model.input_noise(data[spot, 1], temp_c)
+
+    # bias state and supply
+    run_deck(folder, "bias")
+    data = columns(folder, "bias.txt", 5)
+    time = data[:, 0]
+    settle = [model.settle_times(time, data[:, 1], data[:, column], vdd) for column in (2, 3, 4)]
+    on_s = max(times[0] for times in settle)
+    off_s = max(times[1] for times in settle)
+    down = time > time[-1] - 50e-9
+    i_down = float(np.mean(data[down, 2]))
+    if i_down <= 0 or i_active <= 0:
+        raise ReductionError(f"supply current {i_active:.4g} A on, {i_down:.4g} A down")
+    parameters.update(tau_on=model.time_constant(on_s), tau_off=model.time_constant(off_s),
+                      i_active=i_active, i_down=i_down, r_iref=v_iref / iref)
+    return freq_hz, parameters
+
+
+def check_grid(expected, found, what):
+    if expected.shape != found.shape or np.max(np.abs(expected - found)) > 1e-6 * expected[-1]:
+        raise ReductionError(f"{what}: frequency grid differs from the input run's")
+
+
+def write_card(folder, parameters, vdd, iref):
+    tone_volts = np.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    (folder / "model_card.spice").write_text("\n".join([
+        "* model card fitted from the block runs of this corner",
+        f".param vdd={vdd:.9g} iref={iref:.9g} tone_dbm={TONE_DBM:g} tone_volts={tone_volts:.9g}",
+        f".model kitwell kitwell_lna {values}",
+        "",
+    ]))
+
+
+def spot_value(freq_hz, values, what):
+    index = int(np.argmin(np.abs(freq_hz - SPOT_HZ)))
+    if abs(freq_hz[index] - SPOT_HZ) > 1e-6 * SPOT_HZ:
+        raise ReductionError(f"{what} has no point at 6 GHz")
+    return values[index]
+
+
+def run_model_bench(folder):
+    vdd = environment_float("SIGNOFF_VDD")
+    temp_c = environment_float("SIGNOFF_TEMP")
+    iref = environment_float("SIGNOFF_IREF")
+
+    osdi = compile_model(folder)
+    write_setup(folder, osdi)
+    freq_hz, parameters = fit_blocks(folder, vdd, temp_c, iref)
+    write_card(folder, parameters, vdd, iref)
+
+    run_deck(folder, "reference")
+    data = columns(folder, "reference.txt", 5)
+    check_grid(freq_hz, data[:, 0], "reference.txt")
+    transistors_db = model.db(spot_value(freq_hz, complex_pairs(data, 1), "reference.txt"))
+
+    run_deck(folder, "model_sp")
+    data = columns(folder, "model_sp.txt", 5)
+    check_grid(freq_hz, data[:, 0], "model_sp.txt")
+    model_db = model.db(spot_value(freq_hz, complex_pairs(data, 1), "model_sp.txt"))
+
+    run_deck(folder, "model_tones")
+    data = columns(folder, "model_tones.txt", 2)
+    window = (data[:, 0] >= TONE_WINDOW_S[0]) & (data[:, 0] < TONE_WINDOW_S[1])
+    iip3_dbm, _ = model.iip3_from_tones(TONE_DBM, data[window, 0], data[window, 1], *TONES_HZ)
+
+    figures = {f"param_{name}": value for name, value in parameters.items()}
+    figures.update(s21_transistors_db=transistors_db, s21_model_db=model_db,
+                   s21_error_db=abs(model_db - transistors_db), iip3_dbm=iip3_dbm)
+    return figures

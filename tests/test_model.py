@@ -1,0 +1,231 @@
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from kitwell import model, modelbench
+from kitwell.errors import ReductionError
+
+BAND = np.linspace(3.1e9, 10.6e9, 76)
+
+PARAMETERS = dict(
+    r_in=12.0, l_in=0.6e-9, c_in=0.32e-12, gm=0.06, cubic=-0.7, r_first=20.0,
+    f_first=7.5e9, q_first=0.7, gain_second=5.0, f_second=13e9, gain_out=0.8, r_out=35.0,
+)
+
+
+# band poles
+
+@pytest.mark.parametrize("gain, pole_hz", [(4.0, 5e9), (0.5, 12e9)])
+def test_pole_put_in_is_read_back(gain, pole_hz):
+    transfer = gain / (1 + 1j * BAND / pole_hz)
+    found_gain, found_pole = model.fit_pole(BAND, transfer)
+    assert found_gain == pytest.approx(gain, rel=1e-4)
+    assert found_pole == pytest.approx(pole_hz, rel=1e-4)
+
+
+def test_band_pass_put_in_is_read_back():
+    ratio = BAND / 7.5e9
+    transfer = 1.3 / (1 + 1j * 0.7 * (ratio - 1 / ratio))
+    gain, centre, quality = model.fit_resonance(BAND, transfer)
+    assert (gain, centre, quality) == pytest.approx((1.3, 7.5e9, 0.7), rel=1e-4)
+
+
+def test_pole_fit_refuses_a_zero():
+    transfer = 2 / (1 + 1j * BAND / 5e9)
+    transfer[10] = 0
+    with pytest.raises(ReductionError, match="zero magnitude"):
+        model.fit_pole(BAND, transfer)
+
+
+def test_flat_gain_is_the_mean_in_db():
+    transfer = np.where(np.arange(BAND.size) % 2, 2.0, 0.5)
+    assert model.fit_flat(BAND, transfer) == pytest.approx(1.0)
+
+
+# input network
+
+def test_input_network_put_in_is_read_back():
+    zin = model.input_impedance(BAND, 12.0, 0.6e-9, 0.32e-12)
+    assert model.fit_input_network(BAND, zin) == pytest.approx((12.0, 0.6e-9, 0.32e-12), rel=1e-6)
+
+
+def test_input_network_refuses_an_inductive_low_end():
+    omega = 2 * np.pi * BAND
+    zin = 10 + 1j * omega * 1e-9 + 1j / (omega * 1e-12)
+    with pytest.raises(ReductionError, match="series RLC"):
+        model.fit_input_network(BAND, zin)
+
+
+def test_gate_share_of_a_matched_resonance():
+    # at resonance the capacitor holds Q times the drive, and lags it by 90 degrees
+    omega = 1 / np.sqrt(1e-9 * 1e-12)
+    share = model.gate_share([omega / (2 * np.pi)], 10.0, 1e-9, 1e-12)[0]
+    assert share == pytest.approx(-1j * omega * 1e-9 / 10.0)
+
+
+# third-order term and IIP3
+
+def test_cubic_term_of_a_known_polynomial():
+    gate = np.linspace(0.5, 0.62, 49)
+    offset = gate - gate[24]
+    drain = 5e-3 + 0.06 * offset + 0.2 * offset ** 2 - 0.042 * offset ** 3
+    slope, cubic = model.cubic_term(gate, drain)
+    assert slope == pytest.approx(0.06, rel=1e-6)
+    assert cubic == pytest.approx(-0.7, rel=1e-6)
+
+
+def test_cubic_term_refuses_a_falling_current():
+    gate = np.linspace(0.5, 0.62, 49)
+    with pytest.raises(ReductionError, match="not positive"):
+        model.cubic_term(gate, -0.06 * gate)
+
+
+def two_tones(tone_volts, cubic, low_hz=6.00e9, high_hz=6.01e9, step=5e-12):
+    time = np.arange(0, 100e-9, step)
+    drive = tone_volts * (np.cos(2 * np.pi * low_hz * time) + np.cos(2 * np.pi * high_hz * time))
+    return time, drive + cubic * drive ** 3
+
+
+@pytest.mark.parametrize("cubic", [-0.7, -5.0])
+def test_iip3_from_tones_matches_the_closed_form(cubic):
+    # a unit gate share, so the tones reach the cubic at their source amplitude
+    tone_dbm = -30.0
+    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (tone_dbm / 10))
+    time, output = two_tones(amplitude, cubic)
+    measured, ratio_db = model.iip3_from_tones(tone_dbm, time, output, 6.00e9, 6.01e9)
+    # the fundamental's own compression moves the strong case by a few hundredths
+    assert measured == pytest.approx(model.iip3_closed_form_dbm(cubic, 1.0), abs=0.05)
+    assert ratio_db > 20
+
+
+def test_closed_form_iip3_value():
+    # 4/3/0.75 = 1.78 V^2 at the gate, over 400 ohm: 4.44 mW, 6.48 dBm
+    assert model.iip3_closed_form_dbm(-0.75, 1.0) == pytest.approx(6.478, abs=1e-3)
+    assert model.iip3_closed_form_dbm(-0.75, 2.0) == pytest.approx(6.478 - 6.021, abs=1e-3)
+
+
+def test_tones_need_a_uniform_grid():
+    time, output = two_tones(0.01, -1.0)
+    time[100] += 1e-12
+    with pytest.raises(ReductionError, match="uniform"):
+        model.iip3_from_tones(-30, time, output, 6.00e9, 6.01e9)
+
+
+# bias settling
+
+def enable_run(tau_on=5e-9, tau_off=2e-9, vdd=1.2):
+    time = np.arange(0, 300e-9, 0.05e-9)
+    rise, fall = 5.1e-9, 105.3e-9
+    enable = np.where((time > rise) & (time < fall), vdd, 0.0)
+    on = 1 - np.exp(-np.clip(time - rise, 0, None) / tau_on)
+    level = np.where(time < fall, on, np.exp(-np.clip(time - fall, 0, None) / tau_off))
+    return time, enable, 0.02 * level * (time > rise)
+
+
+def test_settle_times_of_known_exponentials():
+    time, enable, current = enable_run()
+    on_s, off_s = model.settle_times(time, enable, current, 1.2)
+    assert model.time_constant(on_s) == pytest.approx(5e-9, rel=0.02)
+    assert model.time_constant(off_s) == pytest.approx(2e-9, rel=0.05)
+
+
+def test_settle_times_swapped_constants():
+    time, enable, current = enable_run(tau_on=2e-9, tau_off=5e-9)
+    on_s, off_s = model.settle_times(time, enable, current, 1.2)
+    assert on_s < off_s
+
+
+def test_settle_times_refuse_a_run_that_never_falls():
+    time, enable, current = enable_run(tau_off=1e-6)
+    with pytest.raises(ReductionError, match="did not fall"):
+        model.settle_times(time, enable, current, 1.2)
+
+
+def test_settle_times_need_one_enable_pulse():
+    time, enable, current = enable_run()
+    with pytest.raises(ReductionError, match="rise once"):
+        model.settle_times(time, np.zeros_like(enable), current, 1.2)
+
+
+# noise
+
+def test_input_noise_takes_off_the_source():
+    source = 4 * 1.380649e-23 * 300.15 * 50
+    assert model.input_noise(np.sqrt(3 * source), 27.0) == pytest.approx(2 * source)
+
+
+def test_input_noise_below_the_source_fails():
+    with pytest.raises(ReductionError, match="below the source"):
+        model.input_noise(1e-10, 27.0)
+
+
+# netlist probes
+
+CORE = """* extracted
+.subckt lna_core g_in s1 s2 pk rfout en iref vdd vss
+X0 d1 xcs_g1 s1 vss sg13_lv_nmos w=4u l=0.13u
+X1 vdd d1 vss rppd w=9.8u l=2.5u
+X2 d2 bias_cg s2 vss sg13_lv_nmos w=4u l=0.13u
+Cw0 bias_cs vss 1f
+.ends
+"""
+
+TOP = """.subckt kitwell_lna rfin rfout en iref vdd vss
+Xcore g_in s1 s2 pk rfout en iref vdd vss lna_core
+Xlg rfin g_in vss coil l=0.58n q=10
+.ends kitwell_lna
+"""
+
+
+def test_probe_copies_bring_nets_out():
+    text = modelbench.probe_subcircuits(CORE, TOP)
+    assert ".subckt lna_core_probe g_in s1 s2 pk rfout en iref vdd vss bias_cs d1 d2" in text
+    assert ".subckt kitwell_probe rfin rfout en iref vdd vss bias_cs d1 d2" in text
+    assert "Xcore g_in s1 s2 pk rfout en iref vdd vss bias_cs d1 d2 lna_core_probe" in text
+    assert "X1 vdd d1 vss rppd w=9.8u l=2.5u" in text
+
+
+def test_probe_of_a_missing_net_fails():
+    with pytest.raises(ReductionError, match="net d2 is not in lna_core"):
+        modelbench.probe_subcircuits(CORE.replace("X2 d2", "X2 dx"), TOP)
+
+
+def test_probe_of_a_cut_netlist_fails():
+    with pytest.raises(ReductionError, match="no complete subcircuit"):
+        modelbench.probe_subcircuits(CORE.replace(".ends", ""), TOP)
+
+
+# the Verilog-A model against its own equations
+
+def test_model_s21_follows_its_equations(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"missing tool: {tool}"
+    osdi = tmp_path / "kitwell_lna.osdi"
+    subprocess.run(["openvaf", str(modelbench.SOURCE), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    values = " ".join(f"{name}={value}" for name, value in PARAMETERS.items())
+    (tmp_path / "model_card.spice").write_text(
+        f".param vdd=1.2 iref=100e-6 tone_dbm=-30 tone_volts=0.02\n"
+        f".model kitwell kitwell_lna {values}\n")
+    shutil.copyfile(modelbench.DECKS / "model_sp.sp", tmp_path / "model_sp.sp")
+    subprocess.run(["ngspice", "-b", "model_sp.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+
+    data = np.loadtxt(tmp_path / "model_sp.txt")
+    simulated = data[:, 1] + 1j * data[:, 2]
+    expected = model.chain_s21(data[:, 0], PARAMETERS)
+    assert 20 * np.log10(np.abs(simulated)) == pytest.approx(
+        20 * np.log10(np.abs(expected)), abs=1e-3)
+
+
+def test_a_failed_deck_stops_the_bench(tmp_path):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("* broken deck\nR1 a 0 unknown_model_value\n.op\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(ReductionError, match="ngspice broken.sp failed"):
+        modelbench.run_deck(run, "broken", decks)
