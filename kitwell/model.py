@@ -174,11 +174,17 @@ def iip3_from_tones(tone_dbm, time, value, low_hz, high_hz):
 
 # bias settling
 
-def settle_times(time, enable, current, vdd):
-    """Times from the en edges to 1 dB of the enabled current, rising and falling."""
+def settle_times(time, enable, currents, vdd):
+    """Times from the en edges until the gain proxy is within 1 dB of its enabled value.
+
+    The proxy is the product of the stage currents, each over its enabled value,
+    because the chain's gain goes with the product of the stages' transconductances.
+    """
     time = check_finite(time, "bias time").astype(float)
     enable = check_finite(enable, "en").astype(float)
-    current = check_finite(current, "bias current").astype(float)
+    currents = np.atleast_2d(check_finite(currents, "bias currents").astype(float).T).T
+    if currents.shape[0] != time.size:
+        raise ReductionError("bias run: currents and time differ in length")
     high = enable > 0.5 * vdd
     edges = np.flatnonzero(np.diff(high.astype(int)))
     if edges.size != 2 or high[edges[0]] or not high[edges[1]]:
@@ -187,24 +193,25 @@ def settle_times(time, enable, current, vdd):
     fall_s = np.interp(-0.5 * vdd, -enable[edges[1]:edges[1] + 2], time[edges[1]:edges[1] + 2])
 
     window = (time > fall_s - 10e-9) & (time < fall_s)
-    final = float(np.mean(current[window]))
-    if final <= 0:
-        raise ReductionError("bias run: no current while enabled")
+    final = np.mean(currents[window], axis=0)
+    if np.any(final <= 0):
+        raise ReductionError("bias run: a stage draws no current while enabled")
+    proxy = np.prod(currents / final, axis=1)
 
     on = (time >= rise_s) & (time < fall_s)
-    outside = np.flatnonzero(on & (np.abs(current / final - 1) > SETTLE_SHARE))
+    outside = np.flatnonzero(on & (np.abs(proxy - 1) > SETTLE_SHARE))
     if outside.size == 0:
-        raise ReductionError("bias run: the current was settled at the en edge")
+        raise ReductionError("bias run: the currents were settled at the en edge")
     on_s = time[outside[-1]] - rise_s
     if on_s > 0.8 * (fall_s - rise_s):
-        raise ReductionError("bias run: the current did not settle while en was high")
+        raise ReductionError("bias run: the currents did not settle while en was high")
 
     off = time >= fall_s
-    above = np.flatnonzero(off & (current > SETTLE_SHARE * final))
+    above = np.flatnonzero(off & (proxy > SETTLE_SHARE))
     if above.size == 0:
-        raise ReductionError("bias run: the current was gone at the falling edge")
+        raise ReductionError("bias run: the currents were gone at the falling edge")
     if above[-1] == len(time) - 1:
-        raise ReductionError("bias run: the current did not fall after en fell")
+        raise ReductionError("bias run: the currents did not fall after en fell")
     off_s = time[above[-1] + 1] - fall_s
     return float(on_s), float(off_s)
 

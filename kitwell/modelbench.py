@@ -210,9 +210,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
     run_deck(folder, "bias")
     data = columns(folder, "bias.txt", 5)
     time = data[:, 0]
-    settle = [model.settle_times(time, data[:, 1], data[:, column], vdd) for column in (2, 3, 4)]
-    on_s = max(times[0] for times in settle)
-    off_s = max(times[1] for times in settle)
+    on_s, off_s = model.settle_times(time, data[:, 1], data[:, 2:5], vdd)
     down = time > time[-1] - 50e-9
     i_down = float(np.mean(data[down, 2]))
     if i_down <= 0 or i_active <= 0:

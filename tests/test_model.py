@@ -124,11 +124,19 @@ def enable_run(tau_on=5e-9, tau_off=2e-9, vdd=1.2):
     return time, enable, 0.02 * level * (time > rise)
 
 
-def test_settle_times_of_known_exponentials():
+def test_settle_times_of_one_known_exponential():
     time, enable, current = enable_run()
-    on_s, off_s = model.settle_times(time, enable, current, 1.2)
+    steady = np.full_like(current, 0.01)
+    on_s, off_s = model.settle_times(time, enable, np.column_stack([current, steady]), 1.2)
     assert model.time_constant(on_s) == pytest.approx(5e-9, rel=0.02)
     assert model.time_constant(off_s) == pytest.approx(2e-9, rel=0.05)
+
+
+def test_settle_times_take_the_product_of_the_stages():
+    # (1 - x)^2 within 1 dB needs x below 1 - 10^(-1/40), so 2.88 time constants
+    time, enable, current = enable_run()
+    on_s, _ = model.settle_times(time, enable, np.column_stack([current, current]), 1.2)
+    assert on_s == pytest.approx(5e-9 * np.log(1 / (1 - 10 ** (-1 / 40))), rel=0.02)
 
 
 def test_settle_times_swapped_constants():
