@@ -160,16 +160,28 @@ def tone_amplitudes(time, value, frequencies_hz):
 
 
 def iip3_from_tones(tone_dbm, time, value, low_hz, high_hz):
-    """IIP3 in dBm from the output of two equal tones of tone_dbm each."""
+    """IIP3 in dBm from two equal tones of tone_dbm each, on the stronger third-order product."""
     lower_product = 2 * low_hz - high_hz
     upper_product = 2 * high_hz - low_hz
     amplitudes = tone_amplitudes(time, value, [low_hz, high_hz, lower_product, upper_product])
     fundamental = 0.5 * (amplitudes[low_hz] + amplitudes[high_hz])
-    product = 0.5 * (amplitudes[lower_product] + amplitudes[upper_product])
+    product = max(amplitudes[lower_product], amplitudes[upper_product])
     if fundamental <= 0 or product <= 0:
         raise ReductionError("tone trace: no fundamental or no third-order product")
     ratio_db = 20 * np.log10(fundamental / product)
     return float(tone_dbm + ratio_db / 2), float(ratio_db)
+
+
+def check_third_order_slope(levels_dbm, ratios_db):
+    """Two tone levels must move the products three times as fast as the tones."""
+    (low_dbm, high_dbm), (low_ratio, high_ratio) = levels_dbm, ratios_db
+    slope = 1 + (low_ratio - high_ratio) / (high_dbm - low_dbm)
+    if not 2.7 <= slope <= 3.3:
+        raise ReductionError(
+            f"two-tone run: the products grow {slope:.2f} dB per dB of input, not 3, "
+            f"so they are not third-order products above the numerical floor"
+        )
+    return slope
 
 
 # bias settling

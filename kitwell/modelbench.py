@@ -17,10 +17,10 @@ DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "kitwell_lna.va"
 CORE = "lna_core"
 TOP = "kitwell_lna"
-PROBED_NETS = ["bias_cs", "d1", "d2"]
+PROBED_NETS = ["bias_cs", "d1", "d2", "bias_sf", "xsf_gb", "xsf_sb", "xcs_g1"]
 SPOT_HZ = 6.0e9
 TONES_HZ = (6.00e9, 6.01e9)
-TONE_DBM = -30.0
+TONE_LEVELS_DBM = (-30.0, -24.0)
 TONE_WINDOW_S = (30e-9, 130e-9)
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LOG_FAILURES = re.compile(
@@ -62,23 +62,46 @@ def subcircuit(text, name):
     raise ReductionError(f"no complete subcircuit {name}")
 
 
-def with_ports(block, new_name, nets):
-    """The subcircuit under a new name, with some of its inner nets as extra ports."""
+def expose(netlist_text, cell, nets, suffix="_probe"):
+    """Copies of a subcircuit, and of the children it reaches into, with inner nets as ports.
+
+    A net is the cell's own (d1), or an instance's inner net written as the flat
+    extraction names it (xsf_sb for net sb of instance xsf), so one name serves both netlists.
+    """
+    block = subcircuit(netlist_text, cell)
     header = block[0].split()
-    body = block[1:-1]
+    body = list(block[1:-1])
     known = {word for line in body if line.strip() and not line.lstrip().startswith("*")
              for word in line.split()[1:]}
+
+    reached = {}
     for net in nets:
         if net in header[2:]:
-            raise ReductionError(f"{net} is already a port of {header[1]}")
-        if net not in known:
-            raise ReductionError(f"net {net} is not in {header[1]}")
-    return [" ".join([".subckt", new_name, *header[2:], *nets]), *body, ".ends"]
+            raise ReductionError(f"{net} is already a port of {cell}")
+        if net in known:
+            continue
+        instance, _, inner = net.partition("_")
+        if not inner:
+            raise ReductionError(f"net {net} is not in {cell}")
+        reached.setdefault(instance.lower(), []).append((net, inner))
+
+    children = []
+    for instance, pairs in reached.items():
+        rows = [index for index, line in enumerate(body)
+                if line.split() and line.split()[0].lower() == instance]
+        if len(rows) != 1:
+            raise ReductionError(f"net {pairs[0][0]} is not in {cell}")
+        words = body[rows[0]].split()
+        child = words[-1]
+        children += expose(netlist_text, child, [inner for _, inner in pairs], suffix)
+        body[rows[0]] = " ".join([*words[:-1], *[net for net, _ in pairs], child + suffix])
+
+    return [" ".join([".subckt", cell + suffix, *header[2:], *nets]), *body, ".ends", *children]
 
 
 def probe_subcircuits(netlist_text, top_text, nets=PROBED_NETS):
     """Copies of the core and the top level that bring the probed nets out."""
-    core = with_ports(subcircuit(netlist_text, CORE), CORE + "_probe", nets)
+    core = expose(netlist_text, CORE, nets)
 
     top = subcircuit(top_text, TOP)
     header = top[0].split()
@@ -159,12 +182,14 @@ def fit_blocks(folder, vdd, temp_c, iref):
 
     # input stage
     run_deck(folder, "input")
-    operating = columns(folder, "op.txt", 5, min_rows=1)[0]
-    i_active, v_iref, v_gate, v_drain = operating[1:]
-    data = columns(folder, "input.txt", 7)
+    operating = columns(folder, "op.txt", 7, min_rows=1)[0]
+    i_active, v_iref, v_gate, v_drain, v_follower, v_source = operating[1:]
+    data = columns(folder, "input.txt", 9)
     freq_hz = data[:, 0]
     v_in, i_in, v_first = complex_pairs(data, 1), complex_pairs(data, 3), complex_pairs(data, 5)
+    v_g1 = complex_pairs(data, 7)
     r_in, l_in, c_in = model.fit_input_network(freq_hz, v_in / i_in)
+    share = model.gate_share(freq_hz, r_in, l_in, c_in)
     parameters.update(r_in=r_in, l_in=l_in, c_in=c_in)
 
     (folder / "transfer_point.spice").write_text(
@@ -172,9 +197,12 @@ def fit_blocks(folder, vdd, temp_c, iref):
     run_deck(folder, "transfer")
     sweep = columns(folder, "transfer.txt", 2, min_rows=7)
     gm, cubic = model.cubic_term(sweep[:, 0], sweep[:, 1], "input stage transfer")
-    first = (v_first / v_in) / model.gate_share(freq_hz, r_in, l_in, c_in)
+
+    # the cubic belongs to M1's gate voltage, the model applies it across c_in
+    gate_ratio = abs(spot_value(freq_hz, v_g1 / v_in / share, "input.txt"))
+    first = (v_first / v_in) / share
     gain_first, f_first, q_first = model.fit_resonance(freq_hz, first, "input stage gain")
-    parameters.update(gm=gm, cubic=cubic, r_first=gain_first / gm, f_first=f_first,
+    parameters.update(gm=gm, cubic=cubic * gate_ratio ** 2, r_first=gain_first / gm, f_first=f_first,
                       q_first=q_first)
 
     # common-gate stage and follower
@@ -186,17 +214,26 @@ def fit_blocks(folder, vdd, temp_c, iref):
     parameters.update(gain_second=gain_second, f_second=f_second)
 
     run_deck(folder, "buffer")
-    data = columns(folder, "buffer.txt", 5)
+    data = columns(folder, "buffer.txt", 7)
     check_grid(freq_hz, data[:, 0], "buffer.txt")
     follower = model.fit_flat(freq_hz, complex_pairs(data, 3) / complex_pairs(data, 1),
                               "follower gain")
+    coupling = abs(spot_value(freq_hz, complex_pairs(data, 5) / complex_pairs(data, 1),
+                              "buffer.txt"))
+
+    (folder / "follower_point.spice").write_text(
+        f".param vfollower={v_follower:.9g} vsource={v_source:.9g}\n")
+    run_deck(folder, "follower")
+    sweep = columns(folder, "follower.txt", 2, min_rows=7)
+    _, cubic_follower = model.cubic_term(sweep[:, 0], sweep[:, 1], "follower transfer")
     data = columns(folder, "output.txt", 3)
     check_grid(freq_hz, data[:, 0], "output.txt")
     loaded = complex_pairs(data, 1)
     r_out = float(np.mean((1.0 / (1.0 / loaded - 1.0 / model.SOURCE_OHM)).real))
     if r_out <= 0:
         raise ReductionError(f"follower output resistance {r_out:.4g} ohm is not positive")
-    parameters.update(r_out=r_out, gain_out=follower * (model.SOURCE_OHM + r_out) / model.SOURCE_OHM)
+    parameters.update(r_out=r_out, gain_out=follower * (model.SOURCE_OHM + r_out) / model.SOURCE_OHM,
+                      cubic_out=cubic_follower * coupling ** 2)
 
     # noise
     run_deck(folder, "noise")
@@ -226,14 +263,29 @@ def check_grid(expected, found, what):
 
 
 def write_card(folder, parameters, vdd, iref):
-    tone_volts = np.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     (folder / "model_card.spice").write_text("\n".join([
         "* model card fitted from the block runs of this corner",
-        f".param vdd={vdd:.9g} iref={iref:.9g} tone_dbm={TONE_DBM:g} tone_volts={tone_volts:.9g}",
+        f".param vdd={vdd:.9g} iref={iref:.9g}",
         f".model kitwell kitwell_lna {values}",
         "",
     ]))
+
+
+def run_tones(folder):
+    """IIP3 at the lower tone level, once the higher one shows a third-order slope."""
+    results = []
+    for level in TONE_LEVELS_DBM:
+        volts = np.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (level / 10))
+        (folder / "tones.spice").write_text(f".param tone_volts={volts:.9g}\n")
+        run_deck(folder, "model_tones")
+        trace = folder / f"model_tones_{-level:g}dbm.txt"
+        (folder / "model_tones.txt").replace(trace)
+        data = columns(folder, trace.name, 2)
+        window = (data[:, 0] >= TONE_WINDOW_S[0]) & (data[:, 0] < TONE_WINDOW_S[1])
+        results.append(model.iip3_from_tones(level, data[window, 0], data[window, 1], *TONES_HZ))
+    model.check_third_order_slope(TONE_LEVELS_DBM, [ratio for _, ratio in results])
+    return results[0][0]
 
 
 def spot_value(freq_hz, values, what):
@@ -263,10 +315,7 @@ def run_model_bench(folder):
     check_grid(freq_hz, data[:, 0], "model_sp.txt")
     model_db = model.db(spot_value(freq_hz, complex_pairs(data, 1), "model_sp.txt"))
 
-    run_deck(folder, "model_tones")
-    data = columns(folder, "model_tones.txt", 2)
-    window = (data[:, 0] >= TONE_WINDOW_S[0]) & (data[:, 0] < TONE_WINDOW_S[1])
-    iip3_dbm, _ = model.iip3_from_tones(TONE_DBM, data[window, 0], data[window, 1], *TONES_HZ)
+    iip3_dbm = run_tones(folder)
 
     figures = {f"param_{name}": value for name, value in parameters.items()}
     figures.update(s21_transistors_db=transistors_db, s21_model_db=model_db,

@@ -23,6 +23,7 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
     parameter real gain_second = 1.0;
     parameter real f_second = 10.0e9 from (0:inf);
     parameter real gain_out = 1.0;
+    parameter real cubic_out = 0.0;
     parameter real r_out = 50.0 from (0:inf);
 
     // bias state and supply
@@ -35,7 +36,7 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
     parameter real c_en = 5.0e-15 from [0:inf);
 
     localparam real r_second = 1.0e3;
-    real c_first, l_first, c_second, enabled, tau, bias, drive;
+    real c_first, l_first, c_second, enabled, tau, bias, drive, swing;
 
     analog begin
         c_first = q_first / (`M_TWO_PI * f_first * r_first);
@@ -63,8 +64,9 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
         I(second, vss) <+ -gain_second / r_second * V(first, vss);
         I(second, vss) <+ V(second, vss) / r_second + c_second * ddt(V(second, vss));
 
-        // output
-        I(rfout, vss) <+ (V(rfout, vss) - gain_out * V(second, vss)) / r_out;
+        // follower with third-order term
+        swing = V(second, vss);
+        I(rfout, vss) <+ (V(rfout, vss) - gain_out * (swing + cubic_out * swing * swing * swing)) / r_out;
 
         // supply, reference and enable pins
         I(vdd, vss) <+ i_down + (i_active - i_down) * bias;

@@ -100,6 +100,20 @@ def test_iip3_from_tones_matches_the_closed_form(cubic):
     assert ratio_db > 20
 
 
+def test_third_order_slope_of_a_pure_cubic():
+    ratios = []
+    for level in (-30.0, -24.0):
+        amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        time, output = two_tones(amplitude, -0.7)
+        ratios.append(model.iip3_from_tones(level, time, output, 6.00e9, 6.01e9)[1])
+    assert model.check_third_order_slope((-30.0, -24.0), ratios) == pytest.approx(3.0, abs=0.02)
+
+
+def test_a_floor_instead_of_products_fails():
+    with pytest.raises(ReductionError, match="not 3"):
+        model.check_third_order_slope((-30.0, -24.0), (80.0, 80.0))
+
+
 def test_closed_form_iip3_value():
     # 4/3/0.75 = 1.78 V^2 at the gate, over 400 ohm: 4.44 mW, 6.48 dBm
     assert model.iip3_closed_form_dbm(-0.75, 1.0) == pytest.approx(6.478, abs=1e-3)
@@ -188,7 +202,7 @@ Xlg rfin g_in vss coil l=0.58n q=10
 
 
 def test_probe_copies_bring_nets_out():
-    text = modelbench.probe_subcircuits(CORE, TOP)
+    text = modelbench.probe_subcircuits(CORE, TOP, ["bias_cs", "d1", "d2"])
     assert ".subckt lna_core_probe g_in s1 s2 pk rfout en iref vdd vss bias_cs d1 d2" in text
     assert ".subckt kitwell_probe rfin rfout en iref vdd vss bias_cs d1 d2" in text
     assert "Xcore g_in s1 s2 pk rfout en iref vdd vss bias_cs d1 d2 lna_core_probe" in text
@@ -197,12 +211,32 @@ def test_probe_copies_bring_nets_out():
 
 def test_probe_of_a_missing_net_fails():
     with pytest.raises(ReductionError, match="net d2 is not in lna_core"):
-        modelbench.probe_subcircuits(CORE.replace("X2 d2", "X2 dx"), TOP)
+        modelbench.probe_subcircuits(CORE.replace("X2 d2", "X2 dx"), TOP, ["d1", "d2"])
 
 
 def test_probe_of_a_cut_netlist_fails():
     with pytest.raises(ReductionError, match="no complete subcircuit"):
-        modelbench.probe_subcircuits(CORE.replace(".ends", ""), TOP)
+        modelbench.probe_subcircuits(CORE.replace(".ends", ""), TOP, ["d1"])
+
+
+HIERARCHY = """.subckt lna_core g_in s1 s2 pk rfout en iref vdd vss
+Xsf d2 rfout bias_sf vdd vss sf_buffer
+.ends
+.subckt sf_buffer d2 rfout bias_sf vdd vss
+XMb vdd gb sb sb sg13_lv_nmos w=16u l=0.13u
+.ends
+"""
+
+
+def test_probe_reaches_into_a_child_cell():
+    text = modelbench.probe_subcircuits(HIERARCHY, TOP, ["d2", "xsf_sb", "xsf_gb"])
+    assert "Xsf d2 rfout bias_sf vdd vss xsf_sb xsf_gb sf_buffer_probe" in text
+    assert ".subckt sf_buffer_probe d2 rfout bias_sf vdd vss sb gb" in text
+
+
+def test_probe_of_a_missing_child_net_fails():
+    with pytest.raises(ReductionError, match="net sx is not in sf_buffer"):
+        modelbench.probe_subcircuits(HIERARCHY, TOP, ["xsf_sx"])
 
 
 # the Verilog-A model against its own equations
@@ -216,7 +250,7 @@ def test_model_s21_follows_its_equations(tmp_path):
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     values = " ".join(f"{name}={value}" for name, value in PARAMETERS.items())
     (tmp_path / "model_card.spice").write_text(
-        f".param vdd=1.2 iref=100e-6 tone_dbm=-30 tone_volts=0.02\n"
+        f".param vdd=1.2 iref=100e-6\n"
         f".model kitwell kitwell_lna {values}\n")
     shutil.copyfile(modelbench.DECKS / "model_sp.sp", tmp_path / "model_sp.sp")
     subprocess.run(["ngspice", "-b", "model_sp.sp"], cwd=tmp_path, check=True,

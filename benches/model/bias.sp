@@ -14,7 +14,7 @@ Ren en_drive en 100
 Rsrc rfin 0 50
 Rload rfout 0 50
 
-Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 kitwell_probe
+Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 bias_sf gb sb g1 kitwell_probe
 
 .control
 set num_threads=1

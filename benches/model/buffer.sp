@@ -15,13 +15,13 @@ Rload rfout 0 50
 Idrive 0 d2 dc 0 ac 1
 Iback 0 rfout dc 0 ac 0
 
-Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 kitwell_probe
+Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 bias_sf gb sb g1 kitwell_probe
 
 .control
 set num_threads=1
 set wr_singlescale
 ac lin 76 3.1e9 10.6e9
-wrdata buffer.txt real(v(d2)) imag(v(d2)) real(v(rfout)) imag(v(rfout))
+wrdata buffer.txt real(v(d2)) imag(v(d2)) real(v(rfout)) imag(v(rfout)) real(v(gb)) imag(v(gb))
 
 * output impedance, with the drive at d2 off
 alter Idrive acmag=0

@@ -14,7 +14,7 @@ Rsrc rfin 0 50
 Rload rfout 0 50
 Itest 0 d1 dc 0 ac 1
 
-Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 kitwell_probe
+Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 bias_sf gb sb g1 kitwell_probe
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50
 Rload rfout 0 50 noisy=0
 
-Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 kitwell_probe
+Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 bias_sf gb sb g1 kitwell_probe
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ Vgate bias_cs step {vgate}
 Vstep step 0 0
 Vdrain d1 0 {vdrain}
 
-Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 kitwell_probe
+Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 bias_sf gb sb g1 kitwell_probe
 
 .control
 set num_threads=1
