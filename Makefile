@@ -2,7 +2,7 @@
 
 LEAVES := cs_stage cg_stage sf_buffer bias
 CELLS := $(LEAVES) lna_core
-BENCHES := sp noise wake supply
+BENCHES = $(shell $(PYTHON) tools/glance.py --benches)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -42,10 +42,7 @@ sim: netlist layout
 	for bench in $(BENCHES); do \
 	  test -f build/signoff/kitwell.sim.$$bench/spec/values.csv || status=1; \
 	done; \
-	echo; echo "row,corner,value,unit,netlist"; \
-	for bench in $(BENCHES); do \
-	  tail -n +2 build/signoff/kitwell.sim.$$bench/spec/values.csv; \
-	done 2>/dev/null | sort -u; \
+	echo; $(PYTHON) tools/glance.py || status=1; \
 	exit $$status
 
 test: setup

@@ -1,5 +1,7 @@
 import tomllib
 
+import pytest
+
 import simtools
 
 
@@ -40,3 +42,10 @@ def test_table_round_trips_through_tomllib():
 def test_netlist_words_name_the_extracted_core():
     assert simtools.netlist_words({"configured"}).startswith("extracted netlist")
     assert simtools.netlist_words(set()) == "unknown netlist"
+
+
+def test_read_values_csv_stops_at_a_short_line(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns21,tt,9.8,dB,configured\ns11,tt,-0.8\n")
+    with pytest.raises(ValueError, match="line 3"):
+        simtools.read_values_csv(path)

@@ -2,13 +2,12 @@
 """Tabulate every row at every corner on the schematic and on the extracted core into doc/results.md."""
 
 import argparse
-import csv
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from simtools import netlist_words
+from simtools import limit_text, netlist_words, read_values_csv
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = "signoff/kitwell.toml"
@@ -22,11 +21,9 @@ BENCHES = ["sp", "noise", "wake", "supply"]
 def read_values(path):
     """Row -> corner -> [(value, netlist)]; a mismatch sample ("tt sample 3") counts at its corner."""
     values = {}
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split(" sample ")[0]
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (float(record["value"]), record["netlist"]))
+    for row, where, value, _, netlist in read_values_csv(path):
+        corner = where.split(" sample ")[0]
+        values.setdefault(row, {}).setdefault(corner, []).append((value, netlist))
     return values
 
 
@@ -55,15 +52,6 @@ def cell(values, row, corner):
     if len(numbers) == 1:
         return f"{numbers[0]:.4g}"
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts)
 
 
 def table(title, values, rows):

@@ -1,10 +1,13 @@
 """What the outside-CI tools share: writing signoff configurations and reading `signoff sim`."""
 
+import csv
 import re
+from pathlib import Path
 
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 MET = re.compile(r"^row \S+, met\b")
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
 def toml_value(value):
@@ -48,3 +51,32 @@ def netlist_words(netlists):
              "schematic": "schematic netlist"}
     return " and ".join(words.get(netlist, f"{netlist} netlist") for netlist in sorted(netlists)) \
         or "unknown netlist"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def read_values_csv(path):
+    """The (row, where, value, unit, netlist) records of a spec/values.csv, in file order."""
+    records = []
+    with Path(path).open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUE_COLUMNS:
+            raise ValueError(f"{path}: the header is {header}, not {','.join(VALUE_COLUMNS)}")
+        for record in reader:
+            if len(record) != len(VALUE_COLUMNS) or not record[0] or not record[1]:
+                raise ValueError(f"{path}, line {reader.line_num}: cannot read {','.join(record)!r}")
+            try:
+                value = float(record[2])
+            except ValueError:
+                raise ValueError(f"{path}, line {reader.line_num}: {record[2]!r} is not a number") \
+                    from None
+            records.append((record[0], record[1], value, record[3], record[4]))
+    return records

@@ -55,7 +55,7 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the cells and runs every bench at the typical corner, then prints the table of figures; it exits non-zero while any row is missed at tt |
+| `make sim` | netlists the cells, runs every bench of `signoff/kitwell.toml` at the typical corner and prints one line for each row of the specification (below). It exits non-zero while any row is missed at tt or cannot be judged |
 | `make check` | runs the pytest suite of the reduction code, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
@@ -64,6 +64,8 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make results` | after `signoff run`, tabulates every row on both netlists into `doc/results.md`; outside CI |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
+
+The table that `make sim` ends with is printed by `tools/glance.py`. Each row of the specification gets one line, in the limits file's order, with its figure at tt, its limit, the netlist it was simulated on (extracted or schematic) and the status that signoff itself wrote into the bench's `spec/table.md`. The tool judges nothing against the limits. The mismatch row is shown as its worst sample and the spread of its samples, and `python3 tools/glance.py --samples` lists every sample. A row that the specification holds at other corners only (pd_current, at ff_hot) reads "not at tt", and a row whose bench is not in the configuration yet (model_s21 and iip3) reads "no bench". A bench that left no `values.csv` or `table.md` shows its rows as "not run" and makes the target fail, as does a line that cannot be read.
 
 The project needs ngspice 45, xschem, Magic, KLayout's Python module (found through `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`, which judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
