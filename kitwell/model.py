@@ -134,6 +134,19 @@ def cubic_term(gate_v, drain_a, what="transfer sweep"):
     return float(slope), float(third / slope)
 
 
+def cubic_from_compression(amplitudes, gains, what="compression runs"):
+    """Third-order coefficient of y = g (x + c x^3) from its fundamental gain at two drive amplitudes."""
+    (small, large), (gain_small, gain_large) = amplitudes, gains
+    if not 0 < small < large:
+        raise ReductionError(f"{what}: amplitudes {small:.4g} and {large:.4g} V are not rising")
+    if gain_small <= 0 or gain_large <= 0:
+        raise ReductionError(f"{what}: gains must be positive")
+
+    # the fundamental of x + c x^3 at amplitude a is a (1 + 3 c a^2 / 4)
+    ratio = gain_large / gain_small
+    return float((ratio - 1) / (0.75 * (large ** 2 - ratio * small ** 2)))
+
+
 def iip3_closed_form_dbm(cubic, gate_share_magnitude, source_ohm=SOURCE_OHM):
     """IIP3 of i = gm (v + cubic v^3) behind a network that passes gate_share of the source."""
     if cubic == 0:

@@ -22,6 +22,8 @@ SPOT_HZ = 6.0e9
 TONES_HZ = (6.00e9, 6.01e9)
 TONE_LEVELS_DBM = (-30.0, -24.0)
 TONE_WINDOW_S = (30e-9, 130e-9)
+CG_LEVELS_V = (0.01, 0.06)
+CG_WINDOW_S = (2e-9, 6e-9)
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LOG_FAILURES = re.compile(
     r"^(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)", re.I | re.M)
@@ -212,6 +214,23 @@ def fit_blocks(folder, vdd, temp_c, iref):
     gain_second, f_second = model.fit_pole(
         freq_hz, complex_pairs(data, 3) / complex_pairs(data, 1), "common-gate gain")
     parameters.update(gain_second=gain_second, f_second=f_second)
+
+    # common-gate compression from a 6 GHz test current at two levels
+    per_amp = abs(spot_value(freq_hz, complex_pairs(data, 1), "cg.txt"))
+    amplitudes, gains = [], []
+    for level in CG_LEVELS_V:
+        (folder / "cg_level.spice").write_text(f".param test_amps={level / per_amp:.9g}\n")
+        run_deck(folder, "cg_large")
+        trace = folder / f"cg_large_{level * 1e3:g}mv.txt"
+        (folder / "cg_large.txt").replace(trace)
+        run = columns(folder, trace.name, 3)
+        window = (run[:, 0] >= CG_WINDOW_S[0]) & (run[:, 0] < CG_WINDOW_S[1])
+        first, second = (model.tone_amplitudes(run[window, 0], run[window, column], [SPOT_HZ])[SPOT_HZ]
+                         for column in (1, 2))
+        amplitudes.append(first)
+        gains.append(second / first)
+    parameters["cubic_second"] = model.cubic_from_compression(amplitudes, gains,
+                                                              "common-gate compression")
 
     run_deck(folder, "buffer")
     data = columns(folder, "buffer.txt", 7)

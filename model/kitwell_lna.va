@@ -21,6 +21,7 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
     parameter real f_first = 6.0e9 from (0:inf);
     parameter real q_first = 1.0 from (0:inf);
     parameter real gain_second = 1.0;
+    parameter real cubic_second = 0.0;
     parameter real f_second = 10.0e9 from (0:inf);
     parameter real gain_out = 1.0;
     parameter real cubic_out = 0.0;
@@ -36,7 +37,7 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
     parameter real c_en = 5.0e-15 from [0:inf);
 
     localparam real r_second = 1.0e3;
-    real c_first, l_first, c_second, enabled, tau, bias, drive, swing;
+    real c_first, l_first, c_second, enabled, tau, bias, drive, middle, swing;
 
     analog begin
         c_first = q_first / (`M_TWO_PI * f_first * r_first);
@@ -61,7 +62,8 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
         // band poles
         I(first, vss) <+ V(first, vss) / r_first + c_first * ddt(V(first, vss));
         V(choke) <+ l_first * ddt(I(choke));
-        I(second, vss) <+ -gain_second / r_second * V(first, vss);
+        middle = V(first, vss);
+        I(second, vss) <+ -gain_second / r_second * (middle + cubic_second * middle * middle * middle);
         I(second, vss) <+ V(second, vss) / r_second + c_second * ddt(V(second, vss));
 
         // follower with third-order term

@@ -271,3 +271,22 @@ def test_a_failed_deck_stops_the_bench(tmp_path):
     run.mkdir()
     with pytest.raises(ReductionError, match="ngspice broken.sp failed"):
         modelbench.run_deck(run, "broken", decks)
+
+
+@pytest.mark.parametrize("cubic", [-8.9, 2.0])
+def test_cubic_from_compression_of_a_known_stage(cubic):
+    time = np.arange(0, 4e-9, 2e-12)
+    amplitudes, gains = [], []
+    for level in (0.01, 0.06):
+        drive = level * np.sin(2 * np.pi * 6e9 * time)
+        output = 3.0 * (drive + cubic * drive ** 3)
+        fundamental = model.tone_amplitudes(time, drive, [6e9])[6e9]
+        out = model.tone_amplitudes(time, output, [6e9])[6e9]
+        amplitudes.append(fundamental)
+        gains.append(out / fundamental)
+    assert model.cubic_from_compression(amplitudes, gains) == pytest.approx(cubic, rel=1e-3)
+
+
+def test_cubic_from_compression_needs_rising_levels():
+    with pytest.raises(ReductionError, match="not rising"):
+        model.cubic_from_compression((0.06, 0.01), (3.0, 2.9))
