@@ -275,7 +275,7 @@ def test_a_failed_deck_stops_the_bench(tmp_path):
 
 @pytest.mark.parametrize("cubic", [-8.9, 2.0])
 def test_cubic_from_compression_of_a_known_stage(cubic):
-    time = np.arange(0, 4e-9, 2e-12)
+    time = np.arange(2000) * 2e-12
     amplitudes, gains = [], []
     for level in (0.01, 0.06):
         drive = level * np.sin(2 * np.pi * 6e9 * time)
