@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png sim test signoff check crossings margins results clean
+.PHONY: setup netlist layout layout-png sim test signoff check crossings margins results plots clean
 
 setup:
 	@for tool in ngspice xschem magic signoff; do \
@@ -80,6 +80,12 @@ margins: netlist
 # after signoff run: every row at every corner, schematic and extracted, into doc/results.md
 results: netlist layout
 	$(PYTHON) tools/results.py
+
+# outside CI: datasheet plots from the extracted core into doc/plots, with the layout picture
+plots: netlist layout layout-png | setup
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	$(PYTHON) tools/plots.py --jobs 2
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* Kitwell supply current, enabled then powered down
+* Kitwell supply current, enabled, powered down and enabled again
 .include lna/coil.spice
 .include lna/kitwell_lna.spice
 * interp writes the output on the tstep grid. Without it the RF model's timestep
@@ -10,7 +10,8 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Iref vbench iref {iref}
 Rref vbench iref 1meg
-Ven en_drive 0 pulse({vdd} 0 100n 200p 200p 1 2)
+* down from 100 ns, enabled again at 420 ns, after the power-down window
+Ven en_drive 0 pulse({vdd} 0 100n 200p 200p 319.8n 1)
 Ren en_drive en 100
 
 * quiet 50 ohm ports
@@ -22,7 +23,7 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 .control
 set num_threads=1
 save i(Vdd) @r.xdut.xls.rs[i] @r.xdut.xlc.rs[i] i(Vbench)
-tran 0.1n 400n
+tran 0.1n 500n
 wrdata supply.txt i(Vdd)
 
 * branch currents, enabled and powered down

@@ -62,6 +62,7 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
 | `make results` | after `signoff run`, tabulates every row on both netlists into `doc/results.md`; outside CI |
+| `make plots` | runs sp and noise at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
