@@ -34,6 +34,8 @@ The limits are the specification's, and every row that is not met is listed in `
 
 On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 14); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
 
+The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on the extracted core: S21, S11 and the noise figure at the five corners, the wake-up envelope at ss_cold and ff_hot, and the supply current through an enable, a power-down and a second enable at tt and ff_hot. Each names its bench, netlist and corners in its footer. The S21 against S11 plot is drawn from the points of note *S21 against S11 at the low band edge*, typed into `doc/plots/pareto.csv`.
+
 ## Layout
 
 The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 510 x 128 um (65,160 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, reads 9.82 dB at tt and 6.88 dB at ss_hot (note *Gain of the extracted core*).
