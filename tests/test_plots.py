@@ -240,3 +240,21 @@ def test_garbled_pareto_fails(tmp_path, text, message):
 def test_missing_pareto_fails(tmp_path):
     with pytest.raises(ReductionError, match="not found"):
         plots.read_pareto(tmp_path / "pareto.csv")
+
+
+def test_model_curves_of_known_files(tmp_path, make_columns):
+    freq_hz = np.array([3.1e9, 6.0e9, 10.6e9])
+    make_columns(tmp_path / "reference.txt", freq_hz, [3.0, 4.0, 1.0], [0.0, 0.0, 2.0],
+                 [0.1] * 3, [0.0] * 3)
+    make_columns(tmp_path / "model_sp.txt", freq_hz, [0.0, 0.0, 1.0], [3.0, 5.0, 1.0],
+                 [0.1] * 3, [0.0] * 3)
+    _, transistors_db, model_db = plots.model_curves(tmp_path)
+    assert transistors_db == pytest.approx(20 * np.log10([3.0, 4.0, np.sqrt(5)]))
+    assert model_db == pytest.approx(20 * np.log10([3.0, 5.0, np.sqrt(2)]))
+
+
+def test_model_curves_on_other_grids_fail(tmp_path, make_columns):
+    make_columns(tmp_path / "reference.txt", [3.1e9, 6.0e9], [1, 1], [0, 0], [0, 0], [0, 0])
+    make_columns(tmp_path / "model_sp.txt", [3.1e9, 6.1e9], [1, 1], [0, 0], [0, 0], [0, 0])
+    with pytest.raises(ReductionError, match="differ in frequency"):
+        plots.model_curves(tmp_path)
