@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png sim test signoff check crossings margins results plots clean
+.PHONY: setup netlist layout layout-png sim test signoff check crossings margins results plots tones clean
 
 setup:
 	@for tool in ngspice xschem magic signoff; do \
@@ -83,6 +83,12 @@ plots: netlist layout layout-png | setup
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
 	  $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	$(PYTHON) tools/plots.py --jobs 2
+
+# outside CI: IIP3 on the extracted transistors at tt, two 130 ns two-tone runs of about 30 minutes
+tones: netlist layout
+	@# signoff sim exits 1 while the iip3 stretch row is missed, so tones.py checks the run files
+	-signoff sim signoff/kitwell.toml model --corner tt --samples 0 -j 1 --out build/tones/model
+	$(PYTHON) tools/tones.py build/tones/model/spec/model/tt
 
 clean:
 	rm -rf build

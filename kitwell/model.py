@@ -117,6 +117,15 @@ def fit_flat(freq_hz, transfer, what="transfer"):
     return float(10 ** (np.mean(20 * np.log10(magnitude)) / 20))
 
 
+def output_resistance(loaded, load_ohm=SOURCE_OHM):
+    """Mean resistance of an output seen in parallel with its load."""
+    loaded = check_finite(loaded, "output impedance").astype(complex)
+    resistance = float(np.mean((1.0 / (1.0 / loaded - 1.0 / load_ohm)).real))
+    if resistance <= 0:
+        raise ReductionError(f"output resistance {resistance:.4g} ohm is not positive")
+    return resistance
+
+
 # third-order term
 
 def cubic_term(gate_v, drain_a, what="transfer sweep"):

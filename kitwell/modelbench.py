@@ -247,10 +247,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
     _, cubic_follower = model.cubic_term(sweep[:, 0], sweep[:, 1], "follower transfer")
     data = columns(folder, "output.txt", 3)
     check_grid(freq_hz, data[:, 0], "output.txt")
-    loaded = complex_pairs(data, 1)
-    r_out = float(np.mean((1.0 / (1.0 / loaded - 1.0 / model.SOURCE_OHM)).real))
-    if r_out <= 0:
-        raise ReductionError(f"follower output resistance {r_out:.4g} ohm is not positive")
+    r_out = model.output_resistance(complex_pairs(data, 1))
     parameters.update(r_out=r_out, gain_out=follower * (model.SOURCE_OHM + r_out) / model.SOURCE_OHM,
                       cubic_out=cubic_follower * coupling ** 2)
 

@@ -65,6 +65,23 @@ def test_gate_share_of_a_matched_resonance():
     assert share == pytest.approx(-1j * omega * 1e-9 / 10.0)
 
 
+# output
+
+def test_output_of_50_ohm_reads_50_not_25():
+    assert model.output_resistance(np.full(4, 25.0 + 0j)) == pytest.approx(50.0)
+
+
+def test_output_in_parallel_keeps_its_own_resistance():
+    own = 35.0 + 10j
+    loaded = 1 / (1 / own + 1 / 50.0)
+    assert model.output_resistance(np.array([loaded])) == pytest.approx(35.0)
+
+
+def test_output_above_the_load_alone_fails():
+    with pytest.raises(ReductionError, match="not positive"):
+        model.output_resistance(np.array([60.0 + 0j]))
+
+
 # third-order term and IIP3
 
 def test_cubic_term_of_a_known_polynomial():
