@@ -251,3 +251,100 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
        5.6 ohm for M1 at 10.6 GHz; the extracted core is simulated finger by finger (note *RF
        model of the signal transistors*).
      - ``benches/sp.sp`` and ``benches/noise.sp`` on the extracted core at every corner in CI.
+
+Review of the model plan
+------------------------
+
+The plan of the behavioural model and its bench was reviewed by one reviewer who saw only the
+specification and that plan, with the first model bench figures. The rows below give each finding
+with the fix as built and what covers it. Model figures come from ``signoff sim
+signoff/kitwell.toml model --corner CORNER --samples 0`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - M1
+     - A
+     - S11 is -0.8 dB at 3.1 GHz at tt, so the row fails and the model is fitted to an input
+       that is not matched.
+     - None in the model. The match is the trade of finding R1 and stays unmet with its attempts.
+       The model's input network follows the transistors' input impedance, so it shows the same
+       reflection.
+     - ``benches/sp.sp`` in ``signoff run``; the row kitwell:spec:s11 in ``signoff/pending``.
+   * - M2
+     - A
+     - The planted M2 replica fault is refitted into the model, so s21_error_db stays near
+       0.2 dB and no model row fails.
+     - Kept. The model follows the circuit by design, so no circuit slip can fail model_s21. The
+       fault moves the model's figures (gain_second from 5.04 to 3.22, s21_model_db from 13.87 to
+       11.73 dB at tt) and the transistor row s21_tt catches it (6.31 dB).
+     - The [[fault]] cg_replica_fingers in ``signoff run``.
+   * - M3
+     - A
+     - "Within 10.9% of the enabled value" is true at the falling edge, so tau_off reads zero;
+       read as 1 dB of the final value, leakage sets a 27 ns tau_off and the model draws 94 uA
+       145 ns after en falls.
+     - The off time runs until the gain proxy (the product of the stage currents over their
+       enabled values) falls below 10.9%, and the model's supply current never drops below
+       i_down. tau_off reads 0.27 to 0.67 ns.
+     - ``test_settle_times_*`` in ``tests/test_model.py``; the bias run at every corner.
+   * - M4
+     - B
+     - Taking the first entry into the band gives 1 ns, because the fast-charge pulse overshoots
+       and then drops back.
+     - The on time is the last time the proxy is outside the band. The model's 1 dB wake-up is
+       then 1.7 to 3.6 ns longer than the wake bench's at every corner (19.1 ns against 16.9 ns
+       at tt, 24.7 ns against 21.1 ns at ss_cold).
+     - ``test_settle_times_*``; the wake-up figures in the datasheet.
+   * - M5
+     - B
+     - M1's cubic is the only nonlinearity, so IIP3 reads +7.1 dBm at tt, which would put each
+       tone at +20.8 dBm at the output of a 1.2 V amplifier.
+     - The follower's third-order term from its own DC sweep with a 50 ohm load at DC, and the
+       common-gate stage's compression from a 6 GHz test current at two levels. IIP3 reads -7.88
+       dBm at tt.
+     - ``make tones`` on the extracted transistors at tt (note *IIP3 of the model*).
+   * - M6
+     - B
+     - The cubic is measured on M1's gate voltage but applied across the fitted c_in, which is
+       1.19 times larger for an assumed 0.4 pF gate.
+     - M1's gate is brought out as a port, and the cubic is scaled by the square of
+       v(g1) over the voltage across c_in at 6 GHz.
+     - The input run at every corner.
+   * - M7
+     - B
+     - An input impedance shaped like a shunt RC gives a negative l_in and a right-half-plane
+       pole, which the two-tone run turns into a blow-up.
+     - The fit fails the bench on a non-positive R, L or C, and its columns are scaled so that
+       lstsq does not drop 1/C. No residual is printed; the agreement row bounds the fits at 6
+       GHz.
+     - ``test_input_network_*`` in ``tests/test_model.py``.
+   * - M8
+     - B
+     - At -30 dBm the products are 74 to 86 dB down, close to ngspice's tolerance.
+     - The model's tone deck runs at reltol 1e-6. Two levels (-30 and -24 dBm) must show a
+       slope of 2.7 to 3.3, and the stronger of the two products is used.
+     - ``test_third_order_slope_*`` and ``test_a_floor_instead_of_products_fails``.
+   * - M9
+     - C
+     - A 50 ohm output measured in parallel with the 50 ohm load reads 25 ohm.
+     - r_out is taken from 1/(1/Z - 1/50); the row is the difference of the dB magnitudes.
+     - ``test_output_*`` in ``tests/test_model.py``.
+   * - M10
+     - C
+     - Powered down, the model keeps its input network and output resistance, and its iref pin
+       holds its operating voltage.
+     - Documented: the model's S-parameters hold only while enabled (datasheet, Behavioural
+       model). The benches feed iref from their own supply.
+     - Not simulated; the datasheet says so.
+   * - M11
+     - C
+     - The model's noise is white and fitted at 6 GHz, so its NF is flat over the band.
+     - Documented in the datasheet. The bench fails when the noise is below the source's own.
+     - ``test_input_noise_below_the_source_fails``.

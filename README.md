@@ -14,7 +14,7 @@ rfin --Lg-- g_in --Cin-- cs_stage --C01-- cg_stage --Cc-- sf_buffer --Cout------
                           vss             vss    vdd
 ```
 
-The leaf cells are xschem schematics in `cells/`, the top level and the lumped coil model (Q = 10 at both band edges) are hand-written SPICE in `lna/`, the testbenches are plain ngspice decks in `benches/`, and the Python package `kitwell/` reduces what the decks write. The review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met on the way are in `doc/notes/`.
+The leaf cells are xschem schematics in `cells/`, the top level and the lumped coil model (Q = 10 at both band edges) are hand-written SPICE in `lna/`, the testbenches are plain ngspice decks in `benches/`, and the Python package `kitwell/` reduces what the decks write. The Verilog-A model is `model/kitwell_lna.va`, and `doc/datasheet.md` is the datasheet for designers who place the macro. The review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met on the way are in `doc/notes/`.
 
 ## Results
 
@@ -31,10 +31,12 @@ The limits are the specification's, and every row that is not met is listed in `
 | wake-up (ns) | at most 40 | 16.9 | 21.1 (ss_cold) | 12.7 | 14.6 (ss_cold) | met |
 | power-down current (uA), ff_hot | at most 10 | | 1.29 | | 1.29 | met |
 | active power (mW), tt | at most 24 | 23.77 | | 23.77 | | met |
+| model against the transistors, S21 at 6 GHz (dB) | at most 1 | 0.17 | 0.36 (ss_hot) | | | met |
+| IIP3 on the model (dBm), stretch | at least -8 | -7.88 | -9.63 (ss_cold) | | | met at tt, ff_cold and ff_hot, unmet at ss_hot and ss_cold |
 
-On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 14); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows (agreement with the transistors, and IIP3) wait for the Verilog-A model.
+On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 14); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows come from the bench `model`, which fits the model from block runs on the extracted core at each corner (see the datasheet); the schematic columns leave them out. `make tones` checks the model's IIP3 against a two-tone run on the extracted transistors at tt (note *IIP3 of the model*).
 
-The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on the extracted core: S21, S11 and the noise figure at the five corners, the wake-up envelope at ss_cold and ff_hot, and the supply current through an enable, a power-down and a second enable at tt and ff_hot. Each names its bench, netlist and corners in its footer. The S21 against S11 plot is drawn from the points of note *S21 against S11 at the low band edge*, typed into `doc/plots/pareto.csv`.
+The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on the extracted core: S21, S11 and the noise figure at the five corners, the wake-up envelope at ss_cold and ff_hot, the supply current through an enable, a power-down and a second enable at tt and ff_hot, and the model's S21 against the transistors' at the five corners. Each names its bench, netlist and corners in its footer. The S21 against S11 plot is drawn from the points of note *S21 against S11 at the low band edge*, typed into `doc/plots/pareto.csv`.
 
 ## Layout
 
@@ -64,15 +66,20 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
 | `make results` | after `signoff run`, tabulates every row on both netlists into `doc/results.md`; outside CI |
-| `make plots` | runs sp and noise at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
+| `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
+
+| `make model-cards` | fits the model at the five corners and writes one card for each into `model/cards/`; outside CI |
+| `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm, and prints their IIP3 (about 30 minutes); outside CI |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
-The table that `make sim` ends with is printed by `tools/glance.py`. Each row of the specification gets one line, in the limits file's order, with its figure at tt, its limit, the netlist it was simulated on (extracted or schematic) and the status that signoff itself wrote into the bench's `spec/table.md`. The tool judges nothing against the limits. The mismatch row is shown as its worst sample and the spread of its samples, and `python3 tools/glance.py --samples` lists every sample. A row that the specification holds at other corners only (pd_current, at ff_hot) reads "not at tt", and a row whose bench is not in the configuration yet (model_s21 and iip3) reads "no bench". A bench that left no `values.csv` or `table.md` shows its rows as "not run" and makes the target fail, as does a line that cannot be read.
+The table that `make sim` ends with is printed by `tools/glance.py`. Each row of the specification gets one line, in the limits file's order, with its figure at tt, its limit, the netlist it was simulated on (extracted or schematic) and the status that signoff itself wrote into the bench's `spec/table.md`. The tool judges nothing against the limits. The mismatch row is shown as its worst sample and the spread of its samples, and `python3 tools/glance.py --samples` lists every sample. A row that the specification holds at other corners only (pd_current, at ff_hot) reads "not at tt", and a row whose bench the configuration lacks reads "no bench". A bench that left no `values.csv` or `table.md` shows its rows as "not run" and makes the target fail, as does a line that cannot be read.
 
 The project needs ngspice 45, xschem, Magic, KLayout's Python module (found through `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`, which judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Reduction code
+
+The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations.
 
 The package `kitwell` turns what a bench writes into figures, one `name = number` line each, and exits non-zero on anything it cannot read. The S-parameter figures (S21, S11, S22, Rollett k and |delta|) are taken from a scikit-rf `Network`, but the Touchstone file is first read by our own strict reader. We keep it in front of scikit-rf because scikit-rf accepts files that a cut-off or hand-edited run leaves behind, such as a truncated last number, missing lines, a 75 Ohm reference or no option line at all. The reader follows the Touchstone defaults for fields that the option line leaves out (a line of `# GHz` alone means S parameters in MA against 50 Ohm) and refuses a reference other than 50 Ohm.
 

@@ -1,0 +1,134 @@
+# Kitwell LNA datasheet
+
+Kitwell is a 3.1 to 10.6 GHz low-noise amplifier hard macro on IHP SG13G2 for impulse-radio UWB receivers. It runs from 1.2 V on sg13_lv devices and is powered down between bursts, drawing a few nanoamperes at typical and coming back within 22 ns of the enable edge. The input is a Miller-feedback wideband match: a common-source stage (M1) sees only a series gate coil Lg and a source coil Ls, and the rest of its input impedance comes from its own gate-drain capacitance multiplied by the gain into its drain load. A common-gate stage (M2) with a shunt-peaked resistive load and a source follower (Mb with the sink Mi) follow, and a bias block mirrors the reference current into every gate and pulls every gate low when `en` falls.
+
+```
+              +-------------------------- lna_core --------------------------------+
+rfin --Lg-- g_in --Cin-- cs_stage --C01-- cg_stage --Cc-- sf_buffer --Cout------- rfout
+              |          M1, RL1         M2, RL2         Mb, Mi                    |
+              |            | s1            | s2   | pk                             |
+              |          bias: iref mirrors, enable inverters, power-down switches |
+              +------------|---------------|------|------------------------------+
+                           Ls              Lc     Lpk            iref, en
+                           |               |      |
+                          vss             vss    vdd
+```
+
+The drawn core `lna_core` is 510 by 128 um. The four coils are placed outside it and are modelled as lumped coils with a Q of 10 at both band edges (Lg 0.58 nH, Ls 0.03 nH, Lc 1.8 nH, Lpk 2.3 nH).
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rfin | input | RF input, 50 Ohm, DC-blocked on chip |
+| rfout | output | RF output, 50 Ohm, DC-blocked on chip |
+| en | input | enable, CMOS level to vdd, high = active; must be driven |
+| iref | input | reference current, 100 uA into the pin, sunk by an nmos diode that stays on in power-down |
+| vdd | supply | 1.2 V nominal |
+| vss | ground | substrate and RF ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference current into iref | | 100 | | uA |
+| source and load impedance | | 50 | | Ohm |
+| en edge (as characterised) | | 200 | | ps |
+
+The reference current comes from the receiver's own bias generator and is not counted in the supply figures below.
+
+## Electrical characteristics
+
+Min and max are taken over the five corners of the specification (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V with 85 and -40 C and wcs passives, ff_cold and ff_hot at 1.32 V with -40 and 85 C and bcs passives); typ is tt. The source column names the netlist and the run. "Extracted" means the drawn core after capacitance-only extraction, with the lumped coils, as CI simulates it in `signoff run signoff/kitwell.toml` (figures also in doc/results.md, from `make results`). The S21 at 6 GHz and the model rows come from `signoff sim signoff/kitwell.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, which `make plots` also runs.
+
+| parameter | condition | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| S21, minimum over the band | 3.1 to 10.6 GHz | 6.88 (ss_hot) | 9.82 | 11.87 (ff_cold) | at least 9 dB | extracted, signoff run |
+| S21 at 6 GHz | | 11.17 (ss_hot) | 13.70 | 15.39 (ff_cold) | | extracted, model bench reference run |
+| S21 minimum with mismatch | 20 samples at tt | 9.65 | | 10.03 | at least 9 dB | extracted, signoff run |
+| S11, maximum over the band | 3.1 to 10.6 GHz | -1.02 (ff_cold) | -0.80 | -0.61 (ss_hot) | at most -6 dB | extracted, signoff run |
+| noise figure, maximum over the band | 3.1 to 10.6 GHz | 2.57 (ff_cold) | 3.53 | 4.86 (ss_hot) | at most 6 dB | extracted, signoff run |
+| Rollett k, minimum | 0.5 to 20 GHz | 19.5 (ff_cold) | 20.8 | 22.8 (ss_hot) | above 1 | extracted, signoff run |
+| abs(delta), maximum | 0.5 to 20 GHz | 0.51 (ss_hot) | 0.58 | 0.64 (ff_cold) | below 1 | extracted, signoff run |
+| wake-up time | 200 ps en edge to within 1 dB | 14.7 (ff_hot) | 16.9 | 21.1 (ss_cold) | at most 40 ns | extracted, signoff run |
+| supply current, enabled | | 16.96 (ss_cold) | 19.81 | 22.52 (ff_hot) | | extracted, model bench input run |
+| active power | tt | | 23.77 | | at most 24 mW | extracted, signoff run |
+| supply current, powered down | | | 0.033 (tt) | 1.29 (ff_hot) | at most 10 uA at ff_hot | extracted, signoff run and make plots |
+| model against transistors, S21 at 6 GHz | | 0.05 (ff_hot) | 0.17 | 0.36 (ss_hot) | at most 1 dB | model and extracted, model bench |
+| IIP3, tones at 6.00 and 6.01 GHz | | -9.63 (ss_cold) | -7.88 | -6.40 (ff_hot) | at least -8 dBm (stretch) | model, model bench |
+
+Both S21 and S11 have their worst point at a band edge. The S21 minimum falls at 10.6 GHz at every corner and every S11 maximum between 3.25 and 3.4 GHz. The powered-down current at tt and the currents after a second enable come from `make plots` (`signoff sim signoff/kitwell.toml supply --corner tt,ff_hot --samples 0`, extracted).
+
+![S21 at the five corners](plots/s21.png)
+
+![S11 at the five corners](plots/s11.png)
+
+![Noise figure at the five corners](plots/nf.png)
+
+## Power-down and wake-up
+
+While `en` is low, every nmos bias line is held at vss, the pmos gates at vdd and the follower's source at vss, so the signal devices carry only leakage. The iref diode stays on and takes the bench reference current, which is not counted. The supply current falls from 19.8 mA to below 1 uA within about 40 ns of the falling edge at tt, and settles at 0.033 uA at tt and 1.29 uA at ff_hot.
+
+When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and the follower's gate, which sit behind large RC time constants (Rb1 with Cin, Rgb with Cc), get a fast-charge path for a pulse timed by a capacitor charged from a copy of the master current, so the pulse tracks the process corner. The amplifier is within 1 dB of its final gain 14.7 to 21.1 ns after the 50% point of a 200 ps edge. A power-down as short as 15 ns re-arms the pulse timer (note *Wake-up after a short power-down*). The second enable in the supply plot returns to the same active current (19.81 mA at tt, 22.52 mA at ff_hot).
+
+![Wake-up envelope at ss_cold and ff_hot](plots/wake.png)
+
+![Supply current through enable, power-down and enable](plots/supply.png)
+
+## Input match
+
+The match does not meet its row. At 3.1 GHz the gate looks mostly capacitive and only a small Miller real part is left, so S11 is between -0.6 and -1.0 dB at the low band edge and improves to about -4.6 dB at 10.6 GHz. Every sizing that brought S11 towards -6 dB cost S21 dB for dB or worse, and S21 was given priority. The trade is kept as a Pareto of the worst S21 against the worst S11 (note *S21 against S11 at the low band edge*). A receiver that needs a 50 Ohm input must provide its own match or accept the reflection, which also sets the noise match seen by the antenna.
+
+![S21 against S11 Pareto of the input match](plots/pareto.png)
+
+## Behavioural model
+
+`model/kitwell_lna.va` is a Verilog-A model with the same six ports, for OpenVAF and ngspice. We fit its parameters at each corner from block simulations of the extracted core, never from the amplifier's own S21:
+
+- the input network (a series R, L and C fitted to the input impedance) and M1's transconductance with its third-order term, from an AC run and a DC sweep of M1's gate with its drain held;
+- the input stage's band-pass (a parallel RLC at the model's first node, carrying the low and the high band poles), from the gain from rfin to M1's drain;
+- the common-gate stage's gain, pole and compression, from a test current injected at M1's drain, in AC and in two 6 GHz transients;
+- the follower's gain, output resistance and third-order term, from a test current at its input and a DC sweep of its gate with its RF load standing in as 50 Ohm at DC;
+- the input-referred noise at 6 GHz, from a .noise run;
+- the bias state's time constants and the supply currents, from an enable and power-down transient.
+
+The model bench (`python3 -m kitwell model`, the bench `model` of the sign-off configuration) then compares the model's S21 at 6 GHz with the extracted transistors and runs two tones on the model for IIP3. Fitted cards for the five corners are in `model/cards/`, written by `make model-cards`. At tt the main parameters are:
+
+| parameter | value | meaning |
+|---|---|---|
+| r_in, l_in, c_in | 12.3 Ohm, 0.64 nH, 0.32 pF | input network |
+| gm, cubic | 61.8 mS, -0.51 1/V^2 | M1, third-order term referred to the model's gate node |
+| r_first, f_first, q_first | 20.3 Ohm, 7.57 GHz, 0.70 | input stage band-pass |
+| gain_second, f_second, cubic_second | 5.04, 13.4 GHz, -8.9 1/V^2 | common-gate stage |
+| gain_out, r_out, cubic_out | 0.80, 35.5 Ohm, -0.30 1/V^2 | follower |
+| noise_in | 6.83e-19 V^2/Hz | noise added at the input |
+| tau_on, tau_off | 8.6 ns, 0.40 ns | bias state |
+| i_active, i_down | 19.81 mA, 0.039 uA | supply current |
+
+![Model S21 against the extracted transistors](plots/model.png)
+
+To use the model in a receiver simulation, compile it and load it in ngspice's `.spiceinit`, include the card of the corner, and instance it with the port order of the macro:
+
+```
+openvaf model/kitwell_lna.va -o kitwell_lna.osdi
+* .spiceinit:  osdi kitwell_lna.osdi
+.include model/cards/kitwell_tt.spice
+N1 rfin rfout en iref vdd vss kitwell
+```
+
+Note what the model leaves out. Its S-parameters hold only while it is enabled, because it keeps its input network and output resistance when the bias state is zero. S21 agrees within 0.4 dB at 6 GHz and within about 1 dB at the band edges (see the plot), and S11 comes from the series RLC fit, which reads about 0.4 dB more reflective than the transistors at 3.1 GHz at tt. The noise source is white and was fitted at 6 GHz alone, so the model's noise figure does not follow the transistors' rise towards 10.6 GHz. `en` switches at half the supply. The iref pin is a resistor that holds the reference's operating voltage. The wake-up is a single exponential whose time constant is taken from the product of the stage currents, so its 1 dB time is 1.7 to 3.6 ns longer than the transistors' (19.1 ns against 16.9 ns at tt) and it does not show the fast-charge pulse.
+
+IIP3 on the model is set by the common-gate stage, whose drain runs out of headroom on large swings, and by the follower, in about equal parts. M1's own third-order term is small. At tt the model reads -7.88 dBm, and two tones on the extracted transistors (`make tones`) give -8.29 dBm at -25 dBm per tone, so the model is about 0.4 dB optimistic there (note *IIP3 of the model*). The transistors were run at tt alone.
+
+## Rows that are not met
+
+| row | best figure | reason |
+|---|---|---|
+| S21 at least 9 dB at every corner | 6.88 dB at ss_hot (9.82 dB at tt) | gm falls at 1.08 V and 85 C, and the drawn capacitance at s2 and gb costs 1.4 dB against the schematic; fourteen numbered attempts in the note *Gain of the extracted core*. The crossings tt_lowv_hot, ss_hot_bcs and ff_lowv_hot also miss (doc/crossings.md) |
+| S11 at most -6 dB | -0.61 dB at ss_hot | the trade with S21 at 3.1 GHz (note *S21 against S11 at the low band edge*) |
+| S11 at most -10 dB (stretch) | -0.61 dB at ss_hot | as above |
+| IIP3 at least -8 dBm on the model (stretch) | -9.63 dBm at ss_cold, -8.37 dBm at ss_hot, met at tt, ff_cold and ff_hot | the common-gate stage's headroom at 1.08 V |
+
+Every other row of the specification is met at every corner on the extracted core.
