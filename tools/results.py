@@ -87,7 +87,8 @@ def main():
         f"(on the {netlist_words(netlists)}). The schematic figures come from "
         "`signoff sim signoff/kitwell.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot "
         "--samples 0`. A row bounded at fewer corners shows only those, and the mismatch row "
-        "shows the range of its 20 samples at tt.",
+        "shows the range of its 20 samples at tt. The model rows compare the model with the "
+        "extracted core, so the schematic table leaves them out.",
         "",
     ]
     lines += table("Extracted core", extracted, rows)

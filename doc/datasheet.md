@@ -22,7 +22,7 @@ The drawn core `lna_core` is 510 by 128 um. The four coils are placed outside it
 |---|---|---|
 | rfin | input | RF input, 50 Ohm, DC-blocked on chip |
 | rfout | output | RF output, 50 Ohm, DC-blocked on chip |
-| en | input | enable, CMOS level to vdd, high = active; must be driven |
+| en | input | enable, CMOS level to vdd, high = active, must be driven |
 | iref | input | reference current, 100 uA into the pin, sunk by an nmos diode that stays on in power-down |
 | vdd | supply | 1.2 V nominal |
 | vss | ground | substrate and RF ground |
@@ -41,7 +41,7 @@ The reference current comes from the receiver's own bias generator and is not co
 
 ## Electrical characteristics
 
-Min and max are taken over the five corners of the specification (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V with 85 and -40 C and wcs passives, ff_cold and ff_hot at 1.32 V with -40 and 85 C and bcs passives); typ is tt. The source column names the netlist and the run. "Extracted" means the drawn core after capacitance-only extraction, with the lumped coils, as CI simulates it in `signoff run signoff/kitwell.toml` (figures also in doc/results.md, from `make results`). The S21 at 6 GHz and the model rows come from `signoff sim signoff/kitwell.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, which `make plots` also runs.
+Min and max are taken over the five corners of the specification (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V with 85 and -40 C and wcs passives, ff_cold and ff_hot at 1.32 V with -40 and 85 C and bcs passives), and typ is tt. The source column names the netlist and the run. "Extracted" means the drawn core after capacitance-only extraction, with the lumped coils, as CI simulates it in `signoff run signoff/kitwell.toml` (figures also in doc/results.md, from `make results`). The S21 at 6 GHz and the model rows come from `signoff sim signoff/kitwell.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, which `make plots` also runs.
 
 | parameter | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ IIP3 on the model is set by the common-gate stage, whose drain runs out of headr
 
 | row | best figure | reason |
 |---|---|---|
-| S21 at least 9 dB at every corner | 6.88 dB at ss_hot (9.82 dB at tt) | gm falls at 1.08 V and 85 C, and the drawn capacitance at s2 and gb costs 1.4 dB against the schematic; fourteen numbered attempts in the note *Gain of the extracted core*. The crossings tt_lowv_hot, ss_hot_bcs and ff_lowv_hot also miss (doc/crossings.md) |
+| S21 at least 9 dB at every corner | 6.88 dB at ss_hot (9.82 dB at tt) | gm falls at 1.08 V and 85 C, and the drawn capacitance at s2 and gb costs 1.4 dB against the schematic. Fourteen numbered attempts are in the note *Gain of the extracted core*. The crossings tt_lowv_hot, ss_hot_bcs and ff_lowv_hot also miss (doc/crossings.md) |
 | S11 at most -6 dB | -0.61 dB at ss_hot | the trade with S21 at 3.1 GHz (note *S21 against S11 at the low band edge*) |
 | S11 at most -10 dB (stretch) | -0.61 dB at ss_hot | as above |
 | IIP3 at least -8 dBm on the model (stretch) | -9.63 dBm at ss_cold, -8.37 dBm at ss_hot, met at tt, ff_cold and ff_hot | the common-gate stage's headroom at 1.08 V |
