@@ -63,8 +63,8 @@ def pole_magnitude(freq_hz, gain, pole_hz):
     return gain / np.sqrt(1.0 + (np.asarray(freq_hz, dtype=float) / pole_hz) ** 2)
 
 
-def fit_pole(freq_hz, transfer, what="transfer"):
-    """Gain and corner of a single real pole fitted to |transfer| in dB."""
+def fit_magnitude(freq_hz, transfer, shape, start, what):
+    """Positive parameters of shape(freq_hz, *parameters) fitted to |transfer| in dB."""
     freq_hz = check_finite(freq_hz, what).astype(float)
     magnitude = np.abs(check_finite(transfer, what))
     if np.any(magnitude <= 0):
@@ -72,15 +72,21 @@ def fit_pole(freq_hz, transfer, what="transfer"):
     target = 20 * np.log10(magnitude)
 
     def error(x):
-        gain, pole_hz = np.exp(x)
-        return 20 * np.log10(pole_magnitude(freq_hz, gain, pole_hz)) - target
+        return 20 * np.log10(shape(freq_hz, *np.exp(x))) - target
 
-    start = np.log([magnitude[0] * np.sqrt(2.0), freq_hz[len(freq_hz) // 2]])
-    result = least_squares(error, start, bounds=(start - [5.0, 10.0], start + [5.0, 10.0]))
+    # logarithms keep every parameter positive; the bounds stop a runaway corner
+    start = np.log(start)
+    result = least_squares(error, start, bounds=(start - 5.0, start + 5.0))
     if not result.success:
-        raise ReductionError(f"{what}: pole fit did not converge ({result.message})")
-    gain, pole_hz = np.exp(result.x)
-    return float(gain), float(pole_hz)
+        raise ReductionError(f"{what}: fit did not converge ({result.message})")
+    return tuple(float(value) for value in np.exp(result.x))
+
+
+def fit_pole(freq_hz, transfer, what="transfer"):
+    """Gain and corner of a single real pole."""
+    magnitude = np.abs(np.asarray(transfer))
+    start = [magnitude[0] * np.sqrt(2.0), np.asarray(freq_hz)[len(freq_hz) // 2]]
+    return fit_magnitude(freq_hz, transfer, pole_magnitude, start, what)
 
 
 def resonance_magnitude(freq_hz, gain, centre_hz, quality):
@@ -89,23 +95,11 @@ def resonance_magnitude(freq_hz, gain, centre_hz, quality):
 
 
 def fit_resonance(freq_hz, transfer, what="transfer"):
-    """Gain, centre and Q of a parallel RLC band-pass fitted to |transfer| in dB."""
-    freq_hz = check_finite(freq_hz, what).astype(float)
-    magnitude = np.abs(check_finite(transfer, what))
-    if np.any(magnitude <= 0):
-        raise ReductionError(f"{what}: zero magnitude")
-    target = 20 * np.log10(magnitude)
-
-    def error(x):
-        return 20 * np.log10(resonance_magnitude(freq_hz, *np.exp(x))) - target
-
+    """Gain, centre and Q of a parallel RLC band-pass."""
+    magnitude = np.abs(np.asarray(transfer))
     peak = int(np.argmax(magnitude))
-    start = np.log([magnitude[peak], freq_hz[peak], 1.0])
-    result = least_squares(error, start, bounds=(start - [5.0, 5.0, 5.0], start + [5.0, 5.0, 5.0]))
-    if not result.success:
-        raise ReductionError(f"{what}: band-pass fit did not converge ({result.message})")
-    gain, centre_hz, quality = np.exp(result.x)
-    return float(gain), float(centre_hz), float(quality)
+    start = [magnitude[peak], np.asarray(freq_hz)[peak], 1.0]
+    return fit_magnitude(freq_hz, transfer, resonance_magnitude, start, what)
 
 
 def fit_flat(freq_hz, transfer, what="transfer"):
@@ -166,6 +160,11 @@ def iip3_closed_form_dbm(cubic, gate_share_magnitude, source_ohm=SOURCE_OHM):
 
 
 # two tones
+
+def tone_volts(dbm, source_ohm=SOURCE_OHM):
+    """Open-circuit amplitude of a source that makes dbm available into a matched load."""
+    return float(np.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10)))
+
 
 def tone_amplitudes(time, value, frequencies_hz):
     """Amplitude of each tone by correlation over a whole number of their common periods."""

@@ -137,6 +137,16 @@ def run_deck(folder, name, decks=DECKS):
         raise ReductionError(f"ngspice {name}.sp failed: {reason} (see {log})")
 
 
+def run_level(folder, deck, include, parameter, label, count, window_s):
+    """One transient of a deck at the level that its include file sets, kept under its label."""
+    (folder / f"{include}.spice").write_text(f".param {parameter}\n")
+    run_deck(folder, deck)
+    trace = folder / f"{deck}_{label}.txt"
+    (folder / f"{deck}.txt").replace(trace)
+    data = columns(folder, trace.name, count)
+    return data[(data[:, 0] >= window_s[0]) & (data[:, 0] < window_s[1])]
+
+
 def columns(folder, file_name, count, min_rows=2):
     return read_columns(folder / file_name, count, min_rows)
 
@@ -219,13 +229,9 @@ def fit_blocks(folder, vdd, temp_c, iref):
     per_amp = abs(spot_value(freq_hz, complex_pairs(data, 1), "cg.txt"))
     amplitudes, gains = [], []
     for level in CG_LEVELS_V:
-        (folder / "cg_level.spice").write_text(f".param test_amps={level / per_amp:.9g}\n")
-        run_deck(folder, "cg_large")
-        trace = folder / f"cg_large_{level * 1e3:g}mv.txt"
-        (folder / "cg_large.txt").replace(trace)
-        run = columns(folder, trace.name, 3)
-        window = (run[:, 0] >= CG_WINDOW_S[0]) & (run[:, 0] < CG_WINDOW_S[1])
-        first, second = (model.tone_amplitudes(run[window, 0], run[window, column], [SPOT_HZ])[SPOT_HZ]
+        run = run_level(folder, "cg_large", "cg_level", f"test_amps={level / per_amp:.9g}",
+                        f"{level * 1e3:g}mv", 3, CG_WINDOW_S)
+        first, second = (model.tone_amplitudes(run[:, 0], run[:, column], [SPOT_HZ])[SPOT_HZ]
                          for column in (1, 2))
         amplitudes.append(first)
         gains.append(second / first)
@@ -292,14 +298,9 @@ def run_tones(folder):
     """IIP3 at the lower tone level, once the higher one shows a third-order slope."""
     results = []
     for level in TONE_LEVELS_DBM:
-        volts = np.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (level / 10))
-        (folder / "tones.spice").write_text(f".param tone_volts={volts:.9g}\n")
-        run_deck(folder, "model_tones")
-        trace = folder / f"model_tones_{-level:g}dbm.txt"
-        (folder / "model_tones.txt").replace(trace)
-        data = columns(folder, trace.name, 2)
-        window = (data[:, 0] >= TONE_WINDOW_S[0]) & (data[:, 0] < TONE_WINDOW_S[1])
-        results.append(model.iip3_from_tones(level, data[window, 0], data[window, 1], *TONES_HZ))
+        data = run_level(folder, "model_tones", "tones", f"tone_volts={model.tone_volts(level):.9g}",
+                         f"{-level:g}dbm", 2, TONE_WINDOW_S)
+        results.append(model.iip3_from_tones(level, data[:, 0], data[:, 1], *TONES_HZ))
     model.check_third_order_slope(TONE_LEVELS_DBM, [ratio for _, ratio in results])
     return results[0][0]
 

@@ -109,7 +109,7 @@ def two_tones(tone_volts, cubic, low_hz=6.00e9, high_hz=6.01e9, step=5e-12):
 def test_iip3_from_tones_matches_the_closed_form(cubic):
     # a unit gate share, so the tones reach the cubic at their source amplitude
     tone_dbm = -30.0
-    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (tone_dbm / 10))
+    amplitude = model.tone_volts(tone_dbm)
     time, output = two_tones(amplitude, cubic)
     measured, ratio_db = model.iip3_from_tones(tone_dbm, time, output, 6.00e9, 6.01e9)
     # the fundamental's own compression moves the strong case by a few hundredths
@@ -120,7 +120,7 @@ def test_iip3_from_tones_matches_the_closed_form(cubic):
 def test_third_order_slope_of_a_pure_cubic():
     ratios = []
     for level in (-30.0, -24.0):
-        amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        amplitude = model.tone_volts(level)
         time, output = two_tones(amplitude, -0.7)
         ratios.append(model.iip3_from_tones(level, time, output, 6.00e9, 6.01e9)[1])
     assert model.check_third_order_slope((-30.0, -24.0), ratios) == pytest.approx(3.0, abs=0.02)
@@ -129,6 +129,11 @@ def test_third_order_slope_of_a_pure_cubic():
 def test_a_floor_instead_of_products_fails():
     with pytest.raises(ReductionError, match="not 3"):
         model.check_third_order_slope((-30.0, -24.0), (80.0, 80.0))
+
+
+def test_tone_volts_of_0_dbm():
+    # 1 mW into 50 ohm is 0.316 V, so the open-circuit source swings 0.632 V
+    assert model.tone_volts(0.0) == pytest.approx(0.6325, abs=1e-4)
 
 
 def test_closed_form_iip3_value():

@@ -14,23 +14,19 @@ if str(ROOT) not in sys.path:
 
 from kitwell import model
 from kitwell.errors import ReductionError
-from kitwell.modelbench import TONE_WINDOW_S, TONES_HZ, run_deck
-from kitwell.textfile import read_columns
+from kitwell.modelbench import TONE_WINDOW_S, TONES_HZ, run_level
 
 LEVELS_DBM = (-25.0, -20.0)
 
 
-def run_level(source, work, level):
+def tones_at(source, work, level):
     folder = work / f"{-level:g}dbm"
     folder.mkdir(parents=True, exist_ok=True)
     for name in (".spiceinit", "amplifier.spice"):
         shutil.copyfile(source / name, folder / name)
-    volts = (8 * model.SOURCE_OHM * 1e-3 * 10 ** (level / 10)) ** 0.5
-    (folder / "tones.spice").write_text(f".param tone_volts={volts:.9g}\n")
-    run_deck(folder, "transistor_tones")
-    data = read_columns(folder / "transistor_tones.txt", 2)
-    window = (data[:, 0] >= TONE_WINDOW_S[0]) & (data[:, 0] < TONE_WINDOW_S[1])
-    return model.iip3_from_tones(level, data[window, 0], data[window, 1], *TONES_HZ)
+    data = run_level(folder, "transistor_tones", "tones", f"tone_volts={model.tone_volts(level):.9g}",
+                     f"{-level:g}dbm", 2, TONE_WINDOW_S)
+    return model.iip3_from_tones(level, data[:, 0], data[:, 1], *TONES_HZ)
 
 
 def main():
@@ -44,7 +40,7 @@ def main():
             if not (arguments.run / name).is_file():
                 raise ReductionError(f"{arguments.run / name}: not found, run the model bench first")
         with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:
-            results = list(pool.map(lambda level: run_level(arguments.run.resolve(),
+            results = list(pool.map(lambda level: tones_at(arguments.run.resolve(),
                                                             arguments.work.resolve(), level),
                                     LEVELS_DBM))
         slope = model.check_third_order_slope(LEVELS_DBM, [ratio for _, ratio in results])
