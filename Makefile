@@ -16,7 +16,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: setup netlist layout layout-png sim test signoff check crossings margins results plots tones model-cards clean
 
 setup:
-	@for tool in ngspice xschem magic signoff; do \
+	@for tool in ngspice xschem magic openvaf signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@$(PYTHON) -c 'import numpy, scipy, skrf, pytest' 2>/dev/null || \
