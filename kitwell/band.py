@@ -35,3 +35,14 @@ def pick(values, freq_hz, mask, worst):
     position = np.argmin(chosen) if worst == "min" else np.argmax(chosen)
     return float(chosen[position]), float(freq_hz[indices[position]])
 
+
+
+def grid_point(values, freq_hz, target_hz, what="data"):
+    """Value at the sweep point that sits on the target frequency, or a failure."""
+    index = int(np.argmin(np.abs(freq_hz - target_hz)))
+    if abs(freq_hz[index] - target_hz) > EDGE_TOLERANCE * target_hz:
+        raise ReductionError(
+            f"{what}: no sweep point at {ghz(target_hz)} (nearest {ghz(freq_hz[index])}), "
+            f"put it on the grid"
+        )
+    return values[index]

@@ -86,7 +86,9 @@ def run_folder(given):
 def reduce(arguments):
     folder = run_folder(arguments.dir)
     if arguments.bench == "model":
-        return run_model_bench(folder.resolve())
+        return run_model_bench(folder.resolve(), environment_float("SIGNOFF_VDD", None),
+                               environment_float("SIGNOFF_TEMP", None),
+                               environment_float("SIGNOFF_IREF", None))
     if arguments.bench == "sp":
         return reduce_sp_file(folder / "sp.s2p")
     if arguments.bench == "noise":

@@ -8,7 +8,6 @@ from scipy.optimize import least_squares
 from .errors import ReductionError
 
 SOURCE_OHM = 50.0
-SECOND_OHM = 1.0e3
 
 # the bias state is within 1 dB of its end value after ln(1/SETTLE_SHARE) time constants
 SETTLE_SHARE = 1.0 - 10.0 ** (-1.0 / 20.0)
@@ -150,15 +149,6 @@ def cubic_from_compression(amplitudes, gains, what="compression runs"):
     return float((ratio - 1) / (0.75 * (large ** 2 - ratio * small ** 2)))
 
 
-def iip3_closed_form_dbm(cubic, gate_share_magnitude, source_ohm=SOURCE_OHM):
-    """IIP3 of i = gm (v + cubic v^3) behind a network that passes gate_share of the source."""
-    if cubic == 0:
-        raise ReductionError("no third-order term, IIP3 is unbounded")
-    amplitude_squared = 4.0 / (3.0 * abs(cubic)) / gate_share_magnitude ** 2
-    watts = amplitude_squared / (8.0 * source_ohm)
-    return float(10 * np.log10(watts / 1e-3))
-
-
 # two tones
 
 def tone_volts(dbm, source_ohm=SOURCE_OHM):
@@ -208,7 +198,7 @@ def check_third_order_slope(levels_dbm, ratios_db):
 # bias settling
 
 def settle_times(time, enable, currents, vdd):
-    """Times from the en edges until the gain proxy is within 1 dB of its enabled value.
+    """Times from the en edges until the gain proxy is within 1 dB, and the enabled currents.
 
     The proxy is the product of the stage currents, each over its enabled value,
     because the chain's gain goes with the product of the stages' transconductances.
@@ -246,7 +236,7 @@ def settle_times(time, enable, currents, vdd):
     if above[-1] == len(time) - 1:
         raise ReductionError("bias run: the currents did not fall after en fell")
     off_s = time[above[-1] + 1] - fall_s
-    return float(on_s), float(off_s)
+    return float(on_s), float(off_s), final
 
 
 def time_constant(settle_s):
@@ -261,21 +251,6 @@ def input_noise(inoise, temp_c, source_ohm=SOURCE_OHM):
     if added <= 0:
         raise ReductionError(f"input noise {inoise:.4g} V/rtHz is below the source's own")
     return added
-
-
-# the model's own S21
-
-def chain_s21(freq_hz, parameters):
-    """S21 of the model's equations between 50 ohm ports, with the bias state at 1."""
-    p = parameters
-    omega = 2 * np.pi * np.asarray(freq_hz, dtype=float)
-    zin = input_impedance(freq_hz, p["r_in"], p["l_in"], p["c_in"])
-    gate = (1.0 / (1j * omega * p["c_in"])) / (SOURCE_OHM + zin)
-    ratio = np.asarray(freq_hz, dtype=float) / p["f_first"]
-    first = -p["gm"] * p["r_first"] / (1 + 1j * p["q_first"] * (ratio - 1 / ratio)) * gate
-    second = p["gain_second"] / (1 + 1j * freq_hz / p["f_second"]) * first
-    out = p["gain_out"] * second * SOURCE_OHM / (SOURCE_OHM + p["r_out"])
-    return 2 * out
 
 
 def db(value):

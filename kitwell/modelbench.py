@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .band import grid_point
 from .errors import ReductionError
 from .textfile import read_columns
 
@@ -34,14 +35,6 @@ def environment(name):
     if not text:
         raise ReductionError(f"${name} is not set")
     return text
-
-
-def environment_float(name):
-    text = environment(name)
-    try:
-        return float(text)
-    except ValueError:
-        raise ReductionError(f"${name} = '{text}' is not a number") from None
 
 
 # netlists
@@ -194,8 +187,8 @@ def fit_blocks(folder, vdd, temp_c, iref):
 
     # input stage
     run_deck(folder, "input")
-    operating = columns(folder, "op.txt", 7, min_rows=1)[0]
-    i_active, v_iref, v_gate, v_drain, v_follower, v_source = operating[1:]
+    operating = columns(folder, "op.txt", 6, min_rows=1)[0]
+    v_iref, v_gate, v_drain, v_follower, v_source = operating[1:]
     data = columns(folder, "input.txt", 9)
     freq_hz = data[:, 0]
     v_in, i_in, v_first = complex_pairs(data, 1), complex_pairs(data, 3), complex_pairs(data, 5)
@@ -260,16 +253,16 @@ def fit_blocks(folder, vdd, temp_c, iref):
     # noise
     run_deck(folder, "noise")
     data = columns(folder, "noise.txt", 2)
-    spot = int(np.argmin(np.abs(data[:, 0] - SPOT_HZ)))
-    if abs(data[spot, 0] - SPOT_HZ) > 1e-6 * SPOT_HZ:
-        raise ReductionError("noise.txt has no point at 6 GHz")
-    parameters["noise_in"] = model.input_noise(data[spot, 1], temp_c)
+    parameters["noise_in"] = model.input_noise(spot_value(data[:, 0], data[:, 1], "noise.txt"),
+                                               temp_c)
 
     # bias state and supply
     run_deck(folder, "bias")
     data = columns(folder, "bias.txt", 5)
     time = data[:, 0]
-    on_s, off_s = model.settle_times(time, data[:, 1], data[:, 2:5], vdd)
+    # supply currents from the transient, because a failed .op would not say so
+    on_s, off_s, enabled = model.settle_times(time, data[:, 1], data[:, 2:5], vdd)
+    i_active = float(enabled[0])
     down = time > time[-1] - 50e-9
     i_down = float(np.mean(data[down, 2]))
     if i_down <= 0 or i_active <= 0:
@@ -306,17 +299,10 @@ def run_tones(folder):
 
 
 def spot_value(freq_hz, values, what):
-    index = int(np.argmin(np.abs(freq_hz - SPOT_HZ)))
-    if abs(freq_hz[index] - SPOT_HZ) > 1e-6 * SPOT_HZ:
-        raise ReductionError(f"{what} has no point at 6 GHz")
-    return values[index]
+    return grid_point(values, freq_hz, SPOT_HZ, what)
 
 
-def run_model_bench(folder):
-    vdd = environment_float("SIGNOFF_VDD")
-    temp_c = environment_float("SIGNOFF_TEMP")
-    iref = environment_float("SIGNOFF_IREF")
-
+def run_model_bench(folder, vdd, temp_c, iref):
     osdi = compile_model(folder)
     write_setup(folder, osdi)
     freq_hz, parameters = fit_blocks(folder, vdd, temp_c, iref)

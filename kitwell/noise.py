@@ -4,7 +4,7 @@ import numpy as np
 from scipy.constants import Boltzmann as BOLTZMANN
 from scipy.constants import zero_Celsius as ZERO_CELSIUS
 
-from .band import EDGE_TOLERANCE, band_mask, ghz, pick
+from .band import band_mask, ghz, grid_point, pick
 from .errors import ReductionError
 from .textfile import check_increasing, read_columns
 
@@ -64,14 +64,7 @@ def reduce_noise(freq_hz, inoise, temp_c, rs_ohm=50.0, band_hz=BAND_HZ, what="no
 
 
 def spot(values, freq_hz, target_hz, what="noise data"):
-    """Value at a sweep point that sits on the target frequency, or a failure."""
-    index = int(np.argmin(np.abs(freq_hz - target_hz)))
-    if abs(freq_hz[index] - target_hz) > EDGE_TOLERANCE * target_hz:
-        raise ReductionError(
-            f"{what}: no sweep point at {ghz(target_hz)} (nearest {ghz(freq_hz[index])}), "
-            f"put it on the grid"
-        )
-    return float(values[index])
+    return float(grid_point(values, freq_hz, target_hz, what))
 
 
 def reduce_noise_file(path, temp_c, rs_ohm=50.0, band_hz=BAND_HZ):

@@ -15,6 +15,25 @@ PARAMETERS = dict(
 )
 
 
+# the model's equations, written out as the test's own answers
+
+def iip3_closed_form_dbm(cubic, gate_share_magnitude, source_ohm=50.0):
+    """IIP3 of i = gm (v + cubic v^3) behind a network that passes gate_share of the source."""
+    amplitude_squared = 4.0 / (3.0 * abs(cubic)) / gate_share_magnitude ** 2
+    return float(10 * np.log10(amplitude_squared / (8.0 * source_ohm) / 1e-3))
+
+
+def chain_s21(freq_hz, p):
+    """S21 of the model's linear equations between 50 ohm ports, with the bias state at 1."""
+    omega = 2 * np.pi * freq_hz
+    zin = model.input_impedance(freq_hz, p["r_in"], p["l_in"], p["c_in"])
+    gate = (1.0 / (1j * omega * p["c_in"])) / (50.0 + zin)
+    ratio = freq_hz / p["f_first"]
+    first = -p["gm"] * p["r_first"] / (1 + 1j * p["q_first"] * (ratio - 1 / ratio)) * gate
+    second = p["gain_second"] / (1 + 1j * freq_hz / p["f_second"]) * first
+    return 2 * p["gain_out"] * second * 50.0 / (50.0 + p["r_out"])
+
+
 # band poles
 
 @pytest.mark.parametrize("gain, pole_hz", [(4.0, 5e9), (0.5, 12e9)])
@@ -113,7 +132,7 @@ def test_iip3_from_tones_matches_the_closed_form(cubic):
     time, output = two_tones(amplitude, cubic)
     measured, ratio_db = model.iip3_from_tones(tone_dbm, time, output, 6.00e9, 6.01e9)
     # the fundamental's own compression moves the strong case by a few hundredths
-    assert measured == pytest.approx(model.iip3_closed_form_dbm(cubic, 1.0), abs=0.05)
+    assert measured == pytest.approx(iip3_closed_form_dbm(cubic, 1.0), abs=0.05)
     assert ratio_db > 20
 
 
@@ -138,8 +157,8 @@ def test_tone_volts_of_0_dbm():
 
 def test_closed_form_iip3_value():
     # 4/3/0.75 = 1.78 V^2 at the gate, over 400 ohm: 4.44 mW, 6.48 dBm
-    assert model.iip3_closed_form_dbm(-0.75, 1.0) == pytest.approx(6.478, abs=1e-3)
-    assert model.iip3_closed_form_dbm(-0.75, 2.0) == pytest.approx(6.478 - 6.021, abs=1e-3)
+    assert iip3_closed_form_dbm(-0.75, 1.0) == pytest.approx(6.478, abs=1e-3)
+    assert iip3_closed_form_dbm(-0.75, 2.0) == pytest.approx(6.478 - 6.021, abs=1e-3)
 
 
 def test_tones_need_a_uniform_grid():
@@ -163,7 +182,7 @@ def enable_run(tau_on=5e-9, tau_off=2e-9, vdd=1.2):
 def test_settle_times_of_one_known_exponential():
     time, enable, current = enable_run()
     steady = np.full_like(current, 0.01)
-    on_s, off_s = model.settle_times(time, enable, np.column_stack([current, steady]), 1.2)
+    on_s, off_s, _ = model.settle_times(time, enable, np.column_stack([current, steady]), 1.2)
     assert model.time_constant(on_s) == pytest.approx(5e-9, rel=0.02)
     assert model.time_constant(off_s) == pytest.approx(2e-9, rel=0.05)
 
@@ -171,13 +190,13 @@ def test_settle_times_of_one_known_exponential():
 def test_settle_times_take_the_product_of_the_stages():
     # (1 - x)^2 within 1 dB needs x below 1 - 10^(-1/40), so 2.88 time constants
     time, enable, current = enable_run()
-    on_s, _ = model.settle_times(time, enable, np.column_stack([current, current]), 1.2)
+    on_s, _, _ = model.settle_times(time, enable, np.column_stack([current, current]), 1.2)
     assert on_s == pytest.approx(5e-9 * np.log(1 / (1 - 10 ** (-1 / 40))), rel=0.02)
 
 
 def test_settle_times_swapped_constants():
     time, enable, current = enable_run(tau_on=2e-9, tau_off=5e-9)
-    on_s, off_s = model.settle_times(time, enable, current, 1.2)
+    on_s, off_s, _ = model.settle_times(time, enable, current, 1.2)
     assert on_s < off_s
 
 
@@ -280,7 +299,7 @@ def test_model_s21_follows_its_equations(tmp_path):
 
     data = np.loadtxt(tmp_path / "model_sp.txt")
     simulated = data[:, 1] + 1j * data[:, 2]
-    expected = model.chain_s21(data[:, 0], PARAMETERS)
+    expected = chain_s21(data[:, 0], PARAMETERS)
     assert 20 * np.log10(np.abs(simulated)) == pytest.approx(
         20 * np.log10(np.abs(expected)), abs=1e-3)
 

@@ -21,6 +21,7 @@ from kitwell.noise import BAND_HZ, noise_factor, read_noise, reduce_noise
 from kitwell.supply import read_supply, reduce_supply, window_mean
 from kitwell.textfile import read_columns
 from kitwell.touchstone import read_s2p
+from simtools import read_values_csv
 from kitwell.wake import (SETTLE_DB, amplitude_db, period_amplitudes, read_enable,
                           read_trace, reduce_wake)
 
@@ -70,14 +71,13 @@ def run_netlists(work, bench, corners):
     path = work / bench / "spec" / "values.csv"
     if not path.is_file():
         raise ReductionError(f"{path}: file not found, the {bench} run gave no figures")
+    try:
+        records = read_values_csv(path)
+    except ValueError as error:
+        raise ReductionError(str(error)) from None
     netlists = {}
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                netlists.setdefault(record["where"].split(" sample ")[0], set()).add(
-                    record["netlist"])
-            except (KeyError, AttributeError):
-                raise ReductionError(f"{path}: no 'where' and 'netlist' columns") from None
+    for _, where, _, _, netlist in records:
+        netlists.setdefault(where.split(" sample ")[0], set()).add(netlist)
     for corner in corners:
         if netlists.get(corner) != {"configured"}:
             found = ", ".join(sorted(netlists.get(corner, []))) or "none"

@@ -20,13 +20,12 @@ Xdut rfin rfout en iref vdd 0 bias_cs d1 d2 bias_sf gb sb g1 kitwell_probe
 set num_threads=1
 set wr_singlescale
 op
-let i_active = -i(Vdd)
 let v_iref = v(iref)
 let v_gate = v(bias_cs)
 let v_drain = v(d1)
 let v_follower = v(bias_sf)
 let v_source = v(sb)
-wrdata op.txt i_active v_iref v_gate v_drain v_follower v_source
+wrdata op.txt v_iref v_gate v_drain v_follower v_source
 
 ac lin 76 3.1e9 10.6e9
 let i_in = -i(Vsrc)

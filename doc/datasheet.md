@@ -53,11 +53,11 @@ Min and max are taken over the five corners of the specification (tt at 1.2 V an
 | Rollett k, minimum | 0.5 to 20 GHz | 19.5 (ff_cold) | 20.8 | 22.8 (ss_hot) | above 1 | extracted, signoff run |
 | abs(delta), maximum | 0.5 to 20 GHz | 0.51 (ss_hot) | 0.58 | 0.64 (ff_cold) | below 1 | extracted, signoff run |
 | wake-up time | 200 ps en edge to within 1 dB | 14.7 (ff_hot) | 16.9 | 21.1 (ss_cold) | at most 40 ns | extracted, signoff run |
-| supply current, enabled | | 16.96 (ss_cold) | 19.81 | 22.52 (ff_hot) | | extracted, model bench input run |
+| supply current, enabled | | 16.96 (ss_cold) | 19.81 | 22.52 (ff_hot) | | extracted, model bench bias run |
 | active power | tt | | 23.77 | | at most 24 mW | extracted, signoff run |
 | supply current, powered down | | | 0.033 (tt) | 1.29 (ff_hot) | at most 10 uA at ff_hot | extracted, signoff run and make plots |
 | model against transistors, S21 at 6 GHz | | 0.05 (ff_hot) | 0.17 | 0.36 (ss_hot) | at most 1 dB | model and extracted, model bench |
-| IIP3, tones at 6.00 and 6.01 GHz | | -9.63 (ss_cold) | -7.88 | -6.40 (ff_hot) | at least -8 dBm (stretch) | model, model bench |
+| IIP3, tones at 6.00 and 6.01 GHz | | -9.63 (ss_cold) | -7.88 | -6.39 (ff_hot) | at least -8 dBm (stretch) | model, model bench |
 
 Both S21 and S11 have their worst point at a band edge. The S21 minimum falls at 10.6 GHz at every corner and every S11 maximum between 3.25 and 3.4 GHz. The powered-down current at tt and the currents after a second enable come from `make plots` (`signoff sim signoff/kitwell.toml supply --corner tt,ff_hot --samples 0`, extracted).
 
