@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png sim test signoff check crossings margins results plots tones model-cards clean
+.PHONY: setup netlist layout layout-png nwell-check sim test signoff check crossings margins results plots tones model-cards clean
 
 setup:
 	@for tool in ngspice xschem magic openvaf signoff; do \
@@ -61,13 +61,17 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 	@grep -q '^lna_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# the kit's deck joins every well of the core into one net, so NW.b1 has its own check
+nwell-check: build/layout/lna_core.gds
+	$(KLAYOUT_PYTHON) layout/nwell_spacing.py $<
+
 layout-png: build/layout/lna_core.gds
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png 1600
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: test nwell-check signoff
 
 # outside CI: every bench at the crossings of the specified ranges, into doc/crossings.md
 crossings: netlist layout

@@ -42,6 +42,8 @@ The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on t
 
 The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 510 x 128 um (65,160 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, reads 9.82 dB at tt and 6.88 dB at ss_hot (note *Gain of the extracted core*).
 
+`make nwell-check` runs `layout/nwell_spacing.py` on the GDS, which traces every n-well through its n+ tap and the metal stack to its net and fails on two wells on different nets closer than 1.8 um (SG13G2 Layout Rules, Rev. 0.4, rule NW.b1). We keep it because the kit's deck once passed MTGP's well on bias_cs at 1.03 um from MPBS's well on vdd, since its connectivity runs through the Activ under every gate and so puts all of the core's wells on one net.
+
 ## Ports
 
 | port | direction | description |
@@ -60,8 +62,9 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the cells, runs every bench of `signoff/kitwell.toml` at the typical corner and prints one line for each row of the specification (below). It exits non-zero while any row is missed at tt or cannot be judged |
-| `make check` | runs the pytest suite of the reduction code, then `signoff run` on each configuration in `signoff/` |
+| `make check` | runs the pytest suite of the reduction code and the n-well spacing check on the drawn core, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
+| `make nwell-check` | checks the spacing of n-wells on different nets in `build/layout/lna_core.gds` (`make check` does this too) |
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
 | `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
