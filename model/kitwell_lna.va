@@ -39,6 +39,25 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
     localparam real r_second = 1.0e3;
     real c_first, l_first, c_second, enabled, tau, bias, drive, middle, swing;
 
+    // One stage's compression is its fitted x + c x^3 up to the peak at x = sqrt(-1 / (3 c)),
+    // held at that peak beyond it, so the stage keeps its slope and cubic and never folds back.
+    // A tanh with the same cubic adds a fifth-order term that pulls the two-tone slope at
+    // ss_cold below 2.7. A zero or positive cubic has no peak and leaves the stage linear.
+    analog function real compressed;
+        input x, cubic;
+        real x, cubic, peak;
+        begin
+            compressed = x;
+            if (cubic < 0.0) begin
+                peak = sqrt(-1.0 / (3.0 * cubic));
+                if (abs(x) < peak)
+                    compressed = x + cubic * x * x * x;
+                else
+                    compressed = x > 0.0 ? 2.0 * peak / 3.0 : -2.0 * peak / 3.0;
+            end
+        end
+    endfunction
+
     analog begin
         c_first = q_first / (`M_TWO_PI * f_first * r_first);
         l_first = r_first / (`M_TWO_PI * f_first * q_first);
@@ -55,20 +74,20 @@ module kitwell_lna(rfin, rfout, en, iref, vdd, vss);
         V(noisy, gate) <+ r_in * I(noisy, gate) + l_in * ddt(I(noisy, gate));
         I(gate, vss) <+ c_in * ddt(V(gate, vss));
 
-        // transconductance with third-order term
+        // transconductance with compression
         drive = V(gate, vss);
-        I(first, vss) <+ bias * gm * (drive + cubic * drive * drive * drive);
+        I(first, vss) <+ bias * gm * compressed(drive, cubic);
 
         // band poles
         I(first, vss) <+ V(first, vss) / r_first + c_first * ddt(V(first, vss));
         V(choke) <+ l_first * ddt(I(choke));
         middle = V(first, vss);
-        I(second, vss) <+ -gain_second / r_second * (middle + cubic_second * middle * middle * middle);
+        I(second, vss) <+ -gain_second / r_second * compressed(middle, cubic_second);
         I(second, vss) <+ V(second, vss) / r_second + c_second * ddt(V(second, vss));
 
-        // follower with third-order term
+        // follower with compression
         swing = V(second, vss);
-        I(rfout, vss) <+ (V(rfout, vss) - gain_out * (swing + cubic_out * swing * swing * swing)) / r_out;
+        I(rfout, vss) <+ (V(rfout, vss) - gain_out * compressed(swing, cubic_out)) / r_out;
 
         // supply, reference and enable pins
         I(vdd, vss) <+ i_down + (i_active - i_down) * bias;

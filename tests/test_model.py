@@ -282,13 +282,17 @@ def test_probe_of_a_missing_child_net_fails():
 
 # the Verilog-A model against its own equations
 
-def test_model_s21_follows_its_equations(tmp_path):
+def compile_model(folder):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"missing tool: {tool}"
-    osdi = tmp_path / "kitwell_lna.osdi"
+    osdi = folder / "kitwell_lna.osdi"
     subprocess.run(["openvaf", str(modelbench.SOURCE), "-o", str(osdi)], check=True,
                    capture_output=True)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def test_model_s21_follows_its_equations(tmp_path):
+    compile_model(tmp_path)
     values = " ".join(f"{name}={value}" for name, value in PARAMETERS.items())
     (tmp_path / "model_card.spice").write_text(
         f".param vdd=1.2 iref=100e-6\n"
@@ -302,6 +306,66 @@ def test_model_s21_follows_its_equations(tmp_path):
     expected = chain_s21(data[:, 0], PARAMETERS)
     assert 20 * np.log10(np.abs(simulated)) == pytest.approx(
         20 * np.log10(np.abs(expected)), abs=1e-3)
+
+
+SWEEP_DBM = np.arange(-30.0, 5.5, 1.0)
+SWEEP_HZ = 6.0e9
+SWEEP_STEPS = 64
+# the total output power is bounded by a full-swing sine of 1.32 V peak into 50 ohm, 12.41 dBm
+SUPPLY_LIMIT_DBM = 10 * np.log10(1.32 ** 2 / 2 / 50.0 / 1e-3)
+
+
+def sweep_deck(card, levels_dbm):
+    """One 5 ns transient per level, with the source amplitude altered between them."""
+    step = 1 / (SWEEP_HZ * SWEEP_STEPS)
+    lines = [
+        "* Kitwell model: 6 GHz power sweep",
+        f".include {card}",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        "Vdd vdd 0 1.2",
+        "Iref 0 iref 100e-6",
+        "Ven en 0 1.2",
+        f"Vtone src 0 dc 0 sin(0 0 {SWEEP_HZ:g})",
+        "Rsrc src rfin 50",
+        "Rload rfout 0 50",
+        "Ndut rfin rfout en iref vdd 0 kitwell",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for index, level in enumerate(levels_dbm):
+        lines += [f"alter @vtone[sin] = [ 0 {model.tone_volts(level):.9g} {SWEEP_HZ:g} ]",
+                  f"tran {step:.9g} 5n 0 {step:.9g}",
+                  "linearize v(rfout)",
+                  f"wrdata sweep_{index}.txt v(rfout)"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def test_output_power_rises_and_stays_within_the_supply(tmp_path, cases):
+    compile_model(tmp_path)
+    (tmp_path / "sweep.sp").write_text(sweep_deck(cases / "model_card_tt.spice", SWEEP_DBM))
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, check=True, capture_output=True,
+                   timeout=120)
+
+    # the last 12 periods, exactly 64 points each
+    fundamental_dbm, total_dbm = [], []
+    for index in range(SWEEP_DBM.size):
+        data = np.loadtxt(tmp_path / f"sweep_{index}.txt")[-12 * SWEEP_STEPS:]
+        assert np.ptp(data[:, 0]) == pytest.approx((12 * SWEEP_STEPS - 1) / SWEEP_STEPS / SWEEP_HZ)
+        amplitude = model.tone_amplitudes(data[:, 0], data[:, 1], [SWEEP_HZ])[SWEEP_HZ]
+        fundamental_dbm.append(10 * np.log10(amplitude ** 2 / 2 / 50.0 / 1e-3))
+        total_dbm.append(10 * np.log10(np.mean(data[:, 1] ** 2) / 50.0 / 1e-3))
+
+    # the small-signal gain must show, or a dead model would pass; a fall is more than 0.01 dB
+    assert fundamental_dbm[0] - SWEEP_DBM[0] > 10
+    falls = [f"{low:g} to {high:g} dBm: {before:.2f} to {after:.2f} dBm"
+             for low, high, before, after in zip(SWEEP_DBM, SWEEP_DBM[1:], fundamental_dbm,
+                                                 fundamental_dbm[1:]) if after < before - 0.01]
+    above = [f"{level:g} dBm in: {power:.2f} dBm out" for level, power in zip(SWEEP_DBM, total_dbm)
+             if power > SUPPLY_LIMIT_DBM]
+    assert not falls and not above, (
+        "output falls with rising input: " + ("; ".join(falls) or "never")
+        + f". Output above {SUPPLY_LIMIT_DBM:.2f} dBm: " + ("; ".join(above) or "never"))
 
 
 def test_a_failed_deck_stops_the_bench(tmp_path):
