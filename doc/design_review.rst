@@ -328,8 +328,9 @@ signoff/kitwell.toml model --corner CORNER --samples 0`` on the extracted core.
    * - M8
      - B
      - At -30 dBm the products are 74 to 86 dB down, close to ngspice's tolerance.
-     - The model's tone deck runs at reltol 1e-6. Two levels (-30 and -24 dBm) must show a
-       slope of 2.7 to 3.3, and the stronger of the two products is used.
+     - The model's tone deck runs at reltol 1e-6. Two levels (-25 and -20 dBm, those of
+       ``make tones``) must show a slope of 2.7 to 3.3, and the stronger of the two products is
+       used.
      - ``test_third_order_slope_*`` and ``test_a_floor_instead_of_products_fails``.
    * - M9
      - C

@@ -21,7 +21,8 @@ TOP = "kitwell_lna"
 PROBED_NETS = ["bias_cs", "d1", "d2", "bias_sf", "xsf_gb", "xsf_sb", "xcs_g1"]
 SPOT_HZ = 6.0e9
 TONES_HZ = (6.00e9, 6.01e9)
-TONE_LEVELS_DBM = (-30.0, -24.0)
+# make tones runs the transistors at the same levels, because the model's error grows with level
+TONE_LEVELS_DBM = (-25.0, -20.0)
 TONE_WINDOW_S = (30e-9, 130e-9)
 CG_LEVELS_V = (0.01, 0.06)
 CG_WINDOW_S = (2e-9, 6e-9)
@@ -288,14 +289,14 @@ def write_card(folder, parameters, vdd, iref):
 
 
 def run_tones(folder):
-    """IIP3 at the lower tone level, once the higher one shows a third-order slope."""
+    """IIP3 at the lower tone level and the products' slope, once that slope is third-order."""
     results = []
     for level in TONE_LEVELS_DBM:
         data = run_level(folder, "model_tones", "tones", f"tone_volts={model.tone_volts(level):.9g}",
                          f"{-level:g}dbm", 2, TONE_WINDOW_S)
         results.append(model.iip3_from_tones(level, data[:, 0], data[:, 1], *TONES_HZ))
-    model.check_third_order_slope(TONE_LEVELS_DBM, [ratio for _, ratio in results])
-    return results[0][0]
+    slope = model.check_third_order_slope(TONE_LEVELS_DBM, [ratio for _, ratio in results])
+    return results[0][0], slope
 
 
 def spot_value(freq_hz, values, what):
@@ -318,9 +319,10 @@ def run_model_bench(folder, vdd, temp_c, iref):
     check_grid(freq_hz, data[:, 0], "model_sp.txt")
     model_db = model.db(spot_value(freq_hz, complex_pairs(data, 1), "model_sp.txt"))
 
-    iip3_dbm = run_tones(folder)
+    iip3_dbm, iip3_slope = run_tones(folder)
 
     figures = {f"param_{name}": value for name, value in parameters.items()}
     figures.update(s21_transistors_db=transistors_db, s21_model_db=model_db,
-                   s21_error_db=abs(model_db - transistors_db), iip3_dbm=iip3_dbm)
+                   s21_error_db=abs(model_db - transistors_db), iip3_dbm=iip3_dbm,
+                   iip3_slope=iip3_slope)
     return figures

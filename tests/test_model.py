@@ -138,16 +138,17 @@ def test_iip3_from_tones_matches_the_closed_form(cubic):
 
 def test_third_order_slope_of_a_pure_cubic():
     ratios = []
-    for level in (-30.0, -24.0):
+    for level in modelbench.TONE_LEVELS_DBM:
         amplitude = model.tone_volts(level)
         time, output = two_tones(amplitude, -0.7)
         ratios.append(model.iip3_from_tones(level, time, output, 6.00e9, 6.01e9)[1])
-    assert model.check_third_order_slope((-30.0, -24.0), ratios) == pytest.approx(3.0, abs=0.02)
+    slope = model.check_third_order_slope(modelbench.TONE_LEVELS_DBM, ratios)
+    assert slope == pytest.approx(3.0, abs=0.02)
 
 
 def test_a_floor_instead_of_products_fails():
     with pytest.raises(ReductionError, match="not 3"):
-        model.check_third_order_slope((-30.0, -24.0), (80.0, 80.0))
+        model.check_third_order_slope(modelbench.TONE_LEVELS_DBM, (80.0, 80.0))
 
 
 def test_tone_volts_of_0_dbm():

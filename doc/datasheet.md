@@ -120,7 +120,7 @@ N1 rfin rfout en iref vdd vss kitwell
 
 Note what the model leaves out. Its S-parameters hold only while it is enabled, because it keeps its input network and output resistance when the bias state is zero. S21 agrees within 0.4 dB at 6 GHz and within about 1 dB at the band edges (see the plot), and S11 comes from the series RLC fit, which reads about 0.4 dB more reflective than the transistors at 3.1 GHz at tt. The noise source is white and was fitted at 6 GHz alone, so the model's noise figure does not follow the transistors' rise towards 10.6 GHz. `en` switches at half the supply. The iref pin is a resistor that holds the reference's operating voltage. The wake-up is a single exponential whose time constant is taken from the product of the stage currents, so its 1 dB time is 1.7 to 3.6 ns longer than the transistors' (19.1 ns against 16.9 ns at tt) and it does not show the fast-charge pulse.
 
-IIP3 on the model is set by the common-gate stage, whose drain runs out of headroom on large swings, and by the follower, in about equal parts. M1's own third-order term is small. At tt the model reads -7.88 dBm, and two tones on the extracted transistors (`make tones`) give -8.29 dBm at -25 dBm per tone, so the model is about 0.4 dB optimistic there (note *IIP3 of the model*). The transistors were run at tt alone.
+IIP3 on the model is set by the common-gate stage, whose drain runs out of headroom on large swings, and by the follower, in about equal parts. M1's own third-order term is small. Each of the three stages follows its fitted cubic up to the cubic's peak and is held at that peak for larger swings, so the output saturates instead of folding back. Beyond about 1 dB of compression the model is only a rough guide, because every cubic was fitted at small swings. The model's tones run at the same two levels as `make tones` (-25 and -20 dBm per tone), and IIP3 is taken at the lower one. At tt the model reads -7.88 dBm, and two tones on the extracted transistors (`make tones`) give -8.29 dBm at -25 dBm per tone, so the model is about 0.4 dB optimistic there (note *IIP3 of the model*). The transistors were run at tt alone.
 
 ## Rows that are not met
 

@@ -5,3 +5,10 @@ The first model took its only nonlinearity from M1, a DC sweep of M1's gate with
 We added two terms to the model, each from a block run of its own. The follower's third-order term comes from a DC sweep of its bias line with the RF load standing in as 50 Ohm from sb to its own operating voltage. The common-gate stage's comes from its compression between two 6 GHz test currents into d1 (10 and 60 mV at d1). M1's cubic is now also referred to its gate through the input network. The model then reads -7.88 dBm at tt.
 
 `make tones` checks it on the extracted transistors at tt, with two 130 ns runs of two tones at 6.00 and 6.01 GHz. At -25 dBm per tone the products are 33.41 dB down (IIP3 -8.29 dBm), and at -20 dBm 22.79 dB down (IIP3 -8.61 dBm), a slope of 3.12. The model is therefore 0.4 dB optimistic at tt. The transistor run was made at tt alone, because each level takes about 30 minutes, so the other corners rest on the model (-9.63 dBm at ss_cold to -6.39 dBm at ff_hot, from `signoff sim signoff/kitwell.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`).
+
+## Bounded compression
+
+Each stage of that model was g (x + c x^3), which has its peak at x = sqrt(-1/(3c)) and falls beyond it. A 6 GHz single tone on the tt card of `model/cards/` (model only, a scratch deck under /tmp, not committed) gave -3.43 dBm out at -7 dBm in, -23.54 dBm at -5 dBm and +33.71 dBm at 0 dBm, with rfout swinging tens of volts. We first replaced each stage by v tanh(x/v) with v = sqrt(-1/(3c)), which has the same slope and cubic. Its fifth-order term works against the cubic, so at the tone levels of `make tones` (-25 and -20 dBm) the products grew only 2.74 dB per dB at tt and 2.65 at ss_cold, below the bench's 2.7, and the model's IIP3 at tt rose to -7.56 dBm against -8.29 dBm on the transistors. These figures come from the model's tone deck run on the committed cards of the five corners, and the tt IIP3 also from `signoff sim signoff/kitwell.toml model --corner tt --samples 0` on the extracted core.
+
+The model now follows the fitted cubic up to its peak and holds the peak beyond it. Below the peak it is the cubic itself, so the two tones read exactly what the pure cubic reads at the same levels (-7.82 dBm with a slope of 2.93 at tt, -9.54 dBm with 2.88 at ss_cold, from the same runs). The single tone on the tt card then rises monotonically to -0.13 dBm out at +5 dBm in, with -0.38 dBm at -7 dBm in and the 1 dB compression point at about -16.9 dBm in. `test_output_power_rises_and_stays_within_the_supply` holds the sweep to this. The model bench moved its tones from -30 and -24 dBm to the levels of `make tones`, so the model and the transistors are compared at the same drive.
+
