@@ -77,7 +77,7 @@ crossings: netlist layout
 margins: netlist
 	$(PYTHON) tools/margins.py
 
-# after signoff run: every row at every corner, schematic and extracted, into doc/results.md
+# after signoff run and make tones: every row at every corner, schematic and extracted, into doc/results.md
 results: netlist layout
 	$(PYTHON) tools/results.py
 
@@ -87,11 +87,11 @@ plots: netlist layout layout-png | setup
 	  $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	$(PYTHON) tools/plots.py --jobs 2
 
-# outside CI: IIP3 on the extracted transistors at tt, two 130 ns two-tone runs of about 30 minutes
+# outside CI: IIP3 on the extracted transistors at tt into doc/tones.csv, two 130 ns two-tone runs of about 30 minutes
 tones: netlist layout
 	@# signoff sim exits 1 while the iip3 stretch row is missed, so tones.py checks the run files
 	-signoff sim signoff/kitwell.toml model --corner tt --samples 0 -j 1 --out build/tones/model
-	$(PYTHON) tools/tones.py build/tones/model/spec/model/tt
+	$(PYTHON) tools/tones.py build/tones/model --corner tt
 
 # outside CI: the fitted model card of each corner, for receiver simulations, into model/cards
 model-cards: netlist layout

@@ -49,3 +49,13 @@ def test_read_values_csv_stops_at_a_short_line(tmp_path):
     path.write_text("row,where,value,unit,netlist\ns21,tt,9.8,dB,configured\ns11,tt,-0.8\n")
     with pytest.raises(ValueError, match="line 3"):
         simtools.read_values_csv(path)
+
+
+def test_tones_record_round_trips(tmp_path):
+    path = tmp_path / "tones.csv"
+    simtools.write_tones_csv(path, "make tones", "tt", "extracted",
+                             [(-25.0, 33.41, -8.295), (-20.0, 22.79, -8.605)])
+    assert simtools.read_tones_csv(path) == [
+        ("make tones", "tt", "extracted", -25.0, 33.41, -8.295),
+        ("make tones", "tt", "extracted", -20.0, 22.79, -8.605),
+    ]

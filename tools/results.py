@@ -7,13 +7,19 @@ import sys
 import tomllib
 from pathlib import Path
 
-from simtools import limit_text, netlist_words, read_values_csv
-
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from simtools import limit_text, netlist_words, read_tones_csv, read_values_csv
+
+from kitwell.modelbench import TONE_LEVELS_DBM
+
 PROJECT = "signoff/kitwell.toml"
 LIMITS = ROOT / "signoff" / "kitwell.limits.toml"
 EXTRACTED = ROOT / "build" / "signoff" / "kitwell" / "spec" / "values.csv"
 REPORT = ROOT / "doc" / "results.md"
+TONES = ROOT / "doc" / "tones.csv"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 BENCHES = ["sp", "noise", "wake", "supply"]
 
@@ -25,6 +31,28 @@ def read_values(path):
         corner = where.split(" sample ")[0]
         values.setdefault(row, {}).setdefault(corner, []).append((value, netlist))
     return values
+
+
+def transistor_iip3(path, level_dbm=TONE_LEVELS_DBM[0]):
+    """make tones' record at the tone level that the model bench takes IIP3 at."""
+    for run, corner, netlist, level, _, iip3_dbm in read_tones_csv(path):
+        if netlist != "extracted":
+            raise ValueError(f"{path}: the tones ran on the {netlist} netlist, not the extracted one")
+        if level == level_dbm:
+            return {"run": run, "corner": corner, "netlist": netlist, "level_dbm": level,
+                    "iip3_dbm": iip3_dbm}
+    raise ValueError(f"{path}: no tones of {level_dbm:g} dBm, the model bench's level; "
+                     f"run make tones again")
+
+
+def add_transistor_iip3(rows, values, tones):
+    """The transistors' IIP3 as a row of its own below the model's, at the corner it was run."""
+    index = next((index for index, row in enumerate(rows) if row["name"] == "iip3"), None)
+    if index is None:
+        raise SystemExit(f"make results: {LIMITS.name} has no iip3 row to set the transistors beside")
+    row = {**rows[index], "name": "iip3_transistors", "corners": [tones["corner"]]}
+    values["iip3_transistors"] = {tones["corner"]: [(tones["iip3_dbm"], tones["netlist"])]}
+    return rows[:index + 1] + [row] + rows[index + 1:]
 
 
 def schematic_values():
@@ -72,12 +100,17 @@ def main():
     if not EXTRACTED.is_file():
         raise SystemExit(f"make results: no {EXTRACTED.relative_to(ROOT)}, "
                          f"run `signoff run {PROJECT}` first")
+    try:
+        tones = transistor_iip3(TONES)
+    except ValueError as error:
+        raise SystemExit(f"make results: {error}") from None
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     extracted = read_values(EXTRACTED)
     schematic = schematic_values()
 
     netlists = {netlist for corners in extracted.values() for entries in corners.values()
                 for _, netlist in entries}
+    rows = add_transistor_iip3(rows, extracted, tones)
     lines = [
         "# Results at the five corners",
         "",
@@ -89,6 +122,10 @@ def main():
         "--samples 0`. A row bounded at fewer corners shows only those, and the mismatch row "
         "shows the range of its 20 samples at tt. The model rows compare the model with the "
         "extracted core, so the schematic table leaves them out.",
+        "",
+        f"The iip3 row is taken on the model with two tones of {tones['level_dbm']:g} dBm each. "
+        f"The iip3_transistors row is the same two tones on the {tones['netlist']} transistors at "
+        f"{tones['corner']}, from the last `{tones['run']}` (doc/tones.csv).",
         "",
     ]
     lines += table("Extracted core", extracted, rows)

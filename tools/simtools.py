@@ -1,6 +1,7 @@
 """What the outside-CI tools share: writing signoff configurations and reading `signoff sim`."""
 
 import csv
+import math
 import re
 from pathlib import Path
 
@@ -8,6 +9,7 @@ SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 MET = re.compile(r"^row \S+, met\b")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+TONE_COLUMNS = ["run", "corner", "netlist", "level_dbm", "products_db", "iip3_dbm"]
 
 
 def toml_value(value):
@@ -79,4 +81,49 @@ def read_values_csv(path):
                 raise ValueError(f"{path}, line {reader.line_num}: {record[2]!r} is not a number") \
                     from None
             records.append((record[0], record[1], value, record[3], record[4]))
+    return records
+
+
+# make tones
+
+def write_tones_csv(path, run, corner, netlist, results):
+    """One line per tone level, from (level in dBm, products below the tones in dB, IIP3 in dBm)."""
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(TONE_COLUMNS)
+        for level_dbm, products_db, iip3_dbm in results:
+            writer.writerow([run, corner, netlist, f"{level_dbm:g}", f"{products_db:.4f}",
+                             f"{iip3_dbm:.4f}"])
+
+
+def read_tones_csv(path):
+    """The (run, corner, netlist, level, products, IIP3) records of one make tones run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: not found, run make tones first")
+    records = []
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != TONE_COLUMNS:
+            raise ValueError(f"{path}: the header is {header}, not {','.join(TONE_COLUMNS)}")
+        for record in reader:
+            if len(record) != len(TONE_COLUMNS) or not all(record[:3]):
+                raise ValueError(f"{path}, line {reader.line_num}: cannot read {','.join(record)!r}")
+            try:
+                numbers = [float(text) for text in record[3:]]
+            except ValueError:
+                raise ValueError(f"{path}, line {reader.line_num}: {','.join(record[3:])!r} "
+                                 f"are not three numbers") from None
+            if not all(math.isfinite(number) for number in numbers):
+                raise ValueError(f"{path}, line {reader.line_num}: a figure is not finite")
+            records.append((*record[:3], *numbers))
+
+    # make tones writes two levels of one run
+    if len(records) < 2:
+        raise ValueError(f"{path}: {len(records)} tone levels, make tones writes two")
+    if len({record[:3] for record in records}) != 1:
+        raise ValueError(f"{path}: the lines name more than one run, corner or netlist")
+    if len({record[3] for record in records}) != len(records):
+        raise ValueError(f"{path}: a tone level is repeated")
     return records
