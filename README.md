@@ -68,11 +68,11 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
 | `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
-| `make results` | after `signoff run`, tabulates every row on both netlists into `doc/results.md`; outside CI |
+| `make results` | after `signoff run` and `make tones`, tabulates every row on both netlists into `doc/results.md`, with the transistors' IIP3 from `doc/tones.csv` beside the model's; outside CI |
 | `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
 
 | `make model-cards` | fits the model at the five corners and writes one card for each into `model/cards/`; outside CI |
-| `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm, and prints their IIP3 (about 30 minutes); outside CI |
+| `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm (the model bench's levels), and writes their IIP3 to `doc/tones.csv`, which `make results` reads (about 30 minutes); outside CI |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
@@ -82,7 +82,7 @@ The project needs ngspice 45, xschem, Magic, KLayout's Python module (found thro
 
 ## Reduction code
 
-The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations.
+The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations. A 6 GHz power sweep of the compiled model from -30 to +5 dBm, on a fitted tt card kept in `tests/cases/`, must never fall with rising input and never exceed the 12.4 dBm that a 1.32 V sine delivers into 50 Ohm.
 
 The package `kitwell` turns what a bench writes into figures, one `name = number` line each, and exits non-zero on anything it cannot read. The S-parameter figures (S21, S11, S22, Rollett k and |delta|) are taken from a scikit-rf `Network`, but the Touchstone file is first read by our own strict reader. We keep it in front of scikit-rf because scikit-rf accepts files that a cut-off or hand-edited run leaves behind, such as a truncated last number, missing lines, a 75 Ohm reference or no option line at all. The reader follows the Touchstone defaults for fields that the option line leaves out (a line of `# GHz` alone means S parameters in MA against 50 Ohm) and refuses a reference other than 50 Ohm.
 
