@@ -1,10 +1,16 @@
 """Strict readers for the plain text files that ngspice writes."""
 
+import re
 from pathlib import Path
 
 import numpy as np
 
 from .errors import ReductionError
+
+# A plain decimal number with an optional exponent, as ngspice and Touchstone
+# writers print it. float() and numpy also take '1_29e-06', 'inf' and 'nan',
+# which no writer prints, so every token must match this first.
+NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
 
 
 def read_text(path):
@@ -36,7 +42,9 @@ def parse_float(token, path, line_number):
     try:
         value = float(token)
     except ValueError:
-        raise ReductionError(f"{path}:{line_number}: '{token}' is not a number") from None
+        value = None
+    if value is None or (np.isfinite(value) and not NUMBER.fullmatch(token)):
+        raise ReductionError(f"{path}:{line_number}: '{token}' is not a number")
     if not np.isfinite(value):
         raise ReductionError(f"{path}:{line_number}: '{token}' is not a finite number")
     return value
@@ -67,11 +75,11 @@ def read_columns(path, columns, min_rows=2):
         values = np.array(tokens, dtype=float)
     except ValueError:
         values = None
-    if values is None or not np.all(np.isfinite(values)):
+    if (values is None or not np.all(np.isfinite(values))
+            or not all(map(NUMBER.fullmatch, tokens))):
         for position, token in enumerate(tokens):
             parse_float(token, path, line_numbers[position // columns])
-        if values is None:
-            raise ReductionError(f"{path}: unreadable numbers")
+        raise ReductionError(f"{path}: unreadable numbers")
     return values.reshape(-1, columns)
 
 
@@ -84,3 +92,4 @@ def check_increasing(values, path, what):
             f"{path}: {what} does not increase at row {index + 2} "
             f"({values[index]:.9g} then {values[index + 1]:.9g})"
         )
+

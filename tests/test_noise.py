@@ -153,6 +153,8 @@ def test_four_columns_fail(tmp_path, make_columns):
     (lambda text: re.sub(r"^( \S+\s+)\S+", r"\1nan", text, count=1), "not a finite number"),
     (lambda text: "\n".join(text.splitlines()[::-1]) + "\n", "does not increase"),
     (lambda text: "", "empty"),
+    # float() reads 1_28748095e-09 as 0.129
+    (lambda text: re.sub(r"^( \S+\s+)(\d)\.", r"\1\2_", text, count=1), "not a number"),
 ])
 def test_garbled_file_fails(tmp_path, make_columns, fault, message):
     path = write_noise(tmp_path / "noise.txt", make_columns)

@@ -95,6 +95,8 @@ def test_file_reads_like_arrays(tmp_path, make_columns):
     (lambda text: text[:-3], "truncated"),
     (lambda text: text.replace("e-03", "e-O3", 1), "not a number"),
     (lambda text: text.replace(" \n", "  1.0 \n", 1), "3 columns"),
+    # float() reads 2_50000000e-06 as 250 A
+    (lambda text: text.replace(" 3.50000000e-07  2.", " 3.50000000e-07  2_", 1), "not a number"),
 ])
 def test_garbled_file_fails(tmp_path, make_columns, fault, message):
     time, current = supply_current()

@@ -114,6 +114,8 @@ def test_whole_line_truncation_fails_on_coverage(cases, tmp_path):
     ("7.079458e-01", "7.07.9458e-01", "not a number"),
     ("7.079458e-01", "nan", "not a finite number"),
     ("7.079458e-01", "-inf", "not a finite number"),
+    # float() reads 7_079458e-01 as 707945.8
+    ("7.079458e-01", "7_079458e-01", "not a number"),
     ("7.079458e-01", "7.079458e-01 0.0", "10 numbers"),
     ("7.079458e-01   0.000000e+00", "7.079458e-01", "8 numbers"),
 ])
@@ -134,6 +136,7 @@ def test_garbled_line_fails(cases, tmp_path, old, new, message):
     ("# Hz Y RI R 50", "only S is read"),
     ("# Hz S RI R 75", "expected 50"),
     ("# Hz S RI R", "bad 'R' field"),
+    ("# Hz S RI R 5_0", "'5_0' is not a number"),
     ("# Hz S XY R 50", "unknown option line field"),
     ("# Hz S RI R 50\n# Hz S RI R 50", "second option line"),
 ])

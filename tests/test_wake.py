@@ -264,6 +264,15 @@ def test_non_uniform_grid_fails(tmp_path, make_columns):
         read_trace(path)
 
 
+def test_number_with_underscore_fails(tmp_path, make_columns):
+    # float() reads 6_00000000e-01 as 60 V
+    time = grid()
+    path = make_columns(tmp_path / "wake_on.txt", time, 0.6 + 0 * time)
+    path.write_text(path.read_text().replace("  6.", "  6_", 1))
+    with pytest.raises(ReductionError, match="wake_on.txt:1: '6_00000000e-01' is not a number"):
+        read_trace(path)
+
+
 def test_time_running_backwards_fails(tmp_path, make_columns):
     time = grid()
     time[[1000, 1001]] = time[[1001, 1000]]
