@@ -6,7 +6,7 @@ from scipy.constants import zero_Celsius as ZERO_CELSIUS
 
 from .band import band_mask, ghz, grid_point, pick
 from .errors import ReductionError
-from .textfile import check_increasing, read_columns
+from .textfile import check_uniform, read_columns
 
 T0_KELVIN = 290.0
 BAND_HZ = (3.1e9, 10.6e9)
@@ -21,7 +21,8 @@ def noise_factor(inoise, temp_kelvin, rs_ohm=50.0):
 
 def read_noise(path):
     data = read_columns(path, 2)
-    check_increasing(data[:, 0], path, "frequency")
+    # the bench sweeps linearly, so a missing line shows as an uneven step
+    check_uniform(data[:, 0], path, "frequency", "Hz")
     return data[:, 0], data[:, 1]
 
 

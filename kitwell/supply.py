@@ -3,7 +3,7 @@
 import numpy as np
 
 from .errors import ReductionError
-from .textfile import check_increasing, read_columns
+from .textfile import check_uniform, read_columns
 
 # ngspice's default current tolerance (abstol); a power-down current within
 # it of zero is solver noise, so only a larger negative mean fails
@@ -12,7 +12,10 @@ CURRENT_TOLERANCE_A = 1e-12
 
 def read_supply(path):
     data = read_columns(path, 2)
-    check_increasing(data[:, 0], path, "time")
+    # the bench writes on the tstep grid (.options interp), so missing rows
+    # show as an uneven step instead of being bridged by the integration
+    check_uniform(data[:, 0], path, "time", "s",
+                  hint=", write on the tstep grid (.options interp)")
     return data[:, 0], data[:, 1]
 
 

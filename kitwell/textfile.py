@@ -93,3 +93,24 @@ def check_increasing(values, path, what):
             f"({values[index]:.9g} then {values[index + 1]:.9g})"
         )
 
+
+def check_uniform(values, path, what, unit, digits=9, hint=""):
+    """Check that values rise in even steps from the first to the last, and return the step.
+
+    Each point is compared with the even grid through the two end points: a
+    missing line puts the points next to it half a step or more off that grid.
+    The allowance is 1e-3 of a step on top of the rounding of a number printed
+    with `digits` significant digits.
+    """
+    check_increasing(values, path, what)
+    count = len(values)
+    step = (values[-1] - values[0]) / (count - 1)
+    ideal = values[0] + step * np.arange(count)
+    allowance = 1e-3 * step + 0.5 * 10.0 ** (1 - digits) * np.max(np.abs(values))
+    worst = int(np.argmax(np.abs(values - ideal)))
+    if abs(values[worst] - ideal[worst]) > allowance:
+        raise ReductionError(
+            f"{path}: {what} grid is not uniform at row {worst + 1} "
+            f"({values[worst]:.9g} {unit}, expected {ideal[worst]:.9g} {unit}){hint}"
+        )
+    return float(step)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .errors import ReductionError
-from .textfile import check_increasing, read_columns
+from .textfile import check_increasing, check_uniform, read_columns
 
 SETTLE_DB = 1.0
 FINAL_LIMIT_DB = 0.3
@@ -19,22 +19,9 @@ SAMPLES_PER_PERIOD = 64
 
 def read_trace(path):
     data = read_columns(path, 2)
-    time, value = data[:, 0], data[:, 1]
-    check_increasing(time, path, "time")
-
-    # linearize gives an exact grid, but wrdata prints nine significant
-    # digits, so the allowance covers that rounding on top of 1e-3 of a step
-    count = len(time)
-    step = (time[-1] - time[0]) / (count - 1)
-    ideal = time[0] + step * np.arange(count)
-    allowance = 1e-3 * step + 5e-9 * np.max(np.abs(time))
-    worst = int(np.argmax(np.abs(time - ideal)))
-    if abs(time[worst] - ideal[worst]) > allowance:
-        raise ReductionError(
-            f"{path}: time grid is not uniform at row {worst + 1} "
-            f"({time[worst]:.9g} s, expected {ideal[worst]:.9g} s), run linearize first"
-        )
-    return time, value
+    # linearize gives an exact grid, which wrdata prints to nine significant digits
+    check_uniform(data[:, 0], path, "time", "s", hint=", run linearize first")
+    return data[:, 0], data[:, 1]
 
 
 def period_amplitudes(time, value, tone_hz, samples=SAMPLES_PER_PERIOD):

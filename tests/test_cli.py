@@ -153,8 +153,9 @@ def test_wake_still_settling_fails(tmp_path, kitwell, make_columns):
 
 
 def supply_file(folder, make_columns, sign=1.0):
-    time = np.array([0, 10, 30, 45, 60, 100, 250, 300, 320, 400, 410]) * 1e-9
-    current = np.array([0, 8, 8, 8, 8, 8, 0.004, 0.004, 0.004, 0.004, 0.004]) * 1e-3
+    time = np.arange(42) * 10e-9
+    current = np.interp(time, np.array([0, 10, 100, 250, 410]) * 1e-9,
+                        np.array([0, 8, 8, 0.004, 0.004]) * 1e-3)
     make_columns(folder / "supply.txt", time, sign * current)
 
 

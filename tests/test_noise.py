@@ -161,3 +161,19 @@ def test_garbled_file_fails(tmp_path, make_columns, fault, message):
     path.write_text(fault(path.read_text()))
     with pytest.raises(ReductionError, match=message):
         reduce_noise_file(path, 27.0)
+
+
+def test_missing_line_fails(tmp_path, make_columns):
+    # the bench's 0.1 GHz sweep with its worst point, 6.5 dB, at 7 GHz
+    freq_ghz = 3.1 + 0.1 * np.arange(76)
+    nf_db = np.where(np.isclose(freq_ghz, 7.0), 6.5, 3.0)
+    inoise = inoise_for_nf(nf_db, 300.15)
+    path = write_noise(tmp_path / "noise.txt", make_columns, freq_ghz, inoise)
+    figures = reduce_noise_file(path, 27.0)
+    assert figures["nf_max_db"] == pytest.approx(6.5, abs=1e-6)
+    assert figures["nf_max_ghz"] == pytest.approx(7.0)
+
+    keep = ~np.isclose(freq_ghz, 7.0)
+    path = write_noise(tmp_path / "noise.txt", make_columns, freq_ghz[keep], inoise[keep])
+    with pytest.raises(ReductionError, match="frequency grid is not uniform"):
+        reduce_noise_file(path, 27.0)

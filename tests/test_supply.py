@@ -28,6 +28,14 @@ def supply_current():
     return time, current
 
 
+def bench_current():
+    """The same current on the bench's 0.1 ns tstep grid from 0 to 500 ns."""
+    time = np.arange(5001) * 0.1e-9
+    current = np.interp(time, [0, 40e-9, 41e-9, 100e-9, 150e-9, 300e-9, 400e-9, 450e-9],
+                        [10e-3, 10e-3, 4e-3, 4e-3, 2e-6, 2e-6, 3e-6, 3e-6])
+    return time, current
+
+
 def test_known_averages_on_uneven_grid():
     time, current = supply_current()
     figures = reduce_supply(time, current, ACTIVE, DOWN, VDD)
@@ -83,7 +91,7 @@ def test_bad_supply_voltage_fails(vdd):
 
 
 def test_file_reads_like_arrays(tmp_path, make_columns):
-    time, current = supply_current()
+    time, current = bench_current()
     path = make_columns(tmp_path / "supply.txt", time, current)
 
     figures = reduce_supply_file(path, ACTIVE, DOWN, VDD)
@@ -99,10 +107,24 @@ def test_file_reads_like_arrays(tmp_path, make_columns):
     (lambda text: text.replace(" 3.50000000e-07  2.", " 3.50000000e-07  2_", 1), "not a number"),
 ])
 def test_garbled_file_fails(tmp_path, make_columns, fault, message):
-    time, current = supply_current()
+    time, current = bench_current()
     path = make_columns(tmp_path / "supply.txt", time, current)
     path.write_text(fault(path.read_text()))
     with pytest.raises(ReductionError, match=message):
+        reduce_supply_file(path, ACTIVE, DOWN, VDD)
+
+
+def test_missing_rows_fail(tmp_path, make_columns):
+    # a 50 uA hump over 350 to 351 ns adds 50 uA * 1.1 ns / 100 ns to the 2.5 uA mean
+    time, current = bench_current()
+    current += np.interp(time, [349.9e-9, 350e-9, 351e-9, 351.1e-9], [0, 50e-6, 50e-6, 0])
+    path = make_columns(tmp_path / "supply.txt", time, current)
+    assert reduce_supply_file(path, ACTIVE, DOWN, VDD)["i_pd_ua"] == pytest.approx(3.05, rel=1e-6)
+
+    # without the rows of the hump the integration bridges it at 2.5 uA
+    keep = (time < 349.95e-9) | (time > 351.05e-9)
+    path = make_columns(tmp_path / "supply.txt", time[keep], current[keep])
+    with pytest.raises(ReductionError, match="time grid is not uniform"):
         reduce_supply_file(path, ACTIVE, DOWN, VDD)
 
 
@@ -119,3 +141,4 @@ def test_power_down_current_within_solver_tolerance_of_zero_passes():
     current = np.where(time >= 150e-9, -0.5e-12, current)
     figures = reduce_supply(time, current, ACTIVE, DOWN, VDD)
     assert figures["i_pd_ua"] == pytest.approx(-0.5e-6, rel=1e-9)
+
