@@ -6,6 +6,7 @@ import skrf
 from .band import band_mask, ghz, pick
 from .errors import ReductionError
 from .stability import potentially_unstable
+from .textfile import check_uniform
 from .touchstone import REFERENCE_OHM, read_s2p
 
 BAND_HZ = (3.1e9, 10.6e9)
@@ -63,5 +64,13 @@ def reduce_twoport(twoport, band_hz=BAND_HZ, stability_band_hz=STABILITY_BAND_HZ
     return figures
 
 
+def read_sweep(path):
+    """Touchstone file of the bench's linear sweep, refused if its steps are uneven."""
+    twoport = read_s2p(path)
+    # a deleted line shows as an uneven step; wrs2p prints seven significant digits
+    check_uniform(twoport.freq_hz, path, "frequency", "Hz", digits=7)
+    return twoport
+
+
 def reduce_sp_file(path, **bands):
-    return reduce_twoport(read_s2p(path), **bands)
+    return reduce_twoport(read_sweep(path), **bands)

@@ -7,6 +7,8 @@ from kitwell.sp import reduce_sp_file, reduce_twoport
 from kitwell.touchstone import TwoPort, read_s2p
 
 GRID_GHZ = np.union1d(np.arange(0.5, 20.01, 0.5), [3.1, 10.6])
+# sp lin 391 0.5e9 20e9, the bench's sweep
+BENCH_GHZ = np.linspace(0.5, 20.0, 391)
 BAND_START = 3.1
 BAND_END = 10.6
 
@@ -41,7 +43,7 @@ def index(ghz):
 @pytest.mark.parametrize("loss_db", [3.0, 10.0])
 def test_matched_pad_known_answers(tmp_path, make_s2p, loss_db):
     loss = 10 ** (loss_db / 10)
-    path = make_s2p(tmp_path / "sp.s2p", GRID_GHZ * 1e9, pad(loss))
+    path = make_s2p(tmp_path / "sp.s2p", BENCH_GHZ * 1e9, pad(loss, len(BENCH_GHZ)))
 
     figures = reduce_sp_file(path)
 
@@ -112,9 +114,9 @@ def test_textbook_gaas_fet_is_potentially_unstable(fixtures):
 
 def test_large_delta_alone_flags_unstable(tmp_path, make_s2p):
     # S11 = S22 = 0 with |S21*S12| > 1 keeps k above 1, so only |delta| can flag it
-    s = np.zeros((len(GRID_GHZ), 2, 2), dtype=complex)
+    s = np.zeros((len(BENCH_GHZ), 2, 2), dtype=complex)
     s[:, 1, 0] = s[:, 0, 1] = 1.2
-    figures = reduce_sp_file(make_s2p(tmp_path / "sp.s2p", GRID_GHZ * 1e9, s))
+    figures = reduce_sp_file(make_s2p(tmp_path / "sp.s2p", BENCH_GHZ * 1e9, s))
 
     assert figures["k_min"] > 1
     assert figures["delta_max"] == pytest.approx(1.44)
@@ -155,6 +157,53 @@ def test_late_start_fails(tmp_path, make_s2p):
     grid = np.arange(1.0, 20.0 + 1e-6, 0.05)
     path = make_s2p(tmp_path / "sp.s2p", grid * 1e9, pad(2.0, len(grid)))
     with pytest.raises(ReductionError, match="0.5 GHz to 20 GHz is not covered"):
+        reduce_sp_file(path)
+
+
+def gain_falling_above_10_ghz(freq_ghz):
+    """20 dB, falling by 1.5 dB per 0.1 GHz from 9.97 GHz: 12.0 dB at 10.5 GHz, 10.5 dB at 10.6."""
+    s = amplifier(len(freq_ghz))
+    s21_db = np.minimum(20.0, 10.5 + 15.0 * (10.6 - freq_ghz))
+    s[:, 1, 0] = 10 ** (s21_db / 20) * np.exp(1j * 2.0)
+    return s
+
+
+def test_coarse_sweep_that_misses_the_band_edges_fails(tmp_path, make_s2p):
+    path = make_s2p(tmp_path / "sp.s2p", BENCH_GHZ * 1e9, gain_falling_above_10_ghz(BENCH_GHZ))
+    figures = reduce_sp_file(path)
+    assert figures["s21_min_db"] == pytest.approx(10.5, abs=1e-9)
+    assert figures["s21_min_ghz"] == pytest.approx(10.6)
+
+    # 0.5 GHz steps: the nearest points are 3.0 and 10.5 GHz
+    coarse = np.linspace(0.5, 20.0, 40)
+    path = make_s2p(tmp_path / "sp.s2p", coarse * 1e9, gain_falling_above_10_ghz(coarse))
+    with pytest.raises(ReductionError, match="no sweep point at 3.1 GHz, the edge of the band"):
+        reduce_sp_file(path)
+
+
+@pytest.mark.parametrize("edge_ghz, instead_ghz", [
+    (3.1, 3.05), (10.6, 10.55), (0.5, 0.45), (20.0, 20.05),
+])
+def test_band_edge_off_the_sweep_fails(edge_ghz, instead_ghz):
+    # the sweep still covers both bands, only the edge point is moved
+    grid = np.sort(np.append(GRID_GHZ[~np.isclose(GRID_GHZ, edge_ghz)], instead_ghz))
+    with pytest.raises(ReductionError, match=f"no sweep point at {edge_ghz:g} GHz, the edge"):
+        reduce_twoport(TwoPort(grid * 1e9, amplifier(len(grid))))
+
+
+@pytest.mark.parametrize("dip_ghz", [6.0, 10.6])
+def test_deleted_line_fails(tmp_path, make_s2p, dip_ghz):
+    # 20 dB everywhere but for 8 dB at one point, whose line is then deleted
+    s = amplifier(len(BENCH_GHZ))
+    s[:, 1, 0] = np.where(np.isclose(BENCH_GHZ, dip_ghz), 10 ** (8 / 20), 10.0)
+    path = make_s2p(tmp_path / "sp.s2p", BENCH_GHZ * 1e9, s)
+    figures = reduce_sp_file(path)
+    assert figures["s21_min_db"] == pytest.approx(8.0, abs=1e-9)
+    assert figures["s21_min_ghz"] == pytest.approx(dip_ghz)
+
+    keep = ~np.isclose(BENCH_GHZ, dip_ghz)
+    path = make_s2p(tmp_path / "sp.s2p", BENCH_GHZ[keep] * 1e9, s[keep])
+    with pytest.raises(ReductionError, match="frequency grid is not uniform"):
         reduce_sp_file(path)
 
 
