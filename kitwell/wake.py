@@ -164,6 +164,23 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, time_en, value_en, tone_
             f"{leakage * 1e3:.4g} mV that {what_on} shows while en is low "
             f"(files swapped, or an amplifier that does not switch off)"
         )
+    # the reference run must carry its steady tone over the last 10 ns before the
+    # edge (from the start of the run if the edge comes sooner), or the run shows
+    # no leakage to compare with, and an amplifier that never switches off reads
+    # as waking the moment a tone arrives at or after the edge
+    before_from = max(float(time_ref[0]), edge_s - LEAKAGE_WINDOW_S)
+    before = ((starts_ref >= before_from - 1e-6 * period)
+              & (starts_ref + period <= edge_s + 1e-6 * period))
+    if not before.any():
+        raise ReductionError(f"{what_ref}: no whole tone period before the enable edge")
+    before_db = amplitude_db(amplitude_ref[before], reference)
+    off = int(np.argmax(~(np.abs(before_db) <= SETTLE_DB)))
+    if not abs(before_db[off]) <= SETTLE_DB:
+        raise ReductionError(
+            f"{what_ref}: tone amplitude is {before_db[off]:.3g} dB from its final value at "
+            f"{starts_ref[before][off] * 1e9:.6g} ns, in the last 10 ns before the enable edge "
+            f"at {edge_s * 1e9:.6g} ns (the tone must be on and steady before en rises)"
+        )
     ripple = np.max(np.abs(amplitude_db(amplitude_ref[final_ref], reference)))
     if ripple > FINAL_LIMIT_DB:
         raise ReductionError(

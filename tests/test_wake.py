@@ -173,6 +173,15 @@ def test_output_that_never_switches_off_fails():
         reduce(np.ones_like(time), time=time, en=enable(time, 230e-9, fall=20e-9))
 
 
+@pytest.mark.parametrize("delay", [0.0, 1e-9])
+def test_tone_arriving_at_or_after_the_edge_fails(delay):
+    # an amplifier that never switches off, with both runs' tone starting at or after the
+    # edge, shows no leakage while en is low
+    tone = step_at(grid(), EDGE + delay)
+    with pytest.raises(ReductionError, match="must be on and steady before en rises"):
+        reduce(tone, envelope_ref=tone)
+
+
 @pytest.mark.parametrize("trace, message", [
     (lambda time: np.full_like(time, VDD), "never switches"),
     (lambda time: VDD - enable(time), "never rises"),
