@@ -39,6 +39,17 @@ def test_pad_at_85_c(loss_db):
     assert expected > loss_db + 0.3
 
 
+@pytest.mark.parametrize("loss_db", [3.0, 10.0])
+def test_pad_at_minus_40_c(loss_db):
+    # -40 C read as +40 C gives 1.83 dB and 9.01 dB
+    loss = 10 ** (loss_db / 10)
+    figures = reduce_noise(BAND_GHZ * 1e9, pad_inoise(loss, 233.15), -40.0)
+
+    expected = 10 * np.log10(1 + (loss - 1) * 233.15 / 290.0)
+    assert figures["nf_max_db"] == pytest.approx(expected, abs=1e-9)
+    assert expected < loss_db - 0.4
+
+
 def test_ngspice_pad_at_85_c(cases):
     figures = reduce_noise_file(cases / "pad10db_85c_noise.txt", 85.0)
 

@@ -4,6 +4,7 @@ import skrf
 
 from kitwell import ReductionError
 from kitwell.sp import reduce_sp_file, reduce_twoport
+from kitwell.stability import potentially_unstable
 from kitwell.touchstone import TwoPort, read_s2p
 
 GRID_GHZ = np.union1d(np.arange(0.5, 20.01, 0.5), [3.1, 10.6])
@@ -135,6 +136,18 @@ def test_low_k_outside_gain_band_flags_unstable():
     assert figures["k_min"] == pytest.approx(0.607, abs=0.005)
     assert figures["k_min_ghz"] == pytest.approx(15.0)
     assert figures["unstable"] == 1
+
+
+def test_k_of_exactly_one_flags_unstable():
+    # S11 = 0.5, S22 = 0, S21 = 1, S12 = 0.5: k = (1 - 0.25 + 0.25) / 1 = 1 and |delta| = 0.5
+    s = np.zeros((len(GRID_GHZ), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1] = 0.5, 1.0, 0.5
+    figures = reduce_twoport(TwoPort(GRID_GHZ * 1e9, s))
+
+    assert figures["k_min"] == 1.0
+    assert figures["delta_max"] == 0.5
+    assert figures["unstable"] == 1
+    assert potentially_unstable(np.array([1.0]), np.array([0.5]))
 
 
 def test_ideal_unilateral_block_fails():

@@ -142,3 +142,10 @@ def test_power_down_current_within_solver_tolerance_of_zero_passes():
     figures = reduce_supply(time, current, ACTIVE, DOWN, VDD)
     assert figures["i_pd_ua"] == pytest.approx(-0.5e-6, rel=1e-9)
 
+
+def test_small_negative_power_down_current_fails():
+    # -0.5 uA is a million times the solver's tolerance, though still under 1 uA
+    time, current = supply_current()
+    current = np.where(time >= 150e-9, -0.5e-6, current)
+    with pytest.raises(ReductionError, match="power-down window is -0.5 uA"):
+        reduce_supply(time, current, ACTIVE, DOWN, VDD)

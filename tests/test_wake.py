@@ -107,19 +107,23 @@ def test_late_dip_restarts_settling():
     assert figures["t_wake_ns"] == pytest.approx(61.0 - EDGE * 1e9, abs=PERIOD * 1e9)
 
 
-def test_final_amplitude_off_the_reference_counts_the_later_time():
-    # a run that ends 0.29 dB high crosses the reference's 1 dB band early
-    # (1.98 tau) but its own final amplitude's band at 2.22 tau
+@pytest.mark.parametrize("end_db", [0.29, -0.29])
+def test_wake_is_the_later_of_the_two_settling_times(end_db):
+    # a run that ends 0.29 dB high enters the reference's 1 dB band early (1.98 tau) and
+    # its own final amplitude's band at 2.22 tau; one that ends 0.29 dB low enters its
+    # own band at 2.22 tau and the reference's late (2.55 tau)
     tau = 10e-9
     time = grid(length=200e-9)
-    high = 10 ** (0.29 / 20)
-    figures = reduce(high * settling(time, tau), time=time)
+    end = 10 ** (end_db / 20)
+    figures = reduce(end * settling(time, tau), time=time)
 
-    assert figures["wake_reference_ns"] == pytest.approx(
-        tau * np.log(high / (high - 10 ** (-1 / 20))) * 1e9, abs=PERIOD * 1e9)
-    assert figures["wake_final_ns"] == pytest.approx(ONE_DB_TAUS * tau * 1e9, abs=PERIOD * 1e9)
-    assert figures["t_wake_ns"] == figures["wake_final_ns"]
-    assert figures["t_wake_ns"] == pytest.approx(22.19, abs=0.2)
+    from_reference = tau * np.log(end / (end - 10 ** (-1 / 20))) * 1e9
+    from_final = ONE_DB_TAUS * tau * 1e9
+    assert figures["wake_reference_ns"] == pytest.approx(from_reference, abs=PERIOD * 1e9)
+    assert figures["wake_final_ns"] == pytest.approx(from_final, abs=PERIOD * 1e9)
+    assert abs(from_reference - from_final) > 2.0
+    assert figures["t_wake_ns"] == pytest.approx(max(from_reference, from_final),
+                                                 abs=PERIOD * 1e9)
 
 
 def test_wake_from_a_real_power_down():
@@ -129,6 +133,18 @@ def test_wake_from_a_real_power_down():
     envelope = np.where(time < fall, 1.0, 0.0) + settling(time, 3e-9, start=rise)
     figures = reduce(envelope, time=time, en=enable(time, rise, fall=fall))
 
+    assert figures["wake_edge_ns"] == pytest.approx(230.0, abs=1e-6)
+    assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
+
+
+def test_wake_from_the_last_of_two_enable_edges():
+    # en rises at 5.1 ns, falls at 20 ns and rises again at 230 ns
+    time = grid(length=350e-9, step=4e-12)
+    en = enable(time, EDGE) - enable(time, 20e-9) + enable(time, 230e-9)
+    envelope = (settling(time, 3e-9) * (time < 20e-9)) + settling(time, 3e-9, start=230e-9)
+    assert enable_edge(time, en) == pytest.approx((230e-9, 20e-9), abs=1e-15)
+
+    figures = reduce(envelope, time=time, en=en)
     assert figures["wake_edge_ns"] == pytest.approx(230.0, abs=1e-6)
     assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
 
