@@ -25,10 +25,10 @@ def grid_index(freq_hz, target_hz, what="data", role=""):
 
 
 def band_mask(freq_hz, low_hz, high_hz, what="data"):
-    """Points of the band, after checking that the data cover all of it.
+    """Points of the band, after checking that the data cover it and hit both edges.
 
-    Both edges must be sweep points: the worst value of a band often sits on
-    an edge, and a sweep that steps over it reads the milder point inside.
+    We want a sweep point on each edge because the worst value of a band often
+    sits there, and a sweep that steps over it reads a milder point inside.
     """
     if freq_hz[0] > low_hz * (1 + EDGE_TOLERANCE) or freq_hz[-1] < high_hz * (1 - EDGE_TOLERANCE):
         raise ReductionError(

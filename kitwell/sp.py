@@ -67,7 +67,7 @@ def reduce_twoport(twoport, band_hz=BAND_HZ, stability_band_hz=STABILITY_BAND_HZ
 def read_sweep(path):
     """Touchstone file of the bench's linear sweep, refused if its steps are uneven."""
     twoport = read_s2p(path)
-    # a deleted line shows as an uneven step; wrs2p prints seven significant digits
+    # wrs2p prints seven significant digits
     check_uniform(twoport.freq_hz, path, "frequency", "Hz", digits=7)
     return twoport
 

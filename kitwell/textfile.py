@@ -7,9 +7,8 @@ import numpy as np
 
 from .errors import ReductionError
 
-# A plain decimal number with an optional exponent, as ngspice and Touchstone
-# writers print it. float() and numpy also take '1_29e-06', 'inf' and 'nan',
-# which no writer prints, so every token must match this first.
+# float() and numpy also read '1_29000000e-06' (as 129), 'inf' and 'nan',
+# which no writer prints, so every token must match a plain decimal first.
 NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
 
 
@@ -97,10 +96,10 @@ def check_increasing(values, path, what):
 def check_uniform(values, path, what, unit, digits=9, hint=""):
     """Check that values rise in even steps from the first to the last, and return the step.
 
-    Each point is compared with the even grid through the two end points: a
-    missing line puts the points next to it half a step or more off that grid.
-    The allowance is 1e-3 of a step on top of the rounding of a number printed
-    with `digits` significant digits.
+    Each point is compared with the even grid through the two end points, and
+    a missing line puts the points next to it half a step or more off that
+    grid. The allowance is 1e-3 of a step on top of the rounding of a number
+    printed with `digits` significant digits.
     """
     check_increasing(values, path, what)
     count = len(values)

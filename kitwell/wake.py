@@ -164,10 +164,10 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, time_en, value_en, tone_
             f"{leakage * 1e3:.4g} mV that {what_on} shows while en is low "
             f"(files swapped, or an amplifier that does not switch off)"
         )
-    # the reference run must carry its steady tone over the last 10 ns before the
-    # edge (from the start of the run if the edge comes sooner), or the run shows
-    # no leakage to compare with, and an amplifier that never switches off reads
-    # as waking the moment a tone arrives at or after the edge
+    # The reference must be steady over the last 10 ns before the edge (from the
+    # start of the run if the edge comes sooner). Without a tone there, the run
+    # shows no leakage, and an amplifier that never switches off would read as
+    # waking the moment its tone arrives.
     before_from = max(float(time_ref[0]), edge_s - LEAKAGE_WINDOW_S)
     before = ((starts_ref >= before_from - 1e-6 * period)
               & (starts_ref + period <= edge_s + 1e-6 * period))

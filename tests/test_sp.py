@@ -139,7 +139,7 @@ def test_low_k_outside_gain_band_flags_unstable():
 
 
 def test_k_of_exactly_one_flags_unstable():
-    # S11 = 0.5, S22 = 0, S21 = 1, S12 = 0.5: k = (1 - 0.25 + 0.25) / 1 = 1 and |delta| = 0.5
+    # S11 = 0.5, S22 = 0, S21 = 1 and S12 = 0.5 give k = (1 - 0.25 + 0.25) / 1 and |delta| = 0.5
     s = np.zeros((len(GRID_GHZ), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 0, 1] = 0.5, 1.0, 0.5
     figures = reduce_twoport(TwoPort(GRID_GHZ * 1e9, s))
@@ -174,7 +174,7 @@ def test_late_start_fails(tmp_path, make_s2p):
 
 
 def gain_falling_above_10_ghz(freq_ghz):
-    """20 dB, falling by 1.5 dB per 0.1 GHz from 9.97 GHz: 12.0 dB at 10.5 GHz, 10.5 dB at 10.6."""
+    """20 dB, falling by 1.5 dB per 0.1 GHz above 9.97 GHz (12.0 dB at 10.5, 10.5 dB at 10.6)."""
     s = amplifier(len(freq_ghz))
     s21_db = np.minimum(20.0, 10.5 + 15.0 * (10.6 - freq_ghz))
     s[:, 1, 0] = 10 ** (s21_db / 20) * np.exp(1j * 2.0)
@@ -187,7 +187,7 @@ def test_coarse_sweep_that_misses_the_band_edges_fails(tmp_path, make_s2p):
     assert figures["s21_min_db"] == pytest.approx(10.5, abs=1e-9)
     assert figures["s21_min_ghz"] == pytest.approx(10.6)
 
-    # 0.5 GHz steps: the nearest points are 3.0 and 10.5 GHz
+    # 0.5 GHz steps, with 3.0 and 10.5 GHz nearest to the edges
     coarse = np.linspace(0.5, 20.0, 40)
     path = make_s2p(tmp_path / "sp.s2p", coarse * 1e9, gain_falling_above_10_ghz(coarse))
     with pytest.raises(ReductionError, match="no sweep point at 3.1 GHz, the edge of the band"):

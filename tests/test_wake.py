@@ -109,9 +109,9 @@ def test_late_dip_restarts_settling():
 
 @pytest.mark.parametrize("end_db", [0.29, -0.29])
 def test_wake_is_the_later_of_the_two_settling_times(end_db):
-    # a run that ends 0.29 dB high enters the reference's 1 dB band early (1.98 tau) and
-    # its own final amplitude's band at 2.22 tau; one that ends 0.29 dB low enters its
-    # own band at 2.22 tau and the reference's late (2.55 tau)
+    # A run that ends 0.29 dB high enters the reference's 1 dB band at 1.98 tau and
+    # its own final amplitude's band at 2.22 tau. One that ends 0.29 dB low enters
+    # its own band at 2.22 tau and the reference's at 2.55 tau.
     tau = 10e-9
     time = grid(length=200e-9)
     end = 10 ** (end_db / 20)
