@@ -3,7 +3,7 @@
 import numpy as np
 
 from .errors import ReductionError
-from .textfile import check_increasing, read_columns
+from .textfile import check_increasing, check_uniform, read_columns
 
 SETTLE_DB = 1.0
 FINAL_LIMIT_DB = 0.3
@@ -19,22 +19,9 @@ SAMPLES_PER_PERIOD = 64
 
 def read_trace(path):
     data = read_columns(path, 2)
-    time, value = data[:, 0], data[:, 1]
-    check_increasing(time, path, "time")
-
-    # linearize gives an exact grid, but wrdata prints nine significant
-    # digits, so the allowance covers that rounding on top of 1e-3 of a step
-    count = len(time)
-    step = (time[-1] - time[0]) / (count - 1)
-    ideal = time[0] + step * np.arange(count)
-    allowance = 1e-3 * step + 5e-9 * np.max(np.abs(time))
-    worst = int(np.argmax(np.abs(time - ideal)))
-    if abs(time[worst] - ideal[worst]) > allowance:
-        raise ReductionError(
-            f"{path}: time grid is not uniform at row {worst + 1} "
-            f"({time[worst]:.9g} s, expected {ideal[worst]:.9g} s), run linearize first"
-        )
-    return time, value
+    # linearize gives an exact grid, which wrdata prints to nine significant digits
+    check_uniform(data[:, 0], path, "time", "s", hint=", run linearize first")
+    return data[:, 0], data[:, 1]
 
 
 def period_amplitudes(time, value, tone_hz, samples=SAMPLES_PER_PERIOD):
@@ -176,6 +163,23 @@ def reduce_wake(time_on, value_on, time_ref, value_ref, time_en, value_en, tone_
             f"{what_ref}: tone amplitude {reference * 1e3:.4g} mV is less than 10 times the "
             f"{leakage * 1e3:.4g} mV that {what_on} shows while en is low "
             f"(files swapped, or an amplifier that does not switch off)"
+        )
+    # The reference must be steady over the last 10 ns before the edge (from the
+    # start of the run if the edge comes sooner). Without a tone there, the run
+    # shows no leakage, and an amplifier that never switches off would read as
+    # waking the moment its tone arrives.
+    before_from = max(float(time_ref[0]), edge_s - LEAKAGE_WINDOW_S)
+    before = ((starts_ref >= before_from - 1e-6 * period)
+              & (starts_ref + period <= edge_s + 1e-6 * period))
+    if not before.any():
+        raise ReductionError(f"{what_ref}: no whole tone period before the enable edge")
+    before_db = amplitude_db(amplitude_ref[before], reference)
+    off = int(np.argmax(~(np.abs(before_db) <= SETTLE_DB)))
+    if not abs(before_db[off]) <= SETTLE_DB:
+        raise ReductionError(
+            f"{what_ref}: tone amplitude is {before_db[off]:.3g} dB from its final value at "
+            f"{starts_ref[before][off] * 1e9:.6g} ns, in the last 10 ns before the enable edge "
+            f"at {edge_s * 1e9:.6g} ns (the tone must be on and steady before en rises)"
         )
     ripple = np.max(np.abs(amplitude_db(amplitude_ref[final_ref], reference)))
     if ripple > FINAL_LIMIT_DB:

@@ -39,6 +39,17 @@ def test_pad_at_85_c(loss_db):
     assert expected > loss_db + 0.3
 
 
+@pytest.mark.parametrize("loss_db", [3.0, 10.0])
+def test_pad_at_minus_40_c(loss_db):
+    # -40 C read as +40 C gives 1.83 dB and 9.01 dB
+    loss = 10 ** (loss_db / 10)
+    figures = reduce_noise(BAND_GHZ * 1e9, pad_inoise(loss, 233.15), -40.0)
+
+    expected = 10 * np.log10(1 + (loss - 1) * 233.15 / 290.0)
+    assert figures["nf_max_db"] == pytest.approx(expected, abs=1e-9)
+    assert expected < loss_db - 0.4
+
+
 def test_ngspice_pad_at_85_c(cases):
     figures = reduce_noise_file(cases / "pad10db_85c_noise.txt", 85.0)
 
@@ -153,9 +164,27 @@ def test_four_columns_fail(tmp_path, make_columns):
     (lambda text: re.sub(r"^( \S+\s+)\S+", r"\1nan", text, count=1), "not a finite number"),
     (lambda text: "\n".join(text.splitlines()[::-1]) + "\n", "does not increase"),
     (lambda text: "", "empty"),
+    # float() reads 1_28748095e-09 as 0.129
+    (lambda text: re.sub(r"^( \S+\s+)(\d)\.", r"\1\2_", text, count=1), "not a number"),
 ])
 def test_garbled_file_fails(tmp_path, make_columns, fault, message):
     path = write_noise(tmp_path / "noise.txt", make_columns)
     path.write_text(fault(path.read_text()))
     with pytest.raises(ReductionError, match=message):
+        reduce_noise_file(path, 27.0)
+
+
+def test_missing_line_fails(tmp_path, make_columns):
+    # the bench's 0.1 GHz sweep with its worst point, 6.5 dB, at 7 GHz
+    freq_ghz = 3.1 + 0.1 * np.arange(76)
+    nf_db = np.where(np.isclose(freq_ghz, 7.0), 6.5, 3.0)
+    inoise = inoise_for_nf(nf_db, 300.15)
+    path = write_noise(tmp_path / "noise.txt", make_columns, freq_ghz, inoise)
+    figures = reduce_noise_file(path, 27.0)
+    assert figures["nf_max_db"] == pytest.approx(6.5, abs=1e-6)
+    assert figures["nf_max_ghz"] == pytest.approx(7.0)
+
+    keep = ~np.isclose(freq_ghz, 7.0)
+    path = write_noise(tmp_path / "noise.txt", make_columns, freq_ghz[keep], inoise[keep])
+    with pytest.raises(ReductionError, match="frequency grid is not uniform"):
         reduce_noise_file(path, 27.0)

@@ -107,19 +107,23 @@ def test_late_dip_restarts_settling():
     assert figures["t_wake_ns"] == pytest.approx(61.0 - EDGE * 1e9, abs=PERIOD * 1e9)
 
 
-def test_final_amplitude_off_the_reference_counts_the_later_time():
-    # a run that ends 0.29 dB high crosses the reference's 1 dB band early
-    # (1.98 tau) but its own final amplitude's band at 2.22 tau
+@pytest.mark.parametrize("end_db", [0.29, -0.29])
+def test_wake_is_the_later_of_the_two_settling_times(end_db):
+    # A run that ends 0.29 dB high enters the reference's 1 dB band at 1.98 tau and
+    # its own final amplitude's band at 2.22 tau. One that ends 0.29 dB low enters
+    # its own band at 2.22 tau and the reference's at 2.55 tau.
     tau = 10e-9
     time = grid(length=200e-9)
-    high = 10 ** (0.29 / 20)
-    figures = reduce(high * settling(time, tau), time=time)
+    end = 10 ** (end_db / 20)
+    figures = reduce(end * settling(time, tau), time=time)
 
-    assert figures["wake_reference_ns"] == pytest.approx(
-        tau * np.log(high / (high - 10 ** (-1 / 20))) * 1e9, abs=PERIOD * 1e9)
-    assert figures["wake_final_ns"] == pytest.approx(ONE_DB_TAUS * tau * 1e9, abs=PERIOD * 1e9)
-    assert figures["t_wake_ns"] == figures["wake_final_ns"]
-    assert figures["t_wake_ns"] == pytest.approx(22.19, abs=0.2)
+    from_reference = tau * np.log(end / (end - 10 ** (-1 / 20))) * 1e9
+    from_final = ONE_DB_TAUS * tau * 1e9
+    assert figures["wake_reference_ns"] == pytest.approx(from_reference, abs=PERIOD * 1e9)
+    assert figures["wake_final_ns"] == pytest.approx(from_final, abs=PERIOD * 1e9)
+    assert abs(from_reference - from_final) > 2.0
+    assert figures["t_wake_ns"] == pytest.approx(max(from_reference, from_final),
+                                                 abs=PERIOD * 1e9)
 
 
 def test_wake_from_a_real_power_down():
@@ -129,6 +133,18 @@ def test_wake_from_a_real_power_down():
     envelope = np.where(time < fall, 1.0, 0.0) + settling(time, 3e-9, start=rise)
     figures = reduce(envelope, time=time, en=enable(time, rise, fall=fall))
 
+    assert figures["wake_edge_ns"] == pytest.approx(230.0, abs=1e-6)
+    assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
+
+
+def test_wake_from_the_last_of_two_enable_edges():
+    # en rises at 5.1 ns, falls at 20 ns and rises again at 230 ns
+    time = grid(length=350e-9, step=4e-12)
+    en = enable(time, EDGE) - enable(time, 20e-9) + enable(time, 230e-9)
+    envelope = (settling(time, 3e-9) * (time < 20e-9)) + settling(time, 3e-9, start=230e-9)
+    assert enable_edge(time, en) == pytest.approx((230e-9, 20e-9), abs=1e-15)
+
+    figures = reduce(envelope, time=time, en=en)
     assert figures["wake_edge_ns"] == pytest.approx(230.0, abs=1e-6)
     assert figures["t_wake_ns"] == pytest.approx(ONE_DB_TAUS * 3.0, abs=PERIOD * 1e9)
 
@@ -171,6 +187,15 @@ def test_output_that_never_switches_off_fails():
     time = grid(length=350e-9, step=4e-12)
     with pytest.raises(ReductionError, match="less than 10 times|before the enable edge"):
         reduce(np.ones_like(time), time=time, en=enable(time, 230e-9, fall=20e-9))
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-9])
+def test_tone_arriving_at_or_after_the_edge_fails(delay):
+    # an amplifier that never switches off, with both runs' tone starting at or after the
+    # edge, shows no leakage while en is low
+    tone = step_at(grid(), EDGE + delay)
+    with pytest.raises(ReductionError, match="must be on and steady before en rises"):
+        reduce(tone, envelope_ref=tone)
 
 
 @pytest.mark.parametrize("trace, message", [
@@ -261,6 +286,15 @@ def test_non_uniform_grid_fails(tmp_path, make_columns):
     time[1000] += 0.01 * STEP
     path = make_columns(tmp_path / "wake_on.txt", time, output(time, np.ones_like(time)))
     with pytest.raises(ReductionError, match="not uniform"):
+        read_trace(path)
+
+
+def test_number_with_underscore_fails(tmp_path, make_columns):
+    # float() reads 6_00000000e-01 as 60 V
+    time = grid()
+    path = make_columns(tmp_path / "wake_on.txt", time, 0.6 + 0 * time)
+    path.write_text(path.read_text().replace("  6.", "  6_", 1))
+    with pytest.raises(ReductionError, match="wake_on.txt:1: '6_00000000e-01' is not a number"):
         read_trace(path)
 
 
