@@ -202,19 +202,6 @@ C {devices/lab_pin.sym} 1380 640 0 0 {name=p55 lab=pgate}
 C {devices/lab_pin.sym} 1420 640 0 1 {name=p56 lab=vdd}
 T {3/4 of master, 0.3 mA} 1530 630 0 0 0.2 0.2 {}
 T {replicas} 2060 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MRCS
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=p57 lab=bias_cs}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=p58 lab=vss}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=p59 lab=bias_cs}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=p60 lab=vss}
-T {replica of M1, 2 of its 36 fingers (1:18), same L and 4u fingers} 2230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 160 0 0 {name=MRCG
 l=0.13u
 w=4u

@@ -29,8 +29,8 @@ T {M1: 9 RF devices of 4 x 4u fingers, 9.2 mA.
 Repeated so that the RF model's gate network is per
 device. 4u fingers carry less fixed capacitance per um} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
-w=9.8e-6
-l=2.5e-6
+w=13e-6
+l=3.4e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -40,8 +40,8 @@ m=1
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1}
 T {RL1 73 Ohm: 0.67 V drop at 9.2 mA leaves
-M1 160 mV of margin at ss_hot. 9.8u wide
-for 1.07 mA/um at ff_hot} 320 -70 0 0 0.2 0.2 {}
+M1 160 mV of margin at ss_hot. 13u wide because each
+head has one contact row, 0.88 mA/um, for 11.3 mA at ff_hot} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb1
 w=1e-6
 l=4.35e-6
@@ -148,3 +148,20 @@ T {under 10 mV at the boost current} 1630 630 0 0 0.2 0.2 {}
 T {During the pulse g1 is a second replica. MPB feeds 0.29 mA through MPBS into MNB,
 so g1 charges at up to 0.8 mA with bias_cs and cannot overshoot.
 Each switch drain sits on g1 with its small inner diffusion.} 1500 760 0 0 0.2 0.2 {}
+T {replica of M1} 2100 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MRCS
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l40 lab=bias_cs}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l41 lab=s1}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l42 lab=bias_cs}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l43 lab=vss}
+T {MRCS: 2 of M1's 36 fingers (1:18), same L and 4u fingers,
+one source stripe between two drains like each of M1's.
+Source on M1's source strap, so the s1 strap, pin and Ls
+do not shift the copy} 2230 -40 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ from .noise import reduce_noise_file
 from .sp import reduce_sp_file
 from .supply import reduce_supply_file
 from .wake import reduce_wake_files
+from .wiring import run_wiring_bench
 
 
 def window_ns(text):
@@ -57,6 +58,7 @@ def build_parser():
     supply.add_argument("--negate", action="store_true",
                         help="the file holds the current into the supply source")
     bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
+    bench("wiring", "supply drops and current paths of the rc-extracted core, in $SIGNOFF_DIR")
     return parser
 
 
@@ -89,6 +91,8 @@ def reduce(arguments):
         return run_model_bench(folder.resolve(), environment_float("SIGNOFF_VDD", None),
                                environment_float("SIGNOFF_TEMP", None),
                                environment_float("SIGNOFF_IREF", None))
+    if arguments.bench == "wiring":
+        return run_wiring_bench(folder.resolve())
     if arguments.bench == "sp":
         return reduce_sp_file(folder / "sp.s2p")
     if arguments.bench == "noise":

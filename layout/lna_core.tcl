@@ -9,27 +9,25 @@ load lna_core -silent
 # bottom row, left to right: name generator count parameters nets (d g s b, or a b body)
 set bottom_row {
     {pin_g_in  gap    1 {width 6}                     {g_in}}
-    {pin_s1    gap    1 {width 6}                     {s1}}
+    {RL1       rppd   1 {w 13 l 3.4}                  {d1 vdd vss}}
     {M1        rfnmos 2 {w 4 l 0.13 nf 18}            {d1 g1 s1 vss}                wide}
-    {MRCS      nmos   1 {w 4 l 0.13 nf 2}             {bias_cs bias_cs vss vss}}
+    {MRCS      nmos   1 {w 4 l 0.13 nf 2}             {bias_cs bias_cs s1 vss}}
     {MNB       nmos   1 {w 4 l 0.13 nf 1}             {g1 g1 boost_tail vss}}
     {MNBS      nmos   1 {w 5 l 0.13 nf 4}             {boost_tail charge vss vss}}
     {MTGN      nmos   2 {w 0.5 l 0.13 nf 1}           {g1 charge bias_cs vss}}
     {MDCS      nmos   1 {w 2 l 0.13 nf 1}             {bias_cs en_n vss vss}}
     {Rb1       rppd   1 {w 1 l 4.35}                  {bias_cs g1 vss}}
     {MTGP      pmos   1 {w 1 l 0.13 nf 2}             {g1 charge_n bias_cs bias_cs}}
+    {well_gap  gap    1 {width 1.0}                   {}}
     {MPBS      pmos   1 {w 4 l 0.13 nf 2}             {g1 charge_n boost vdd}}
-    {RL1       rppd   1 {w 9.8 l 2.5}                 {vdd d1 vss}}
-    {M2        rfnmos 1 {w 4 l 0.13 nf 14}            {d2 bias_cg s2 vss}           wide}
     {MRCG      nmos   1 {w 4 l 0.13 nf 1}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
-    {pin_s2    gap    1 {width 6}                     {s2}}
-    {RL2       rppd   1 {w 5 l 2.33}                  {pk d2 vss}}
-    {pin_pk    gap    1 {width 6}                     {pk}}
+    {M2        rfnmos 1 {w 4 l 0.13 nf 14}            {d2 bias_cg s2 vss}           wide}
+    {RL2       rppd   1 {w 5 l 2.33}                  {d2 pk vss}}
     {Rgb       rppd   1 {w 1 l 19}                    {bias_sf gb vss}}
     {MSW       pmos   1 {w 1 l 0.13 nf 2}             {gb charge_sf_n bias_sf vdd}}
     {Mb        isonmos 1 {w 4 l 0.13 nf 16}           {vdd gb sb sb}                wide}
-    {Mi        nmos   1 {w 4 l 0.13 nf 17}            {sb bias_sf_sink vss vss}}
+    {Mi        nmos   1 {w 4 l 0.13 nf 17}            {sb bias_sf_sink vss vss}     wide}
     {MRSK      nmos   1 {w 4 l 0.13 nf 1}             {sink_rep sink_rep vss vss}}
     {MSB       nmos   1 {w 1 l 0.13 nf 1}             {sb en_n vss vss}}
     {pin_rfout gap    1 {width 6}                     {rfout}}
@@ -63,6 +61,18 @@ set bottom_row {
     mirror
 }
 
+# Metal3 bars for the DC current paths that must not run through the channel:
+# each load resistor to its drains, M1's two cells, and each Kelvin replica
+# to its device's source strap
+set bars {
+    {RL1/a M1_0/d} {M1_0/d M1_1/d} {M1_1/s MRCS/s} {M2/d RL2/a} {Mi/s MRSK/s}
+}
+
+# coil pins drawn as TopMetal2 pads over their own device or resistor head
+set pads {
+    {s1 {M1_0/s M1_1/s}} {s2 {M2/s}} {pk {RL2/b}}
+}
+
 # pmos master and copies, interdigitated by unit between two tied-off dummies:
 # name units drain, and the unit's parameters where they are not the default
 set mirror_unit {w 5 l 0.3 nf 8}
@@ -82,33 +92,34 @@ set mirror {
 # the plate taps sit when not both at the left (apart: top left, bottom right)
 set top_row {
     {Cin    37.5  {g_in g1}          apart}
+    {Cdec1  36.5  {vdd vss}}
     {C01    40    {d1 s2}}
     {Cg2    25.8  {bias_cg vss}}
     {Cc     21    {d2 gb}}
-    {Cout   60    {sb rfout}}
-    {CCS    36.45 {bias_cs vss}}
-    {Cdec1  36.5  {vdd vss}}
     {Cdec2  36.5  {vdd vss}}
+    {Cout   60    {sb rfout}}
     {Cdec3  36.5  {vdd vss}}
+    {CCS    36.45 {bias_cs vss}}
     {CSK    18.2  {bias_sf_sink vss}}
     {CT     17    {timer vss}}
 }
 
 # channel trunks from the bottom up: net width
 set trunks {
-    {vss 2.0} {s1 2.0} {bias_cs 0.3} {d1 1.0} {en_n 0.3} {g1 0.6} {bias_cg 0.3}
-    {s2 1.0} {iref 0.3} {d2 1.0} {feed_mid 0.3} {pk 1.0} {ref_mid 0.3} {gb 0.6}
-    {feed_drain 0.3} {sb 1.0} {en_buf 0.3} {rfout 1.0} {bias_sf 0.3}
+    {bias_cs 0.3} {d1 1.0} {en_n 0.3} {g1 0.6} {bias_cg 0.3}
+    {s2 1.0} {iref 0.3} {d2 1.0} {feed_mid 0.3} {ref_mid 0.3} {gb 0.6}
+    {feed_drain 0.3} {sb 2.0} {en_buf 0.3} {rfout 1.0} {bias_sf 0.3}
     {bias_sf_sink 0.3} {sink_rep 0.3} {pgate 0.3} {en 0.3}
     {charge 0.3} {charge_n 0.3} {charge_sf_n 0.3} {boost 0.3} {boost_tail 0.3}
-    {timer 0.3} {pulse_a 0.3} {pulse_b 0.3} {pulse_c 0.3} {g_in 1.0} {vdd 2.0}
+    {timer 0.3} {pulse_a 0.3} {pulse_b 0.3} {pulse_c 0.3} {g_in 1.0}
 }
 
-# ports in schematic order, and where each ends
+# ports in schematic order, and where each ends; vdd and vss are labelled on
+# their TopMetal2 rails beside each stage
 set ports {
-    {g_in bottom} {s1 bottom} {s2 bottom} {pk bottom} {rfout bottom}
-    {en right} {iref right} {vdd right} {vss right}
+    {g_in bottom} {rfout bottom} {en right} {iref right}
 }
+set supply_labels {RL1 M2 Mi MPCG_11}
 
 set device_gap 1.5
 set well_gap 3.0
@@ -173,19 +184,74 @@ proc stub {net x y width direction} {
     lappend stubs [list $net [q [expr {$x - $width / 2.0}]] [q [expr {$x + $width / 2.0}]] $y $direction]
 }
 
+proc is_supply {net} {
+    return [expr {$net in {vdd vss}}]
+}
+
+# Metal5 columns are checked against each other at the end, because a vdd
+# column crosses the vss rail and could meet a vss tab coming down from a cap
+proc column {net x1 y1 x2 y2} {
+    global columns
+    rect metal5 $x1 $y1 $x2 $y2
+    lappend columns [list $net $x1 $y1 $x2 $y2]
+}
+
+# supply tap: Via3 and Via4 arrays over a Metal3 area, then Metal5 up to the
+# net's TopMetal1 rail and a TopVia1 array on it
+proc supply_tap {net x1 y1 x2 y2 {width 0} {top ""}} {
+    global rails
+
+    # vias kept 0.06 um inside the metal, so every side is an endcap (V3.c1, V4.c1)
+    set in_x [expr {$x2 - $x1 >= 0.34 ? 0.06 : 0.0}]
+    set in_y [expr {$y2 - $y1 >= 0.34 ? 0.06 : 0.0}]
+    via 3 [expr {$x1 + $in_x}] [expr {$y1 + $in_y}] [expr {$x2 - $in_x}] [expr {$y2 - $in_y}]
+    if {$top ne ""} {
+        set y1 [expr {$y1 - 0.05}]
+        set y2 $top
+        set in_y 0.06
+    }
+    rect metal4 $x1 $y1 $x2 $y2
+    via 4 [expr {$x1 + $in_x}] [expr {$y1 + $in_y}] [expr {$x2 - $in_x}] [expr {$y2 - $in_y}]
+    if {$width <= 0 || $width > $x2 - $x1} {
+        set width [expr {$x2 - $x1}]
+    }
+    set width [expr {max($width, 0.62)}]
+    set mid [expr {($x1 + $x2) / 2.0}]
+    set cx1 [expr {$mid - $width / 2.0}]
+    set cx2 [expr {$mid + $width / 2.0}]
+    lassign [dict get $rails $net] ra rb
+    column $net $cx1 $y1 $cx2 [expr {$rb - 0.1}]
+    via 5 $cx1 [expr {$ra + 0.45}] $cx2 [expr {$rb - 0.45}]
+}
+
+# a terminal's Metal3 area, to its trunk or its rail
+proc connect {net x y width xa ya xb yb {column_width 1.0}} {
+    global pad_nets
+    if {[is_supply $net]} {
+        supply_tap $net $xa $ya $xb $yb $column_width
+    } elseif {$net ni $pad_nets} {
+        stub $net $x $y $width up
+    }
+}
+
 # body or well tie at the top-left of a ring, up to Metal3
 proc ring_tie {net x y} {
     global stub
     rect metal1 [expr {$x - 0.25}] [expr {$y - 0.08}] [expr {$x + 0.25}] [expr {$y + 0.42}]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.03}] [expr {$x + 0.2}] [expr {$y + 0.37}]
     rect metal3 [expr {$x - 0.13}] [expr {$y - 0.03}] [expr {$x + 0.13}] [expr {$y + 0.57}]
-    via {1 2 3} [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.32}]
-    stub $net $x [expr {$y + 0.02}] $stub up
+    via {1 2} [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.32}]
+    if {[is_supply $net]} {
+        supply_tap $net [expr {$x - 0.13}] [expr {$y - 0.03}] [expr {$x + 0.13}] [expr {$y + 0.57}]
+    } else {
+        via 3 [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.32}]
+        stub $net $x [expr {$y + 0.02}] $stub up
+    }
 }
 
 # MOS: straps on Metal3 over its own stripes, gate taken off the top bar
 proc mos_wires {inst boundary parameters nets wide} {
-    global stub wide_stub
+    global stub wide_stub straps
     lassign $boundary x0 y0 x1 y1
     lassign $nets drain gate source body
     set w [dict get $parameters w]
@@ -197,10 +263,21 @@ proc mos_wires {inst boundary parameters nets wide} {
         narrow_wires $inst $boundary $nets $first $pitch $yc
         return
     }
+
+    # 4 um fingers and wider get straps over most of the finger, so each
+    # stripe carries three or more Via2 cuts
     set half [expr {min(($w - 0.37) / 2.0, 0.4 * $w - 0.05)}]
-    set band [expr {min(0.6, $half - 0.11)}]
+    if {$w >= 4} {
+        set band [expr {$half - 0.25}]
+    } else {
+        set band [expr {min(0.6, $half - 0.11)}]
+    }
     set drain_band [list [expr {$yc + $half - $band}] [expr {$yc + $half}]]
     set source_band [list [expr {$yc - $half}] [expr {$yc - $half + $band}]]
+
+    # stripes and straps first, so a supply strap can keep clear of the
+    # other terminal's stub where that stub crosses it
+    set plan {}
     foreach role {d s} net [list $drain $source] {
         lassign [expr {$role eq "d" ? $drain_band : $source_band}] ya yb
         set xs {}
@@ -218,6 +295,7 @@ proc mos_wires {inst boundary parameters nets wide} {
             set right [expr {$mid + 0.4}]
         }
         rect metal3 $left $ya $right $yb
+        dict set straps $inst/$role [list $left $ya $right $yb]
         if {$wide && $role eq "d"} {
             set taps [list [lindex $xs end-1] $wide_stub]
         } elseif {$wide} {
@@ -227,9 +305,33 @@ proc mos_wires {inst boundary parameters nets wide} {
         } else {
             set taps [list [lindex $xs 0] $stub]
         }
-        lassign $taps x width
+        lappend plan [list $role $net $left $ya $right $yb {*}$taps]
+    }
+
+    lassign [lindex $plan 1] - source_net - - - - source_x source_width
+    foreach item $plan {
+        lassign $item role net left ya right yb x width
+        if {[is_supply $net]} {
+            set column_width [expr {$wide ? 0 : 1.0}]
+            if {$yb - $ya < 0.5} {
+                # a short strap is tapped where its stub was, with Metal4 up for area
+                supply_tap $net [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb 0.62 [expr {$yb + 0.5}]
+            } elseif {$role eq "d" && ![is_supply $source_net]} {
+                # the source stub rises through the drain strap
+                set keep_left [expr {$source_x - $source_width / 2.0 - 0.3}]
+                set keep_right [expr {$source_x + $source_width / 2.0 + 0.3}]
+                foreach {a b} [list $left $keep_left $keep_right $right] {
+                    if {$b - $a >= 0.62} {
+                        supply_tap $net $a $ya $b $yb $column_width
+                    }
+                }
+            } else {
+                supply_tap $net $left $ya $right $yb $column_width
+            }
+            continue
+        }
         via 3 [expr {$x - $width / 2.0}] $ya [expr {$x + $width / 2.0}] $yb
-        stub $net $x [expr {$ya - 0.05}] $width up
+        connect $net $x [expr {$ya - 0.05}] $width 0 0 0 0
     }
 
     lassign [spot $inst/G] xg yg
@@ -240,8 +342,13 @@ proc mos_wires {inst boundary parameters nets wide} {
     set xt [expr {$first + $nf * $pitch + 0.6}]
     rect metal2 $xg [expr {$yg - 0.1}] [expr {$xt + 0.2}] [expr {$yg + 0.1}]
     rect metal3 [expr {$xt - 0.13}] [expr {$yg - 0.16}] [expr {$xt + 0.13}] [expr {$yg + 0.6}]
-    via {2 3} [expr {$xt - 0.13}] [expr {$yg - 0.1}] [expr {$xt + 0.13}] [expr {$yg + 0.1}]
-    stub $gate $xt [expr {$yg - 0.16}] $stub up
+    via 2 [expr {$xt - 0.13}] [expr {$yg - 0.1}] [expr {$xt + 0.13}] [expr {$yg + 0.1}]
+    if {[is_supply $gate]} {
+        supply_tap $gate [expr {$xt - 0.13}] [expr {$yg - 0.16}] [expr {$xt + 0.13}] [expr {$yg + 0.6}]
+    } else {
+        via 3 [expr {$xt - 0.13}] [expr {$yg - 0.1}] [expr {$xt + 0.13}] [expr {$yg + 0.1}]
+        stub $gate $xt [expr {$yg - 0.16}] $stub up
+    }
 
     ring_tie $body [expr {$x0 - 0.2}] $y1
 }
@@ -249,16 +356,23 @@ proc mos_wires {inst boundary parameters nets wide} {
 # single fingers under 1 um: the generator's stripe vias would sit 0.105 um from
 # the gate pads, so the stripes are taken up on Metal2 patches of our own instead
 proc narrow_wires {inst boundary nets first pitch yc} {
+    global straps
     lassign $boundary x0 y0 x1 y1
     lassign $nets drain gate source body
-    foreach net [list $drain $source] x [list $first [expr {$first + $pitch}]] side {-1 1} {
+    foreach net [list $drain $source] role {d s} x [list $first [expr {$first + $pitch}]] side {-1 1} {
         set xs [expr {$x + $side * 0.4}]
         via 1 [expr {$x - 0.1}] [expr {$yc - 0.1}] [expr {$x + 0.1}] [expr {$yc + 0.1}]
         rect metal2 [expr {min($x - $side * 0.15, $x + $side * 0.65)}] [expr {$yc - 0.1}] \
             [expr {max($x - $side * 0.15, $x + $side * 0.65)}] [expr {$yc + 0.1}]
         rect metal3 [expr {$xs - 0.1}] [expr {$yc - 0.16}] [expr {$xs + 0.1}] [expr {$yc + 0.6}]
-        via {2 3} [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
-        stub $net $xs [expr {$yc - 0.16}] 0.2 up
+        via 2 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+        dict set straps $inst/$role [list [expr {$xs - 0.1}] [expr {$yc - 0.16}] [expr {$xs + 0.1}] [expr {$yc + 0.6}]]
+        if {[is_supply $net]} {
+            supply_tap $net [expr {$xs - 0.13}] [expr {$yc - 0.16}] [expr {$xs + 0.13}] [expr {$yc + 0.6}]
+        } else {
+            via 3 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+            stub $net $xs [expr {$yc - 0.16}] 0.2 up
+        }
     }
 
     lassign [spot $inst/G] xg yg
@@ -272,22 +386,53 @@ proc narrow_wires {inst boundary nets first pitch yc} {
     ring_tie $body [expr {$x0 - 0.45}] $y1
 }
 
-# rppd: one tap on each end pad, the far one reached over the body
+# rppd: a full-width strap on each head, with a second Via1 row on Metal1 taken
+# over the body and Via2 rows on Metal2 taken out over the guard ring
 proc res_wires {inst boundary parameters nets} {
-    global stub wide_stub
+    global stub wide_stub straps
     lassign $boundary x0 y0 x1 y1
     lassign $nets top bottom body
     set w [dict get $parameters w]
-    set width [expr {$w >= 2 ? $wide_stub : $stub}]
-    set offset [expr {$w >= 2 ? $w / 4.0 : 0.25}]
-    foreach end {R1 R2} net [list $top $bottom] sign {1 -1} {
+    lassign [spot $inst/R1] - y_r1
+    lassign [spot $inst/R2] - y_r2
+    set centre [expr {($y_r1 + $y_r2) / 2.0}]
+    foreach end {R1 R2} net [list $top $bottom] role {a b} {
         lassign [spot $inst/$end] xc yc
-        set x [expr {$xc + $sign * $offset}]
-        set xa [expr {$x - $width / 2.0}]
-        set xb [expr {$x + $width / 2.0}]
-        rect metal3 $xa [expr {$yc - 0.15}] $xb [expr {$yc + 0.45}]
-        via {2 3} $xa [expr {$yc - 0.15}] $xb [expr {$yc + 0.15}]
-        stub $net $x [expr {$yc - 0.15}] $width up
+        set out [expr {$yc > $centre ? 1.0 : -1.0}]
+        set xa [expr {$xc - $w / 2.0 + 0.05}]
+        set xb [expr {$xc + $w / 2.0 - 0.05}]
+        if {$w >= 2} {
+            # inner Via1 row on Metal1 over the body, next to the contact row
+            rect metal1 [expr {$xa + 0.1}] [expr {$yc - $out * 0.8}] [expr {$xb - 0.1}] [expr {$yc - $out * 0.145}]
+            via 1 [expr {$xa + 0.1}] [expr {$yc - $out * 0.75}] [expr {$xb - 0.1}] [expr {$yc - $out * 0.33}]
+            set ya [expr {min($yc - $out * 0.85, $yc + $out * 1.3)}]
+            set yb [expr {max($yc - $out * 0.85, $yc + $out * 1.3)}]
+            rect metal2 $xa $ya $xb $yb
+            via 2 $xa $ya $xb $yb
+        } else {
+            set half [expr {$w / 2.0 - 0.1}]
+            set xa [expr {$xc - $half}]
+            set xb [expr {$xc + $half}]
+            set ya [expr {$yc - 0.15}]
+            set yb [expr {$yc + 0.45}]
+            via 2 $xa [expr {$yc - 0.15}] $xb [expr {$yc + 0.15}]
+        }
+        rect metal3 $xa $ya $xb $yb
+        dict set straps $inst/$role [list $xa $ya $xb $yb]
+        set sign [expr {$role eq "a" ? 1 : -1}]
+        if {[is_supply $net]} {
+            # the column keeps 0.6 um from the ring tie (M5.f)
+            supply_tap $net $xa $ya $xb $yb [expr {$w - 2.0}]
+        } elseif {$w >= 2} {
+            set x [expr {$xc + $sign * $w / 4.0}]
+            via 3 [expr {$x - $wide_stub / 2.0}] $ya [expr {$x + $wide_stub / 2.0}] $yb
+            connect $net $x $ya $wide_stub 0 0 0 0
+        } else {
+            # the two heads' stubs run at different x, so neither crosses the other's Via3
+            set x [expr {$xc + $sign * 0.25}]
+            via 3 [expr {$x - 0.13}] [expr {$yc - 0.15}] [expr {$x + 0.13}] [expr {$yc + 0.15}]
+            stub $net $x [expr {$yc - 0.15}] $stub up
+        }
     }
     ring_tie $body [expr {$x0 - 0.2}] $y1
 }
@@ -317,21 +462,64 @@ proc iso_wires {boundary} {
     ring_tie vss $tx $dy1
 }
 
-# capacitor plates: bottom plate tab on Metal5, top plate tab on TopMetal1
+# capacitor plates: bottom plate tab on Metal5, top plate tab on TopMetal1;
+# a vss plate goes down on Metal5 to the vss rail, and a vdd top plate joins
+# the vdd rail on TopMetal1
 proc cap_wires {x0 y0 x1 nets tabs} {
-    global wide_stub
+    global wide_stub rails
     lassign $nets top bottom
     set xb [expr {$tabs eq "left" ? $x0 + 2.0 : $x1 - 2.0}]
-    rect metal5 [expr {$xb - 0.5}] [expr {$y0 - 4.1}] [expr {$xb + 0.5}] [expr {$y0 + 0.05}]
-    via {2 3 4} [expr {$xb - 0.5}] [expr {$y0 - 4.1}] [expr {$xb + 0.5}] [expr {$y0 - 3.1}]
-    stub $bottom $xb [expr {$y0 - 3.1}] $wide_stub down
-
     set xt [expr {$tabs eq "right" ? $x1 - 5.0 : $x0 + 5.0}]
+    if {![is_supply $top]} {
+        global columns
+        lappend columns [list $top [expr {$xt - 0.6}] [expr {$y0 - 4.2}] [expr {$xt + 0.6}] [expr {$y0 - 1.8}]]
+    }
+    if {[is_supply $bottom]} {
+        set xb [free_x $bottom $xb [expr {$x0 + 1.0}] [expr {$x1 - 1.0}] 1.0]
+        lassign [dict get $rails $bottom] ra rb
+        column $bottom [expr {$xb - 0.5}] [expr {$ra + 0.1}] [expr {$xb + 0.5}] [expr {$y0 + 0.05}]
+        via 5 [expr {$xb - 0.5}] [expr {$ra + 0.45}] [expr {$xb + 0.5}] [expr {$rb - 0.45}]
+    } else {
+        rect metal5 [expr {$xb - 0.5}] [expr {$y0 - 4.1}] [expr {$xb + 0.5}] [expr {$y0 + 0.05}]
+        via {2 3 4} [expr {$xb - 0.5}] [expr {$y0 - 4.1}] [expr {$xb + 0.5}] [expr {$y0 - 3.1}]
+        stub $bottom $xb [expr {$y0 - 3.1}] $wide_stub down
+    }
+
+    if {[is_supply $top]} {
+        lassign [dict get $rails $top] ra rb
+        rect metal6 [expr {$xt - 2.0}] [expr {$rb - 1.0}] [expr {$xt + 2.0}] [expr {$y0 + 1.5}]
+        return
+    }
     rect metal6 [expr {$xt - 1.0}] [expr {$y0 - 3.1}] [expr {$xt + 1.0}] [expr {$y0 + 1.5}]
     rect metal5 [expr {$xt - 0.6}] [expr {$y0 - 4.2}] [expr {$xt + 0.6}] [expr {$y0 - 1.8}]
     via 5 [expr {$xt - 0.31}] [expr {$y0 - 2.61}] [expr {$xt + 0.31}] [expr {$y0 - 1.99}]
     via {2 3 4} [expr {$xt - 0.5}] [expr {$y0 - 4.1}] [expr {$xt + 0.5}] [expr {$y0 - 3.1}]
     stub $top $xt [expr {$y0 - 3.1}] $wide_stub down
+}
+
+# the nearest x for a Metal5 column of this net that keeps clear of the others
+proc free_x {net preferred low high width} {
+    global columns
+    for {set step 0} {$step < 400} {incr step} {
+        foreach sign {1 -1} {
+            set x [expr {$preferred + $sign * $step * 0.25}]
+            if {$x < $low || $x > $high} {
+                continue
+            }
+            set clear 1
+            foreach item $columns {
+                lassign $item other ax1 ay1 ax2 ay2
+                if {$other ne $net && $x + $width / 2.0 + 0.7 > $ax1 && $x - $width / 2.0 - 0.7 < $ax2} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                return $x
+            }
+        }
+    }
+    error "no room for a $net column between $low and $high"
 }
 
 # a side over 30 um is split into abutting squares that share both plates
@@ -354,15 +542,60 @@ proc capacitor {name x0 y0 side nets tabs} {
     return $x1
 }
 
-# pin stack from a Metal3 trunk to a TopMetal2 pad
-proc pin_stack {x ya yb} {
-    set yc [expr {($ya + $yb) / 2.0}]
-    via 3 [expr {$x - 1.2}] $ya [expr {$x + 1.2}] $yb
+# pin stack in a gap of the bottom row: a Metal4 pad that rises to the trunk,
+# and the stack up to a TopMetal2 pad
+proc pin_stack {x yc} {
+    via 4 [expr {$x - 1.2}] [expr {$yc - 1.2}] [expr {$x + 1.2}] [expr {$yc + 1.2}]
     rect metal4 [expr {$x - 1.2}] [expr {$yc - 1.2}] [expr {$x + 1.2}] [expr {$yc + 1.2}]
-    via {4 5} [expr {$x - 1.2}] [expr {$yc - 1.2}] [expr {$x + 1.2}] [expr {$yc + 1.2}]
+    rect metal5 [expr {$x - 1.2}] [expr {$yc - 1.2}] [expr {$x + 1.2}] [expr {$yc + 1.2}]
+    via 5 [expr {$x - 1.2}] [expr {$yc - 1.2}] [expr {$x + 1.2}] [expr {$yc + 1.2}]
     rect metal6 [expr {$x - 1.65}] [expr {$yc - 1.65}] [expr {$x + 1.65}] [expr {$yc + 1.65}]
     via 6 [expr {$x - 1.65}] [expr {$yc - 1.65}] [expr {$x + 1.65}] [expr {$yc + 1.65}]
     rect metal7 [expr {$x - 2.0}] [expr {$yc - 2.0}] [expr {$x + 2.0}] [expr {$yc + 2.0}]
+}
+
+# coil pin over its own device: the straps' Via3 and Via4 arrays, then Metal5,
+# TopMetal1 and TopMetal2 over the straps and below the row, down to the edge
+proc device_pad {net names bottom_edge} {
+    global straps
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    set y2 -1e9
+    foreach name $names {
+        lassign [dict get $straps $name] ax1 ay1 ax2 ay2
+        rect metal4 $ax1 $ay1 $ax2 $ay2
+        via {3 4} $ax1 $ay1 $ax2 $ay2
+        set x1 [expr {min($x1, $ax1)}]
+        set y1 [expr {min($y1, $ay1)}]
+        set x2 [expr {max($x2, $ax2)}]
+        set y2 [expr {max($y2, $ay2)}]
+    }
+    if {$x2 - $x1 < 4.0} {
+        set mid [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$mid - 2.0}]
+        set x2 [expr {$mid + 2.0}]
+    }
+    set low [expr {$bottom_edge + 4.0}]
+    column $net $x1 $low $x2 $y2
+    via 5 $x1 $low $x2 $y2
+    rect metal6 [expr {$x1 - 0.45}] [expr {$low - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    via 6 [expr {$x1 - 0.45}] [expr {$low - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    rect metal7 [expr {$x1 - 0.5}] $bottom_edge [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    label_port $net metal7 [expr {$x1 - 0.5}] $bottom_edge [expr {$x2 + 0.5}] [expr {$bottom_edge + 4.0}]
+}
+
+# Metal3 bar between two straps, over the height they share
+proc bar {from to} {
+    global straps
+    lassign [dict get $straps $from] ax1 ay1 ax2 ay2
+    lassign [dict get $straps $to] bx1 by1 bx2 by2
+    set ya [expr {max($ay1, $by1)}]
+    set yb [expr {min($ay2, $by2)}]
+    if {$yb - $ya < 0.3} {
+        error "straps $from and $to share only [format %.3f [expr {$yb - $ya}]] um of height"
+    }
+    rect metal3 [expr {min($ax2, $bx2) - 0.1}] $ya [expr {max($ax1, $bx1) + 0.1}] $yb
 }
 
 # channel tracks
@@ -374,6 +607,13 @@ foreach trunk $trunks {
     set y [expr {$y + $width + $track_space}]
 }
 set channel_top $y
+
+# supply rails over the channel, TopMetal1 under TopMetal2: vss below, vdd above
+set middle [expr {($channel_top + 0.6) / 2.0}]
+set rails [dict create vss [list 0.6 [expr {$middle - 1.0}]] vdd [list [expr {$middle + 1.0}] [expr {$channel_top - 0.2}]]]
+set pad_nets {s1 pk}
+set columns {}
+set straps [dict create]
 
 # expand the mirror bank into units
 set units {}
@@ -448,6 +688,7 @@ foreach entry $row {
             lappend extra {*}$no_vias
         }
         lassign [place $cell $inst $x 0 [concat $extra $parameters]] bx0 by0 bx1 by1
+        dict set placed $inst 1
         set height [expr {$by1 - $by0 - 0.92}]
         set dy [expr {$top_edge - $top_margin - $height}]
         shift $inst $dy
@@ -479,6 +720,28 @@ foreach entry $top_row {
 }
 set right_edge [expr {max($right_edge, $x) + 2.0}]
 
+# Metal3 bars, and the coil pads over their devices
+foreach pair $bars {
+    bar {*}$pair
+}
+foreach entry $pads {
+    device_pad {*}$entry $bottom_edge
+}
+
+# gap pins: the pad at the row, a Metal4 rise to the trunk, TopMetal2 to the edge
+set pin_y [expr {$top_edge - 3.5}]
+foreach port $ports {
+    lassign $port net side
+    if {$side ne "bottom"} {
+        continue
+    }
+    set xp [dict get $pin_x $net]
+    pin_stack $xp $pin_y
+    stub $net $xp [expr {$pin_y + 1.2}] 2.4 up
+    rect metal7 [expr {$xp - 2.0}] $bottom_edge [expr {$xp + 2.0}] $pin_y
+    label_port $net metal7 [expr {$xp - 2.0}] $bottom_edge [expr {$xp + 2.0}] [expr {$bottom_edge + 4.0}]
+}
+
 # trunks and stubs
 set span [dict create]
 foreach item $stubs {
@@ -498,16 +761,13 @@ foreach port $ports {
     if {$side eq "right"} {
         set xa [expr {$right_edge - 1.0}]
         set xb $right_edge
-    } else {
-        set xa [expr {[dict get $pin_x $net] - 1.2}]
-        set xb [expr {$xa + 2.4}]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] left right
+            set xa [expr {min($left, $xa)}]
+            set xb [expr {max($right, $xb)}]
+        }
+        dict set span $net [list $xa $xb]
     }
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] left right
-        set xa [expr {min($left, $xa)}]
-        set xb [expr {max($right, $xb)}]
-    }
-    dict set span $net [list $xa $xb]
 }
 dict for {net extent} $span {
     lassign [dict get $track $net] ya yb
@@ -526,17 +786,60 @@ foreach item $stubs {
     }
 }
 
-# ports
+# supply rails, each TopMetal1 and TopMetal2 with a TopVia2 array between
+dict for {net extent} $rails {
+    lassign $extent ya yb
+    rect metal6 0 $ya $right_edge $yb
+    via 6 0.5 [expr {$ya + 0.5}] [expr {$right_edge - 0.5}] [expr {$yb - 0.5}]
+    rect metal7 0 $ya $right_edge $yb
+}
+
+# Metal5 columns: of different nets they must keep their spacing (0.21 um, or
+# 0.6 um beside a line over 5 um wide for a run over 10 um, M5.f); of the same
+# net a gap under that is filled
+set count [llength $columns]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $columns $i] net_a ax1 ay1 ax2 ay2
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $columns $j] net_b bx1 by1 bx2 by2
+        set run [expr {min($ay2, $by2) - max($ay1, $by1)}]
+        set wide [expr {max($ax2 - $ax1, $bx2 - $bx1) > 5.0 && $run > 10.0}]
+        set space [expr {$wide ? 0.6 : 0.21}]
+        set gap [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+        if {$run <= -0.21 || $gap >= $space} {
+            continue
+        }
+        if {$net_a ne $net_b} {
+            error "Metal5 of $net_a at ($ax1, $ay1; $ax2, $ay2) is $gap um from $net_b at ($bx1, $by1; $bx2, $by2)"
+        }
+        if {$gap > 0 && $run > 0} {
+            rect metal5 [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}] [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}]
+        }
+    }
+}
+
+# ports: en and iref at the right end of their trunks, vdd and vss on their
+# TopMetal2 rails beside each stage
 foreach port $ports {
     lassign $port net side
-    lassign [dict get $track $net] ya yb
     if {$side eq "right"} {
+        lassign [dict get $track $net] ya yb
         label_port $net metal3 [expr {$right_edge - 1.0}] $ya $right_edge $yb
-    } else {
-        set xp [dict get $pin_x $net]
-        pin_stack $xp $ya $yb
-        rect metal7 [expr {$xp - 2.0}] $bottom_edge [expr {$xp + 2.0}] [expr {($ya + $yb) / 2.0}]
-        label_port $net metal7 [expr {$xp - 2.0}] $bottom_edge [expr {$xp + 2.0}] [expr {$bottom_edge + 4.0}]
+    }
+}
+foreach net {vdd vss} {
+    lassign [dict get $rails $net] ya yb
+    set first 1
+    foreach name $supply_labels {
+        select cell $name
+        lassign [box values] x1 - x2 -
+        set xc [expr {($x1 + $x2) / 2.0}]
+        box values [q [expr {$xc - 2.0}]]um [q [expr {$ya + 1.0}]]um [q [expr {$xc + 2.0}]]um [q [expr {$yb - 1.0}]]um
+        label $net c metal7
+        if {$first} {
+            port make
+            set first 0
+        }
     }
 }
 

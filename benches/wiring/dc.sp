@@ -1,0 +1,26 @@
+* Kitwell wiring: the rc-extracted core enabled, at its operating point
+.include amplifier.spice
+.options method=gear reltol=1e-4
+
+* supplies and bench reference
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref {iref}
+Rref vbench iref 1meg
+Ven en_drive 0 {vdd}
+Ren en_drive en 100
+
+* quiet 50 ohm ports
+Rsrc rfin 0 50
+Rload rfout 0 50
+
+Xdut rfin rfout en iref vdd 0 kitwell_lna
+
+.control
+set num_threads=1
+set filetype=ascii
+* the operating point from a transient, since a failed .op would not say so
+tran 1n 150n 149n
+write wiring.raw
+.endc
+.end

@@ -1,0 +1,254 @@
+"""Supply drops and signal-current paths of the rc-extracted core at its operating point."""
+
+import os
+import re
+import shutil
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from .errors import ReductionError
+from .textfile import parse_float
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "wiring" / "dc.sp"
+CORE = "lna_core"
+TOP = "kitwell_lna"
+BENCH_NODES = {"rfin": "rfin", "rfout": "rfout", "en": "en", "iref": "iref", "vdd": "vdd", "vss": "0"}
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+LOG_FAILURES = re.compile(
+    r"^(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)", re.I | re.M)
+
+
+def net_of(node):
+    """Schematic net of an extracted node: vdd__label7xt81 is a piece of vdd."""
+    return node.split("__", 1)[0].lower()
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_core(text, cell=CORE):
+    """Ports, resistors and devices of the flat extracted subcircuit."""
+    ports, resistors, devices = None, [], []
+    inside = False
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            ports = [word.lower() for word in words[2:]]
+            inside = True
+        elif head == ".ends" and inside:
+            break
+        elif inside and head.startswith("r"):
+            if len(words) < 4:
+                raise ReductionError(f"resistor line '{line}' has no value")
+            ohm = parse_float(words[3], "netlist", 0)
+            if ohm <= 0:
+                raise ReductionError(f"resistor {words[0]} has {ohm} ohm")
+            resistors.append((words[1].lower(), words[2].lower(), ohm))
+        elif inside and head.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            devices.append((words[0].lower(), nodes[:-1], nodes[-1]))
+    if ports is None:
+        raise ReductionError(f"no subcircuit {cell} in the extracted netlist")
+    if not resistors:
+        raise ReductionError(f"{cell} holds no resistors: the netlist is not an rc extraction")
+    return ports, resistors, devices
+
+
+def core_instance(top_text):
+    """The core's port nets inside the top level, in port order."""
+    found = []
+    for line in joined_lines(top_text):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == CORE:
+            found.append([word.lower() for word in words[1:-1]])
+    if len(found) != 1:
+        raise ReductionError(f"{TOP} holds {len(found)} instances of {CORE}, expected one")
+    return words_or(found[0])
+
+
+def words_or(nets):
+    return nets
+
+
+def vector_names(ports, top_nets):
+    """ngspice vector of each core port, as the bench connects it."""
+    names = {}
+    for port, net in zip(ports, top_nets):
+        names[port] = BENCH_NODES.get(net, f"xdut.{net}")
+    return names
+
+
+def read_raw(path):
+    """Last point of every vector of an ASCII rawfile."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise ReductionError(f"{path}: file not found") from None
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ReductionError(f"{path}: not an ASCII rawfile") from None
+    if points < 1:
+        raise ReductionError(f"{path}: holds no points")
+    names = [lines[start + index].split()[1].lower() for index in range(count)]
+
+    # each point is its index and first value on one line, then one value a line
+    block = lines[values_at + (points - 1) * count: values_at + points * count]
+    if len(block) != count:
+        raise ReductionError(f"{path}: the last point is cut short")
+    values = [block[0].split()[1]] + [line.strip() for line in block[1:]]
+    return {name: parse_float(value, path, 0) for name, value in zip(names, values)}
+
+
+class Operating:
+    """Node voltages of the extracted network, and currents by Kirchhoff's law at its nodes."""
+
+    def __init__(self, ports, resistors, devices, vectors, raw):
+        self.ports = ports
+        self.devices = devices
+        self.vectors = vectors
+        self.raw = raw
+        self.links = defaultdict(list)
+        for a, b, ohm in resistors:
+            self.links[a].append((b, ohm))
+            self.links[b].append((a, ohm))
+
+    def voltage(self, node):
+        name = self.vectors.get(node, f"xdut.xcore.{node}")
+        if name == "0":
+            return 0.0
+        if name not in self.raw:
+            raise ReductionError(f"no voltage for node {node} ({name}) in the run")
+        return self.raw[name]
+
+    def outflow(self, node):
+        """Current from a node into the wiring, so the current its devices deliver there."""
+        if node not in self.links:
+            raise ReductionError(f"node {node} has no extracted wiring, so its current is unknown")
+        here = self.voltage(node)
+        return sum((here - self.voltage(other)) / ohm for other, ohm in self.links[node])
+
+    def terminals(self, net, select=None):
+        """Device terminal nodes on a net, optionally of devices that a test picks."""
+        found = set()
+        for name, nodes, model in self.devices:
+            if select is not None and not select(nodes, model):
+                continue
+            found.update(node for node in nodes if net_of(node) == net)
+        if not found:
+            raise ReductionError(f"no device terminal on {net}")
+        return sorted(found)
+
+
+def mos(drain, gate, source):
+    def select(nodes, model):
+        return (model in MOS_MODELS and len(nodes) == 4 and net_of(nodes[0]) == drain
+                and net_of(nodes[1]) == gate and net_of(nodes[2]) == source)
+    return select
+
+
+def weighted_rise(operating, nodes, reference):
+    """Mean rise of terminals above a reference, weighted by the current each delivers."""
+    currents = np.array([operating.outflow(node) for node in nodes])
+    rises = np.array([operating.voltage(node) for node in nodes]) - reference
+    total = currents.sum()
+    if not np.all(currents > 0):
+        raise ReductionError(f"terminals {nodes[0]} and on do not all deliver current")
+    return float(np.dot(currents, rises) / total), float(total)
+
+
+def figures_of(operating):
+    port = operating.voltage
+    figures = {}
+
+    # supplies, at every device terminal
+    vdd = port("vdd")
+    figures["vdd_drop_mv"] = 1e3 * (vdd - min(port(node) for node in operating.terminals("vdd")))
+    vss = port("vss")
+    figures["vss_rise_mv"] = 1e3 * (max(port(node) for node in operating.terminals("vss")) - vss)
+
+    # M1's source against the s1 pin, and against its Kelvin replica, whose
+    # one source stripe carries the same current as each of M1's
+    m1 = operating.terminals("s1", mos("d1", "xcs_g1", "s1"))
+    replica = operating.terminals("s1", mos("bias_cs", "bias_cs", "s1"))
+    figures["s1_path_mv"], i_m1 = weighted_rise(operating, m1, port("s1"))
+    figures["s1_path_mv"] *= 1e3
+    replica_rise, _ = weighted_rise(operating, replica, port("s1"))
+    figures["m1_source_mv"] = figures["s1_path_mv"] - 1e3 * replica_rise
+
+    # d1 from RL1 to M1's drains
+    d1 = [port(node) for node in operating.terminals("d1")]
+    figures["d1_drop_mv"] = 1e3 * (max(d1) - min(d1))
+
+    # branch currents
+    figures["i_m1_ma"] = 1e3 * i_m1
+    m2 = operating.terminals("s2", mos("d2", "bias_cg", "s2"))
+    figures["i_m2_ma"] = 1e3 * sum(operating.outflow(node) for node in m2)
+    sink = operating.terminals("xsf_sb", mos("xsf_sb", "bias_sf_sink", "vss"))
+    figures["i_follower_ma"] = -1e3 * sum(operating.outflow(node) for node in sink)
+    return figures
+
+
+def environment(name):
+    text = os.environ.get(name, "").strip()
+    if not text:
+        raise ReductionError(f"${name} is not set")
+    return text
+
+
+def write_setup(folder, netlist, header):
+    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    (folder / "amplifier.spice").write_text("\n".join([
+        "* rc-extracted core of the corner under test",
+        f".include {header}",
+        f".include {ROOT / 'lna' / 'coil.spice'}",
+        f".include {ROOT / 'lna' / 'kitwell_lna.spice'}",
+        f".include {netlist}",
+        "",
+    ]))
+
+
+def run(folder):
+    deck = folder / DECK.name
+    shutil.copyfile(DECK, deck)
+    log = folder / "dc.log"
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failure = LOG_FAILURES.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise ReductionError(f"ngspice {DECK.name} failed: {reason} (see {log})")
+
+
+def run_wiring_bench(folder):
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    write_setup(folder, netlist, header)
+    run(folder)
+    ports, resistors, devices = read_core(netlist.read_text(errors="replace"))
+    top_nets = core_instance((ROOT / "lna" / "kitwell_lna.spice").read_text())
+    operating = Operating(ports, resistors, devices, vector_names(ports, top_nets),
+                          read_raw(folder / "wiring.raw"))
+    return figures_of(operating)
