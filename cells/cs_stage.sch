@@ -29,8 +29,8 @@ T {M1: 9 RF devices of 4 x 4u fingers, 9.2 mA.
 Repeated so that the RF model's gate network is per
 device. 4u fingers carry less fixed capacitance per um} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
-w=13e-6
-l=3.4e-6
+w=16e-6
+l=4.25e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -40,8 +40,9 @@ m=1
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1}
 T {RL1 73 Ohm: 0.67 V drop at 9.2 mA leaves
-M1 160 mV of margin at ss_hot. 13u wide because each
-head has one contact row, 0.88 mA/um, for 11.3 mA at ff_hot} 320 -70 0 0 0.2 0.2 {}
+M1 160 mV of margin at ss_hot. 16u wide: each head has
+one contact row (0.88 mA/um, 11.3 mA at ff_hot), and the
+row's resistance sets the vdd drop at RL1} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb1
 w=1e-6
 l=4.35e-6

@@ -78,11 +78,7 @@ def core_instance(top_text):
             found.append([word.lower() for word in words[1:-1]])
     if len(found) != 1:
         raise ReductionError(f"{TOP} holds {len(found)} instances of {CORE}, expected one")
-    return words_or(found[0])
-
-
-def words_or(nets):
-    return nets
+    return found[0]
 
 
 def vector_names(ports, top_nets):
@@ -109,13 +105,15 @@ def read_raw(path):
         raise ReductionError(f"{path}: not an ASCII rawfile") from None
     if points < 1:
         raise ReductionError(f"{path}: holds no points")
-    names = [lines[start + index].split()[1].lower() for index in range(count)]
+    # node voltages are named v(node); currents keep their i(...) names
+    names = [re.sub(r"^v\((.*)\)$", r"\1", lines[start + index].split()[1].lower())
+             for index in range(count)]
 
-    # each point is its index and first value on one line, then one value a line
-    block = lines[values_at + (points - 1) * count: values_at + points * count]
-    if len(block) != count:
-        raise ReductionError(f"{path}: the last point is cut short")
-    values = [block[0].split()[1]] + [line.strip() for line in block[1:]]
+    # each point is its index followed by one value for every vector
+    tokens = "\n".join(lines[values_at:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ReductionError(f"{path}: {len(tokens)} numbers for {points} points of {count} vectors")
+    values = tokens[-count:]
     return {name: parse_float(value, path, 0) for name, value in zip(names, values)}
 
 
@@ -187,13 +185,14 @@ def figures_of(operating):
     figures["vss_rise_mv"] = 1e3 * (max(port(node) for node in operating.terminals("vss")) - vss)
 
     # M1's source against the s1 pin, and against its Kelvin replica, whose
-    # one source stripe carries the same current as each of M1's
+    # one source stripe carries the same current as each of M1's; an offset
+    # either way shifts the mirror
     m1 = operating.terminals("s1", mos("d1", "xcs_g1", "s1"))
     replica = operating.terminals("s1", mos("bias_cs", "bias_cs", "s1"))
     figures["s1_path_mv"], i_m1 = weighted_rise(operating, m1, port("s1"))
     figures["s1_path_mv"] *= 1e3
     replica_rise, _ = weighted_rise(operating, replica, port("s1"))
-    figures["m1_source_mv"] = figures["s1_path_mv"] - 1e3 * replica_rise
+    figures["m1_source_mv"] = abs(figures["s1_path_mv"] - 1e3 * replica_rise)
 
     # d1 from RL1 to M1's drains
     d1 = [port(node) for node in operating.terminals("d1")]

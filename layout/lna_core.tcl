@@ -9,7 +9,7 @@ load lna_core -silent
 # bottom row, left to right: name generator count parameters nets (d g s b, or a b body)
 set bottom_row {
     {pin_g_in  gap    1 {width 6}                     {g_in}}
-    {RL1       rppd   1 {w 13 l 3.4}                  {d1 vdd vss}}
+    {RL1       rppd   1 {w 16 l 4.25}                  {d1 vdd vss}}
     {M1        rfnmos 2 {w 4 l 0.13 nf 18}            {d1 g1 s1 vss}                wide}
     {MRCS      nmos   1 {w 4 l 0.13 nf 2}             {bias_cs bias_cs s1 vss}}
     {MNB       nmos   1 {w 4 l 0.13 nf 1}             {g1 g1 boost_tail vss}}

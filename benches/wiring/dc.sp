@@ -20,7 +20,7 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 set num_threads=1
 set filetype=ascii
 * the operating point from a transient, since a failed .op would not say so
-tran 1n 150n 149n
+tran 0.5n 40n 39.5n
 write wiring.raw
 .endc
 .end
