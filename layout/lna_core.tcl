@@ -27,7 +27,7 @@ set bottom_row {
     {Rgb       rppd   1 {w 1 l 19}                    {bias_sf gb vss}}
     {MSW       pmos   1 {w 1 l 0.13 nf 2}             {gb charge_sf_n bias_sf vdd}}
     {Mb        isonmos 1 {w 4 l 0.13 nf 16}           {vdd gb sb sb}                wide}
-    {Mi        nmos   1 {w 4 l 0.13 nf 17}            {sb bias_sf_sink vss vss}     wide}
+    {Mi        nmos   1 {w 4 l 0.13 nf 17}            {vss bias_sf_sink sb vss}     wide}
     {MRSK      nmos   1 {w 4 l 0.13 nf 1}             {sink_rep sink_rep vss vss}}
     {MSB       nmos   1 {w 1 l 0.13 nf 1}             {sb en_n vss vss}}
     {pin_rfout gap    1 {width 6}                     {rfout}}
@@ -62,10 +62,11 @@ set bottom_row {
 }
 
 # Metal3 bars for the DC current paths that must not run through the channel:
-# each load resistor to its drains, M1's two cells, and each Kelvin replica
-# to its device's source strap
+# each load resistor to its drains, M1's two cells, the follower to its sink
+# (Mi is drawn with sb on its lower strap for it), and each Kelvin replica to
+# its device's source strap
 set bars {
-    {RL1/a M1_0/d} {M1_0/d M1_1/d} {M1_1/s MRCS/s} {M2/d RL2/a} {Mi/s MRSK/s}
+    {RL1/a M1_0/d} {M1_0/d M1_1/d} {M1_1/s MRCS/s} {M2/d RL2/a} {Mi/d MRSK/s} {Mb/s Mi/s}
 }
 
 # coil pins drawn as TopMetal2 pads over their own device or resistor head
@@ -108,7 +109,7 @@ set top_row {
 set trunks {
     {bias_cs 0.3} {d1 1.0} {en_n 0.3} {g1 0.6} {bias_cg 0.3}
     {s2 1.0} {iref 0.3} {d2 1.0} {feed_mid 0.3} {ref_mid 0.3} {gb 0.6}
-    {feed_drain 0.3} {sb 2.0} {en_buf 0.3} {rfout 1.0} {bias_sf 0.3}
+    {feed_drain 0.3} {sb 1.0} {en_buf 0.3} {rfout 1.0} {bias_sf 0.3}
     {bias_sf_sink 0.3} {sink_rep 0.3} {pgate 0.3} {en 0.3}
     {charge 0.3} {charge_n 0.3} {charge_sf_n 0.3} {boost 0.3} {boost_tail 0.3}
     {timer 0.3} {pulse_a 0.3} {pulse_b 0.3} {pulse_c 0.3} {g_in 1.0}
@@ -585,17 +586,27 @@ proc device_pad {net names bottom_edge} {
     label_port $net metal7 [expr {$x1 - 0.5}] $bottom_edge [expr {$x2 + 0.5}] [expr {$bottom_edge + 4.0}]
 }
 
-# Metal3 bar between two straps, over the height they share
+# Metal3 bar between two straps, straight over the height they share, or
+# stepped through the gap between them where they share too little
 proc bar {from to} {
     global straps
     lassign [dict get $straps $from] ax1 ay1 ax2 ay2
     lassign [dict get $straps $to] bx1 by1 bx2 by2
+    set left [expr {min($ax2, $bx2) - 0.1}]
+    set right [expr {max($ax1, $bx1) + 0.1}]
     set ya [expr {max($ay1, $by1)}]
     set yb [expr {min($ay2, $by2)}]
-    if {$yb - $ya < 0.3} {
-        error "straps $from and $to share only [format %.3f [expr {$yb - $ya}]] um of height"
+    if {$yb - $ya >= 0.3} {
+        rect metal3 $left $ya $right $yb
+        return
     }
-    rect metal3 [expr {min($ax2, $bx2) - 0.1}] $ya [expr {max($ax1, $bx1) + 0.1}] $yb
+    set middle [expr {($left + $right) / 2.0}]
+    set half [expr {min($ay2 - $ay1, $by2 - $by1) / 2.0}]
+    set near [expr {$ax2 < $bx1 ? [list $ay1 $ay2] : [list $by1 $by2]}]
+    set far [expr {$ax2 < $bx1 ? [list $by1 $by2] : [list $ay1 $ay2]}]
+    rect metal3 $left {*}[lrange $near 0 0] [expr {$middle + $half}] [lindex $near 1]
+    rect metal3 [expr {$middle - $half}] {*}[lrange $far 0 0] $right [lindex $far 1]
+    rect metal3 [expr {$middle - $half}] [expr {min($ay1, $by1)}] [expr {$middle + $half}] [expr {max($ay2, $by2)}]
 }
 
 # channel tracks
