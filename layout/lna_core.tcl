@@ -17,9 +17,9 @@ set bottom_row {
     {MTGN      nmos   2 {w 0.5 l 0.13 nf 1}           {g1 charge bias_cs vss}}
     {MDCS      nmos   1 {w 2 l 0.13 nf 1}             {bias_cs en_n vss vss}}
     {Rb1       rppd   1 {w 1 l 4.35}                  {bias_cs g1 vss}}
-    {MTGP      pmos   1 {w 1 l 0.13 nf 2}             {g1 charge_n bias_cs bias_cs}}
+    {MTGP      pmos   1 {w 1 l 0.13 nf 2}             {bias_cs charge_n g1 bias_cs}}
     {well_gap  gap    1 {width 1.0}                   {}}
-    {MPBS      pmos   1 {w 4 l 0.13 nf 2}             {g1 charge_n boost vdd}}
+    {MPBS      pmos   1 {w 4 l 0.13 nf 2}             {boost charge_n g1 vdd}}
     {MRCG      nmos   1 {w 4 l 0.13 nf 1}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
     {M2        rfnmos 1 {w 4 l 0.13 nf 14}            {d2 bias_cg s2 vss}           wide}
