@@ -57,7 +57,14 @@ The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_c
 
 ## Using it
 
-The commands below do all of the set-up on a fresh machine (the Python packages are installed with pip when missing):
+Two commands do all of the set-up on a fresh machine, the first being the line that CI uses:
+
+```
+python3 -m pip install --no-cache-dir -q numpy scipy scikit-rf pytest
+make setup
+```
+
+After them, `make sim` runs the main job at the typical corner and `make check` passes the tests and the sign-off. The other targets are below.
 
 | command | what it does |
 |---|---|
@@ -66,11 +73,10 @@ The commands below do all of the set-up on a fresh machine (the Python packages 
 | `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
 | `make nwell-check` | checks the spacing of n-wells on different nets in `build/layout/lna_core.gds` (`make check` does this too) |
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
-| `make crossings` | runs sp, supply and wake at the seven crossings of the specified ranges (noise where S21 is lowest) into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
+| `make crossings` | runs sp, noise, supply and wake at the seven crossings of the specified ranges into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
 | `make results` | after `signoff run` and `make tones`, tabulates every row on both netlists into `doc/results.md`, with the transistors' IIP3 from `doc/tones.csv` beside the model's; outside CI |
 | `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
-
 | `make model-cards` | fits the model at the five corners and writes one card for each into `model/cards/`; outside CI |
 | `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm (the model bench's levels), and writes their IIP3 to `doc/tones.csv`, which `make results` reads (about 30 minutes); outside CI |
 

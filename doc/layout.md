@@ -1,33 +1,66 @@
 # Drawn core
 
-The core `lna_core` is drawn by one Magic Tcl script, `layout/lna_core.tcl`, which places the kit's device generators and draws every wire itself. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/lna_core.gds`, and `make layout-png` renders that GDS to `doc/layout.png`. The coils stay outside the core as lumped models, and extraction is capacitance only.
+The core `lna_core` is drawn by one Magic Tcl script, `layout/lna_core.tcl`, which places the kit's device generators and draws every wire itself. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/lna_core.gds`, and `make layout-png` renders that GDS to `doc/layout.png`. The coils stay outside the core as lumped models. The RF rows run on capacitance-only extraction, and the supply and current paths are checked apart with a resistance extraction at DC (configuration `wiring`, below).
 
 ![lna_core](layout.png)
 
 ## Floorplan
 
-The devices sit in two rows around one routing channel. Transistors and resistors are in the bottom row, capacitors in the top row, and the signal runs left to right in the order of the block diagram: Cin over M1, C01 and Cg2 over M2, Cc and Cout towards the follower, and the bias block with the decaps at the right. Each replica sits next to its main device with the same finger width and orientation (MRCS and the boost diode MNB beside M1, MRCG beside M2, MRSK beside Mi), and the fast-charge switches sit next to the resistor they bridge (MTGN and MTGP by Rb1, MSW by Rgb). The pmos master and its copies are one row of 8-finger units, interleaved unit by unit (MPM, MPCS, MPCG, MPSK, MPB, then the shorter units that make up the odd finger counts, and MPT) between two dummy units whose terminals are all on vdd, so LVS drops them.
+The devices sit in two rows around one routing channel. Transistors and resistors are in the bottom row, capacitors in the top row, and the signal runs left to right in the order of the block diagram. RL1 sits left of M1 and M1's replica MRCS right of it, RL2 right of M2 and MRCG left of it, and the follower Mb next to its sink Mi and Mi's replica MRSK. The fast-charge switches sit next to the resistor they bridge (MTGN and MTGP by Rb1, MSW by Rgb). The pmos master and its copies are one row of 8-finger units, interleaved unit by unit between two dummy units whose terminals are all on vdd. In the top row each decap sits beside its stage: Cdec1 between Cin and C01, Cdec2 between Cc and Cout, Cdec3 right of Cout.
 
-Every net has one Metal3 trunk in the channel. A bottom-row terminal reaches its trunk on a Metal4 stub and a top-row terminal on a Metal2 stub, so a stub only ever meets its own trunk. Inside a transistor the stripes of the generator are strapped on Metal3, drains along the top of the fingers and sources along the bottom, and the gate is taken off the top gate bar. The RF transistors (M1, M2, Mb) get one 1 um stub per terminal and cell. An earlier version tapped every finger, which interleaved drain and source stubs on Metal4 and put about 250 fF between d1 and s1.
+Every signal net has one Metal3 trunk in the channel. A bottom-row terminal reaches its trunk on a Metal4 stub and a top-row terminal on a Metal2 stub. Inside a transistor the stripes of the generator are strapped on Metal3, drains along the top of the fingers and sources along the bottom. Fingers of 4 um and wider get straps over most of the finger, 1.3 um tall, so that every stripe carries three Via2 cuts.
+
+The DC currents of the stages do not use the channel. RL1 is tied to M1's drains, RL2 to M2's drains and Mb's source to Mi's drain by Metal3 bars between their straps (Mi is drawn with sb on its lower strap so that the bar can step across the gap). The channel trunks of d1, d2 and sb carry only the RF connection to the capacitors in the top row.
 
 Mb sits in an isolated p-well: a deep n-well under the device, an n-well ring tied to vdd with an nsd guard ring, the device's own p+ ring as its body on sb, and a substrate tap beside it. The schematic holds the plain transistor with its bulk on sb and no isolbox, so the junction at sb is not extracted.
 
-Capacitors with a side over 30 um (the generator's limit) are drawn as 2 x 2 squares that abut and share both plates, and LVS merges them back into one device. The MIM's first schematic pin is its top plate (TopMetal1), the second its bottom plate (Metal5).
+Capacitors with a side over 30 um (the generator's limit) are drawn as 2 x 2 squares that abut and share both plates, and LVS merges them back into one device.
+
+## Supply grid
+
+vdd and vss run as rails over the channel, each one TopMetal1 strip with a TopMetal2 strip on top of it and a TopVia2 array between them along the whole length: vss over the lower half of the channel (0.6 to 13.25 um) and vdd over the upper half (15.25 to 27.7 um), 12.5 um wide and 498 um long. Every supply terminal rises to its rail straight from its own strap: a Via3 and a Via4 array over the strap, a Metal5 column up to the rail and a TopVia1 array where the column meets it. Decaps join the vdd rail with their TopMetal1 plate tab and the vss rail with a Metal5 tab from their bottom plate. The script checks every pair of Metal5 columns for spacing before it writes the GDS, because a vdd column crosses the vss rail and could meet a vss tab coming down from a capacitor.
+
+The coil pins s1, s2 and pk are TopMetal2 pads over their own devices (M1's source straps, M2's source strap and RL2's pk head), with the same stack under them, so no coil current runs along a trunk. g_in and rfout are TopMetal2 pads in gaps of the bottom row that rise to their trunks on Metal4.
+
+M1's replica MRCS has its source on M1's source strap, joined by a Metal3 bar, so it shares the strap, the s1 pad and Ls with M1. Both have one source stripe between two drains for every pair of fingers, so each source stripe carries the same current in both, and the contacts and stripe vias, which no wiring can make smaller, drop the same voltage in both. MRSK's source is tied to Mi's vss strap in the same way. MRCG returns to the vss rail next to M2 rather than to s2, because a diode on s2 would shunt the common-gate input.
 
 ## Ports
 
 | port | layer | place |
 |---|---|---|
-| g_in, s1, s2, pk | TopMetal2, 4 um pad | bottom edge, in a gap of the bottom row next to M1 (g_in, s1) and M2 (s2, pk) |
-| rfout | TopMetal2, 4 um pad | bottom edge, next to the follower |
-| en, iref, vdd, vss | Metal3 trunk end | right edge |
+| g_in, rfout | TopMetal2, 4 um pad | bottom edge, in a gap of the bottom row next to RL1 and next to the follower |
+| s1, s2, pk | TopMetal2 pad | over M1's source straps, over M2's source strap and over RL2's pk head, down to the bottom edge |
+| vdd, vss | TopMetal2 rail | labelled over the rails beside RL1, M2, Mi and the pmos mirror bank |
+| en, iref | Metal3 trunk end | right edge |
+
+## Current paths
+
+The currents are those of the wiring bench at ff_hot (`signoff sim signoff/wiring.toml wiring --corner ff_hot` on the rc-extracted core): M1 10.25 mA, M2 4.77 mA and the follower 4.80 mA. The ratings are from the SG13G2 Process Specification (Rev. 1.2, section 2.15): Contact 0.3 mA a cut, Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1 1.4 mA a cut, TopMetal1 15 mA/um and TopMetal2 16 mA/um. Resistances are by hand from the same document (Metal2 to Metal5 88 mOhm/sq, TopMetal1 18, TopMetal2 11, Via1 to Via4 9 Ohm a cut, TopVia1 2.2 Ohm, TopVia2 1.1 Ohm); cut counts are from the drawn areas at the kit's pitch.
+
+| path | current at ff_hot | element | width and length | squares | resistance | cuts | rating | status |
+|---|---|---|---|---|---|---|---|---|
+| vdd and vss rails | about 23 mA in all | TopMetal1 under TopMetal2 | 12.5 um x 498 um | 40 | 0.27 Ohm end to end, about 30 mOhm between labels | TopVia2 along the length | 190 mA each layer | within |
+| RL1 vdd head | 10.25 mA | contact row, two Via1 rows, Via2 to Via4 arrays over 16 x 2.15 um, Metal5 column 14 um wide | 14 um x 22 um (column) | 1.6 | 0.14 Ohm (column) | 47 contacts, 78 Via1, about 190 Via2, 170 Via3 and Via4, about 200 TopVia1 | 14.1 mA (contacts), 31 mA (Via1) | within |
+| M1 source to the s1 pad | 10.25 mA | three Via2 a stripe on 18 stripes, Via3 and Via4 over both straps, Metal5 to TopMetal2 pad over M1 | 24 um x 9 um (pad) | under 1 | about 0.02 Ohm (TopVia2) | 54 Via2, about 150 Via3 and Via4, about 60 TopVia2 | 21.6 mA (Via2) | within |
+| d1, RL1 to M1's drains | 10.25 mA | Metal3 bar and M1_0's drain strap | 1.3 um x 12 um | 9 | 0.8 Ohm | 60 Via2 on the drains | 2.6 mA | exceeded 3.9 times |
+| d2, RL2 to M2's drains | 4.77 mA | Metal3 bar and M2's drain strap | 1.3 um x 9 um | 7 | 0.6 Ohm | 24 Via2 on the drains | 2.6 mA | exceeded 1.8 times |
+| RL2 heads (pk and d2) | 4.77 mA | contact row of a 5 um head | 5 um | | | 14 contacts | 4.4 mA | exceeded 1.08 times |
+| s2, M2 source to the s2 pad | 4.77 mA | three Via2 a stripe on 7 stripes, stack to the pad | | | | 21 Via2 | 8.4 mA | within |
+| Mb drain from vdd | 4.80 mA | three Via2 a stripe, Via3 and Via4 over the drain straps, Metal5 columns | | | | about 100 Via2 | 40 mA | within |
+| sb, Mb's source to Mi's drain | 4.80 mA | Metal3 straps and the stepped bar between them | 1.3 um | | | | 2.6 mA | exceeded 1.85 times |
+| Mi source to vss | 4.80 mA | Via3 and Via4 over Mi's vss strap on both sides of the sb stub, Metal5 columns | | | | over 40 Via3 | 16 mA | within |
+| mirror bank sources, replicas, logic | 0.5 mA or less each | Via3 and Via4 over the strap, 1 um Metal5 column | | | | | 0.4 mA a cut | within |
+
+The four signal-current paths marked exceeded run along the 1.3 um Metal3 straps inside the devices and the bars between them, which carry the whole stage current at the end where the load resistor joins. They are listed in `signoff/pending` (layout-signal-straps). The fix is to split RL1 into two halves on either side of M1, so that each strap carries half of M1's current, and to stack Metal4 over the d1, d2 and sb straps and bars with Via3 arrays; RL2 needs 5.5 um of width for its contact rows.
+
+The wiring configuration (`signoff run signoff/wiring.toml`) extracts the core with resistance and runs `python3 -m kitwell wiring` at every corner: the amplifier at its operating point, enabled, from a transient. It prints the largest drop from the vdd pin to a device terminal on vdd and the largest rise on vss, the drop along d1 from RL1 to M1's drains, M1's source path against the s1 pin, M1's source offset against its Kelvin replica (the drop M1 does not share with it, weighted by each terminal's current), and the currents of M1, M2 and the follower, which come from Kirchhoff's law at their terminals in the extracted network. Its rows are the project's own: each supply drop at most 12 mV, M1's source offset at most 1 mV and d1 at most 27 mV. Magic counts the cuts of a via or contact region from its area, which for a single row gives about half the real count, so RL1's head, with one contact row, reads about 1 Ohm and sets the vdd drop. That is why RL1 is 16 um wide rather than the 12.9 um its contact rating needs.
 
 ## Changing the circuit
 
-Sizes and devices are in three tables at the top of the script: the bottom row (name, generator, unit count, parameters, nets), the mirror bank (unit count per copy) and the top row (name, side, nets). The channel trunks are a fourth table, in order from the bottom, with their widths. A device whose total width is split into several generator cells (M1 as two cells of 18 fingers against nine schematic instances of four, for example) matches, because LVS merges parallel devices of the same finger width and length. A copy whose finger count is not a multiple of the bank's unit gets a second bank entry with a shorter unit. A new net needs a line in the trunk table, or the script stops with `net ... has no trunk`.
+Sizes and devices are in tables at the top of the script: the bottom row (name, generator, unit count, parameters, nets), the mirror bank (unit count per copy), the top row (name, side, nets), the bars and the coil pads. The channel trunks are a further table, in order from the bottom, with their widths. A device whose total width is split into several generator cells (M1 as two cells of 18 fingers against nine schematic instances of four, for example) matches, because LVS merges parallel devices of the same finger width and length. A new signal net needs a line in the trunk table, or the script stops with `net ... has no trunk`. A supply terminal needs nothing: any terminal on vdd or vss rises to its rail.
 
-Three generator settings are there to pass DRC. Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes, because full-length stripe vias come within 0.105 um of the gate bars (M2.b). Single fingers under 1 um get no stripe vias from the generator at all, and the script takes their stripes up on Metal2 patches of its own. Single-finger devices get a Metal2 patch on the bottom gate pad, which is under the Metal2 minimum area on its own. Narrow devices with two fingers (MTGN) are drawn as two single-finger cells. `layout/extblock.py` then adds EXTBlock over every rppd body, which Magic leaves out of its GDS.
+Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes, because full-length stripe vias come within 0.105 um of the gate bars (M2.b). Single fingers under 1 um get no stripe vias from the generator, and the script takes their stripes up on Metal2 patches of its own. Via arrays are kept 0.06 um inside their metal, so that every side of every cut is an endcap. `layout/extblock.py` adds EXTBlock over every rppd body, which Magic leaves out of its GDS, and `layout/nwell_spacing.py` (`make nwell-check`) checks the spacing of n-wells on different nets, which the kit's deck does not see.
 
 ## Results
 
-`signoff run signoff/lna_core.toml -j 2` on this tree gives DRC with no errors, LVS matched, the planted layout fault caught by LVS, and an area of 65,160 um2 (510 x 128 um). Its one row, S21 on the extracted core from `benches/sp.sp`, reads 9.82 dB at tt and 6.88 dB at ss_hot, the worst of the five corners (note *Gain of the extracted core*, which also holds the attempts on the drawing and on the sizes against its capacitance).
+`signoff run signoff/lna_core.toml` gives DRC with no errors, LVS matched and the planted layout fault caught by LVS. The core is 498 x 120 um (59,643 um2, the area that run reports). Its own row, S21 on the extracted core, is in the README's results table.
