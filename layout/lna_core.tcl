@@ -9,8 +9,9 @@ load lna_core -silent
 # bottom row, left to right: name generator count parameters nets (d g s b, or a b body)
 set bottom_row {
     {pin_g_in  gap    1 {width 6}                     {g_in}}
-    {RL1       rppd   1 {w 16 l 4.25}                  {d1 vdd vss}}
+    {RL1a      rppd   1 {w 8 l 4.25}                  {d1 vdd vss}}
     {M1        rfnmos 2 {w 4 l 0.13 nf 18}            {d1 g1 s1 vss}                wide}
+    {RL1b      rppd   1 {w 8 l 4.25}                  {d1 vdd vss}}
     {MRCS      nmos   1 {w 4 l 0.13 nf 2}             {bias_cs bias_cs s1 vss}}
     {MNB       nmos   1 {w 4 l 0.13 nf 1}             {g1 g1 boost_tail vss}}
     {MNBS      nmos   1 {w 5 l 0.13 nf 4}             {boost_tail charge vss vss}}
@@ -23,7 +24,7 @@ set bottom_row {
     {MRCG      nmos   1 {w 4 l 0.13 nf 1}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
     {M2        rfnmos 1 {w 4 l 0.13 nf 14}            {d2 bias_cg s2 vss}           wide}
-    {RL2       rppd   1 {w 5 l 2.33}                  {d2 pk vss}}
+    {RL2       rppd   1 {w 5.5 l 2.59}                {d2 pk vss}}
     {Rgb       rppd   1 {w 1 l 19}                    {bias_sf gb vss}}
     {MSW       pmos   1 {w 1 l 0.13 nf 2}             {gb charge_sf_n bias_sf vdd}}
     {Mb        isonmos 1 {w 4 l 0.13 nf 16}           {vdd gb sb sb}                wide}
@@ -62,12 +63,18 @@ set bottom_row {
 }
 
 # Metal3 bars for the DC current paths that must not run through the channel:
-# each load resistor to its drains, M1's two cells, the follower to its sink
-# (Mi is drawn with sb on its lower strap for it), and each Kelvin replica to
-# its device's source strap
+# each load resistor to its drains (RL1 as two halves, so each of M1's cells
+# carries only its own current), the follower to its sink (Mi is drawn with sb
+# on its lower strap for it), and each Kelvin replica to its device's source strap
 set bars {
-    {RL1/a M1_0/d} {M1_0/d M1_1/d} {M1_1/s MRCS/s} {M2/d RL2/a} {Mi/d MRSK/s} {Mb/s Mi/s}
+    {RL1a/a M1_0/d} {M1_0/d M1_1/d} {M1_1/d RL1b/a} {M1_1/s MRCS/s} {M2/d RL2/a}
+    {Mi/d MRSK/s} {Mb/s Mi/s}
 }
+
+# nets whose current runs along straps and bars: Metal4 doubles them, and
+# Metal5 as well on d1, which carries half of M1's current on each side; s1 is
+# here for the replica's Kelvin bar across RL1b. Straps under 0.5 um get none.
+set heavy {d1 3 d2 2 sb 2 s1 2}
 
 # coil pins drawn as TopMetal2 pads over their own device or resistor head
 set pads {
@@ -120,7 +127,7 @@ set trunks {
 set ports {
     {g_in bottom} {rfout bottom} {en right} {iref right}
 }
-set supply_labels {RL1 M2 Mi MPCG_11}
+set supply_labels {RL1a M2 Mi MPCG_11}
 
 set device_gap 1.5
 set well_gap 3.0
@@ -250,9 +257,27 @@ proc ring_tie {net x y} {
     }
 }
 
+# Metal4 over a strap of a heavy net, with a Via3 array, leaving room for a
+# stub of another net that rises through it
+proc heavy_strap {net x1 y1 x2 y2 {keep {}}} {
+    set pieces [list [list $x1 $x2]]
+    if {[llength $keep]} {
+        lassign $keep k1 k2
+        set pieces [list [list $x1 $k1] [list $k2 $x2]]
+    }
+    foreach piece $pieces {
+        lassign $piece a b
+        if {$b - $a < 0.62} {
+            continue
+        }
+        rect metal4 $a $y1 $b $y2
+        via 3 [expr {$a + 0.06}] [expr {$y1 + 0.06}] [expr {$b - 0.06}] [expr {$y2 - 0.06}]
+    }
+}
+
 # MOS: straps on Metal3 over its own stripes, gate taken off the top bar
 proc mos_wires {inst boundary parameters nets wide} {
-    global stub wide_stub straps
+    global stub wide_stub straps strap_nets heavy pad_nets
     lassign $boundary x0 y0 x1 y1
     lassign $nets drain gate source body
     set w [dict get $parameters w]
@@ -297,6 +322,7 @@ proc mos_wires {inst boundary parameters nets wide} {
         }
         rect metal3 $left $ya $right $yb
         dict set straps $inst/$role [list $left $ya $right $yb]
+        dict set strap_nets $inst/$role $net
         if {$wide && $role eq "d"} {
             set taps [list [lindex $xs end-1] $wide_stub]
         } elseif {$wide} {
@@ -330,6 +356,20 @@ proc mos_wires {inst boundary parameters nets wide} {
                 supply_tap $net $left $ya $right $yb $column_width
             }
             continue
+        }
+        if {$yb - $ya >= 0.5 && [dict exists $heavy $net]} {
+            set keep {}
+            if {$role eq "d" && ![is_supply $source_net] && $source_net ni $pad_nets} {
+                set keep [list [expr {$source_x - $source_width / 2.0 - 0.3}] \
+                    [expr {$source_x + $source_width / 2.0 + 0.3}]]
+            }
+            heavy_strap $net $left $ya $right $yb $keep
+            if {[dict get $heavy $net] > 2} {
+                # Metal5 keeps 0.6 um from a wide Metal5 pad on the source strap (M5.f)
+                set y5 [expr {$ya + 0.11}]
+                via 4 [expr {$left + 0.06}] [expr {$y5 + 0.06}] [expr {$right - 0.06}] [expr {$yb - 0.06}]
+                column $net $left $y5 $right $yb
+            }
         }
         via 3 [expr {$x - $width / 2.0}] $ya [expr {$x + $width / 2.0}] $yb
         connect $net $x [expr {$ya - 0.05}] $width 0 0 0 0
@@ -390,7 +430,7 @@ proc narrow_wires {inst boundary nets first pitch yc} {
 # rppd: a full-width strap on each head, with a second Via1 row on Metal1 taken
 # over the body and Via2 rows on Metal2 taken out over the guard ring
 proc res_wires {inst boundary parameters nets} {
-    global stub wide_stub straps
+    global stub wide_stub straps strap_nets heavy
     lassign $boundary x0 y0 x1 y1
     lassign $nets top bottom body
     set w [dict get $parameters w]
@@ -409,7 +449,7 @@ proc res_wires {inst boundary parameters nets} {
             set ya [expr {min($yc - $out * 0.85, $yc + $out * 1.3)}]
             set yb [expr {max($yc - $out * 0.85, $yc + $out * 1.3)}]
             rect metal2 $xa $ya $xb $yb
-            via 2 $xa $ya $xb $yb
+            via 2 [expr {$xa + 0.06}] [expr {$ya + 0.06}] [expr {$xb - 0.06}] [expr {$yb - 0.06}]
         } else {
             set half [expr {$w / 2.0 - 0.1}]
             set xa [expr {$xc - $half}]
@@ -420,6 +460,10 @@ proc res_wires {inst boundary parameters nets} {
         }
         rect metal3 $xa $ya $xb $yb
         dict set straps $inst/$role [list $xa $ya $xb $yb]
+        dict set strap_nets $inst/$role $net
+        if {[dict exists $heavy $net]} {
+            heavy_strap $net $xa $ya $xb $yb
+        }
         set sign [expr {$role eq "a" ? 1 : -1}]
         if {[is_supply $net]} {
             # the column keeps 0.6 um from the ring tie (M5.f)
@@ -589,24 +633,35 @@ proc device_pad {net names bottom_edge} {
 # Metal3 bar between two straps, straight over the height they share, or
 # stepped through the gap between them where they share too little
 proc bar {from to} {
-    global straps
+    global straps strap_nets heavy
+    set layers metal3
+    if {[dict exists $heavy [dict get $strap_nets $from]]} {
+        lappend layers metal4
+    }
     lassign [dict get $straps $from] ax1 ay1 ax2 ay2
     lassign [dict get $straps $to] bx1 by1 bx2 by2
     set left [expr {min($ax2, $bx2) - 0.1}]
     set right [expr {max($ax1, $bx1) + 0.1}]
     set ya [expr {max($ay1, $by1)}]
     set yb [expr {min($ay2, $by2)}]
-    if {$yb - $ya >= 0.3} {
-        rect metal3 $left $ya $right $yb
-        return
+    # in the gap the bar grows downward, where nothing else is drawn (the gate
+    # taps and ring ties sit above the straps)
+    set low [expr {max(min($ay1, $by1), $ya - 0.6)}]
+    set high $yb
+    foreach layer $layers {
+        if {$yb - $ya >= 0.3} {
+            rect $layer $left $ya $right $yb
+            rect $layer [expr {$left + 0.1}] $low [expr {$right - 0.1}] $high
+            continue
+        }
+        set middle [expr {($left + $right) / 2.0}]
+        set half [expr {min($ay2 - $ay1, $by2 - $by1) / 2.0}]
+        set near [expr {$ax2 < $bx1 ? [list $ay1 $ay2] : [list $by1 $by2]}]
+        set far [expr {$ax2 < $bx1 ? [list $by1 $by2] : [list $ay1 $ay2]}]
+        rect $layer $left [lindex $near 0] [expr {$middle + $half}] [lindex $near 1]
+        rect $layer [expr {$middle - $half}] [lindex $far 0] $right [lindex $far 1]
+        rect $layer [expr {$middle - $half}] [expr {min($ay1, $by1)}] [expr {$middle + $half}] [expr {max($ay2, $by2)}]
     }
-    set middle [expr {($left + $right) / 2.0}]
-    set half [expr {min($ay2 - $ay1, $by2 - $by1) / 2.0}]
-    set near [expr {$ax2 < $bx1 ? [list $ay1 $ay2] : [list $by1 $by2]}]
-    set far [expr {$ax2 < $bx1 ? [list $by1 $by2] : [list $ay1 $ay2]}]
-    rect metal3 $left {*}[lrange $near 0 0] [expr {$middle + $half}] [lindex $near 1]
-    rect metal3 [expr {$middle - $half}] {*}[lrange $far 0 0] $right [lindex $far 1]
-    rect metal3 [expr {$middle - $half}] [expr {min($ay1, $by1)}] [expr {$middle + $half}] [expr {max($ay2, $by2)}]
 }
 
 # channel tracks
@@ -625,6 +680,7 @@ set rails [dict create vss [list 0.6 [expr {$middle - 1.0}]] vdd [list [expr {$m
 set pad_nets {s1 pk}
 set columns {}
 set straps [dict create]
+set strap_nets [dict create]
 
 # expand the mirror bank into units
 set units {}
