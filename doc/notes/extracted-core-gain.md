@@ -1,6 +1,6 @@
 # Gain of the extracted core
 
-On the extracted core as first drawn, S21 at tt fell from 13.05 dB (schematic without wire loads) to 8.27 dB, both at 10.6 GHz, so the row s21 on the drawn core was missed at every corner but ff_cold. Attempts 11 to 14 below brought it to 9.82 dB at tt and 6.88 dB at ss_hot. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 13.36 dB. The loss comes from the extracted capacitance, up to 120 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
+On the extracted core as first drawn, S21 at tt fell from 13.05 dB (schematic without wire loads) to 8.27 dB, both at 10.6 GHz, so the row s21 on the drawn core was missed at every corner but ff_cold. Attempts 11 to 14 below brought it to 9.82 dB at tt and 6.88 dB at ss_hot. The core was then redrawn with supply and current paths that hold at silicon (doc/layout.md), which cost about 0.4 dB, and attempts 15 to 17 and the current ratings leave it at 9.40 dB at tt and 6.43 dB at ss_hot. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 13.36 dB. The loss comes from the extracted capacitance, up to 120 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
 
 ## What was run
 
@@ -95,6 +95,31 @@ Attempts 8 to 10 ran on copies of the same run decks, as above, with scratch scr
 
 In attempts 11 to 13, S21's minimum sits at 10.6 GHz at tt, ss_hot and ss_cold, and at 3.1 GHz at the two ff corners, whose bcs capacitors are smaller; in attempt 14 it sits at 10.6 GHz at all five. With attempt 13 drawn, the coils were swept again (Lg 0.50 and 0.58 nH, Lc 1.3 and 1.5 nH, Lpk 2.2 and 2.4 nH at tt, ss_hot and ff_hot): no pair beats the kept one by more than 0.1 dB at one corner without losing more at another. Lc 1.3 nH gains 0.1 dB at ss_hot and loses 0.4 dB at tt and 0.5 dB at ff_hot, where the low edge falls. The smaller Cc and Cin also leave less charge for the fast-charge paths of the wake-up. With the higher gain, the noise figure at ss_hot falls from 5.34 dB to 4.93 dB in attempt 13 (`signoff sim signoff/kitwell.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`) and reads 4.86 dB in attempt 14 (`signoff run signoff/kitwell.toml`), both on the extracted core. Active power at tt rises from 23.4 to 23.83 mW in attempt 13, because the smaller Lc has less resistance, which lowers s2 and lets M2 draw its designed current. It is 23.77 mW in attempt 14. Both figures come from the supply bench on the extracted core, the first from `signoff sim signoff/kitwell.toml supply --corner tt,ff_hot --samples 0 -j 2` and the second from `signoff run`.
 
+## The redrawn core, attempts 15 to 17
+
+The supply grid on TopMetal1 and TopMetal2, the via stacks of every supply tap, RL1 beside M1 and the coil pads over their devices were drawn first, with the straps of the 4 um fingers made 1.3 um tall for three Via2 cuts a stripe. Against the core of attempt 14 this added wiring capacitance of 11 fF on d1, 8 fF on d2 and s1, 9 fF on rfout and 25 fF on sb (sums of the extracted wiring capacitance on each net), and S21 fell by about 0.4 dB at every point. Each attempt below was drawn, built with `make netlist layout`, passed DRC and LVS, and was scored with `signoff sim signoff/kitwell.toml sp --corner tt` and `--corner ss_hot`, and with `signoff sim build/crossings/crossing_NAME.toml sp --corner NAME` for tt_lowv_hot and ss_hot_bcs (the configurations that `tools/crossings.py` writes), all with `--samples 0 -j 1` on the extracted core.
+
+15. The capacitance that the new straps put on the RF nets. The follower's current ran from Mb to Mi along the sb trunk, which therefore had been made 2 um wide. It now runs on a Metal3 bar between the two devices' straps (Mi drawn with sb on its lower strap so that the bar can step across), and the sb trunk is back to 1 um for the RF connection to Cout alone. Kept.
+16. The fast-charge switches' junctions off g1. MPBS and MTGP have two fingers each and had g1 on both outer stripes; g1 is now on their shared middle stripe, which halves their junctions on M1's gate. Kept.
+17. A bias that raises M1's current within the same power at tt. The copy that feeds M1's replica went from 44 to 46 fingers (M1 about 4.5 % higher) and the sink copy of the follower from 24 to 21 fingers, so the supply current fell by 0.22 mA. S21 fell by 0.17 to 0.23 dB at every point, because the follower's transconductance is worth more to the top of the band than M1's extra current. Not kept.
+
+After attempt 16 the stage currents were brought within the kit's DC ratings (doc/layout.md): RL1 split into two 8 um halves on either side of M1, Metal4 over the d1, d2, sb and s1 straps and bars, Metal5 over M1's drains and RL2 widened to 5.5 um. That costs 0.16 to 0.17 dB and is kept, because the ratings are a rule of the layout, not a trade.
+
+| core | S21 tt (dB) | ss_hot | ss_hot_bcs | tt_lowv_hot |
+|---|---|---|---|---|
+| attempt 14 (release 0.3 drawing) | 9.82 | 6.88 | 7.05 | 7.63 |
+| redrawn, before the attempts | 9.44 | 6.47 | 6.68 | 7.23 |
+| 15 | 9.50 | 6.53 | 6.74 | 7.29 |
+| 16 | 9.56 | 6.60 | 6.80 | 7.36 |
+| 17 | 9.33 | 6.37 | 6.63 | 7.11 |
+| 16 with the rated straps (kept) | 9.40 | 6.43 | 6.63 | 7.19 |
+
+The minimum sits at 10.6 GHz at all four points. The first row of the table comes from the release 0.3 records, the others from the runs above.
+
+## What sets S21 at ss_hot
+
+At ss_hot S21 is low over the whole band, not only at its top. The supply current is 11 % below tt there (17.67 against 19.83 mA in the sp bench's operating point), because M1's diode replica gives less current at 1.08 V, and the transistors' gm per current falls at 85 C. The power limit, however, applies at tt, where 23.8 mW of the 24 mW is already used, so the current cannot be raised for the slow and hot corners without a bias that tracks them, which attempt 17 shows cannot be had by moving current between the stages. The remaining capacitance is spread over the signal path (each of gb, g1, d2, d1, s2 and sb was worth 0.5 to 0.9 dB at tt in attempt 10) and the drawn core now carries what its current ratings need. With 2.6 dB missing at ss_hot after seventeen attempts, the row is a candidate for an out-of-reach decision for the sg13_lv design, in the same way as s11. The npn13G2 input stage, whose gm per current is about five times the nmos's, is the way round it that the architecture plans.
+
 ## Open
 
-With attempt 14, S21 on the extracted core meets its 9 dB at tt (9.82 dB), ss_cold, ff_cold and ff_hot, and misses at ss_hot by 2.12 dB (6.88 dB at 10.6 GHz), with the crossings in doc/crossings.md. The capacitance that is left is spread over the signal path: removed one net at a time (on attempt 11), each of gb, g1, d2, d1, s2 and sb is worth 0.5 to 0.9 dB at tt, and none of it is a long trunk. At ss_hot the whole band is low (about 11 dB at its best frequency), because gm falls with mobility and the 1.08 V supply squeezes M1 and the follower's sink, while the power limit applies at tt, where about 0.2 mW is left. The row s21 stays pending at ss_hot with the figure above. Two levers were not tried: a bias that raises the current at slow and hot corners within the same power at tt, and moving the fast-charge switches' junctions off g1.
+The row s21 meets its 9 dB at tt (9.40 dB on the redrawn core) and misses at ss_hot (6.43 dB at 10.6 GHz). It stays in signoff/pending with these figures, and the crossings are in doc/crossings.md.
