@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=vss}
 T {Cg2 1 pF: AC ground at the gate.
 It is also the wake-up load of bias_cg} 620 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RL2
-w=5.5e-6
-l=2.59e-6
+w=6e-6
+l=2.85e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -63,7 +63,7 @@ m=1
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=pk}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=d2}
 T {RL2 135 Ohm: with Lpk 2.3 nH it holds the
-gain up to 10.6 GHz. 0.58 V drop. 5.5u wide for its
+gain up to 10.6 GHz. 0.58 V drop. 6u wide for its
 head's contact row, 4.8 mA at ff_hot} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cdec
 model=cap_cmim

@@ -179,7 +179,9 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
        of the schematic so that LVS matches. The junction's cost was checked once with the kit's
        isolbox model: 0.3 to 0.4 dB of S21 for a compact well (note *Isolation junction at the
        follower source*). Extraction does not carry that junction.
-     - LVS of ``signoff run signoff/lna_core.toml``; the note.
+     - None in CI for the junction: LVS matches the connection, and the extracted netlist does
+       not carry the junction. Its cost comes from one run with the kit's isolbox model,
+       recorded in the note.
    * - R8
      - B
      - MPCG has 3 mV and MFD2 -33 mV of margin at ss_hot.
@@ -237,13 +239,15 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
      - MSW across Rgb is a pmos. Across Rb1 a small transmission gate (MTGP in its own n-well)
        evens out g1 near the end of the pulse, and the charge itself comes from MPB, because the
        gate pair is 43 kOhm at 0.5 V at ss_cold.
-     - The DC sweep of each switch at ss_cold in the note *Fast charge of M1's and Mb's gates*.
+     - None in the tree for the sweep itself: the DC sweep of each switch at ss_cold was a
+       scratch run whose figures are in the note *Fast charge of M1's and Mb's gates*. The wake
+       bench at ss_cold in CI (row wake) shows the switches doing their job.
    * - R16
      - B
      - A pulse made from en and a delayed copy does not re-arm after 15 ns of power-down.
      - MTD empties the timer from en_n, below 0.1 V 0.79 ns after en falls.
-     - The run at ss_cold after a 15 ns power-down (note *Wake-up after a short power-down*),
-       15.7 ns.
+     - The row wake_short (``benches/wake_short.sp``, 15 ns down, then enable) at ss_cold and
+       ff_hot in ``signoff run signoff/kitwell.toml``: {WAKE_SHORT}.
    * - R17
      - B
      - The lumped RF model as one 112-finger instance gives 41 ohm of gate resistance.
@@ -349,3 +353,194 @@ signoff/kitwell.toml model --corner CORNER --samples 0`` on the extracted core.
      - The model's noise is white and fitted at 6 GHz, so its NF is flat over the band.
      - Documented in the datasheet. The bench fails when the noise is below the source's own.
      - ``test_input_noise_below_the_source_fails``.
+
+Review of release 0.3
+---------------------
+
+Release 0.3 (every part of the specification built, the core drawn, the model and the datasheet)
+was reviewed by four reviewers side by side on the circuit and layout, the model against the
+transistors, the measurement code against cases it had never seen, and the benches, configuration
+and records, followed by a probe of an npn13G2 input stage. The failing cases below are theirs.
+Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
+``signoff run signoff/kitwell.toml`` on this tree (extracted), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - R18
+     - A
+     - vdd and vss ran about 440 um on 2 um Metal3 from pins at one edge: 33.8 Ohm from the vdd
+       pin to RL1 and 30.4 Ohm from the vss pin to Mi, so d1 fell from 0.525 to 0.119 V and S21
+       to -2.13 dB at tt with the supply resistance kept. Straps and vias carried 4 to 20 times
+       their rated current.
+     - vdd and vss rails on TopMetal1 and TopMetal2 over the channel, labelled beside each stage;
+       every supply tap rises on Via3, Via4, Metal5 and TopVia1 arrays over its own strap; each
+       decap beside its stage; RL1 16 um wide because its head's single contact row sets the
+       drop. The worst drop is {VDD_DROP} and the worst rise {VSS_RISE}.
+     - The rows vdd_drop and vss_rise (at most 12 mV) at every corner in ``signoff run
+       signoff/wiring.toml``; its [[fault]] rl1_narrow_column ({FAULT_WIRING}); the current
+       table in doc/layout.md (by hand).
+   * - R19
+     - A
+     - M1's source path was 6.5 Ohm from the s1 pin and its drain path 22.8 Ohm; with those alone
+       M1 fell from 9.20 to 6.78 mA.
+     - The s1 pad sits over M1's source straps with Via3 to TopVia2 arrays under it; RL1 is drawn
+       as two 8 um halves on either side of M1, joined to its drain straps by Metal3 and Metal4
+       bars; M1's replica MRCS has its source on M1's source strap (Kelvin), so the strap, the
+       pad and Ls are shared. M1's source offset against its replica is {M1_SOURCE} and the d1
+       drop {D1_DROP}.
+     - The rows m1_source (at most 1 mV) and d1_drop (at most 27 mV) at every corner in
+       ``signoff run signoff/wiring.toml``, which also prints M1's, M2's and the follower's
+       currents.
+   * - R20
+     - B
+     - The n-wells of MTGP (body bias_cs) and MPBS (body vdd) were 1.03 um apart against 1.80 um
+       (SG13G2 Layout Rules, Rev. 0.4, NW.b1), and the kit's deck reported nothing.
+     - A 1 um gap puts them 2.03 um apart. The kit's deck joins every transistor's source and
+       drain through Activ under the gate, so all wells read as one net; the row nwell-deck in
+       ``signoff/pending`` says so, and an own check stands in.
+     - ``make nwell-check`` (``layout/nwell_spacing.py``) in CI; ``tests/test_nwell.py``.
+   * - R21
+     - B
+     - Active power is 23.77 mW at tt and 5 of CI's 20 mismatch samples exceed 24 mW.
+     - A row of the project's own, power_mismatch, judges the supply bench over 20 samples at tt.
+       The bias was not re-centred (note *Active power over the mismatch samples*): {POWER_MISMATCH}.
+     - The row power_mismatch in ``signoff run signoff/kitwell.toml``; it stands in
+       ``signoff/pending``.
+   * - R22
+     - B
+     - The fault cg_replica_fingers drew a 16 um replica, because the layout script's w is per
+       finger; the slip it describes passed LVS and read 8.71 dB at tt.
+     - The patch draws ``w 4 ... nf 2`` in the layout and ``w=8u ng=2`` in the schematic, as
+       its first lines say. Measured again: {FAULT_CG}.
+     - The [[fault]] cg_replica_fingers in ``signoff run signoff/kitwell.toml``.
+   * - R23
+     - B
+     - The table named coverage that was not in the tree (R7, R13, R15, R16) and six of its
+       figures disagreed with the runs.
+     - The short power-down case is the bench ``benches/wake_short.sp`` (15 ns down, then enable)
+       with a row of the project's own, wake_short, at ss_cold and ff_hot: {WAKE_SHORT}. Rows R7,
+       R13, R15 and R16 name what exists, and the figures above were taken again from named runs.
+     - The row wake_short in ``signoff run signoff/kitwell.toml``; this table.
+   * - R24
+     - C
+     - signoff/pending held device-probes, a documented behaviour with --schematic as its route,
+       and stretch-misses, though stretch rows gate nothing; the noise figure ran at one crossing
+       of seven.
+     - Both rows are dropped, and ``make crossings`` runs the noise bench at every crossing.
+     - ``tools/crossings.py``, ``tests/test_crossings.py`` and doc/crossings.md.
+   * - R25
+     - C
+     - The README's set-up listed only make targets, and a blank line split its table.
+     - The README opens its commands with the pip line that CI uses and ``make setup``, and the
+       table is whole.
+     - The README.
+   * - R26
+     - B
+     - The wake reduction passed an amplifier that never turns off when the tone starts at or
+       after the enable edge (0.067 ns and 1.07 ns with exit 0).
+     - The reference run must be within 1 dB of its own final amplitude over the last 10 ns
+       before the edge.
+     - ``test_tone_arriving_at_or_after_the_edge_fails`` in ``tests/test_wake.py``, which
+       failed on the old code.
+   * - R27
+     - B
+     - The sp reduction accepted a sweep that missed the band edges and a file with the 10.6 GHz
+       line deleted.
+     - Both band edges and both ends of the stability band must be sweep points, and the step
+       must be even.
+     - ``test_coarse_sweep_that_misses_the_band_edges_fails``, ``test_band_edge_off_the_sweep_fails``
+       and ``test_deleted_line_fails`` in ``tests/test_sp.py``, which failed on the old code.
+   * - R28
+     - B
+     - The noise and supply reductions accepted deleted lines, and 1_29000000e-06 read as 129 mA.
+     - The noise and supply files must have even steps (one check, shared with the wake reader),
+       and the strict readers refuse any number that is not plain decimal.
+     - ``test_missing_line_fails`` and ``test_garbled_file_fails`` in ``tests/test_noise.py``,
+       ``test_missing_rows_fail`` in ``tests/test_supply.py``, the underscore cases in
+       ``tests/test_touchstone.py`` and ``tests/test_wake.py``.
+   * - R29
+     - C
+     - The tests missed five one-line slips.
+     - A test for each: both orders of the later-of-two wake pick, a pad at -40 C, a power-down
+       mean of -0.5 uA, en rising twice and k of exactly 1.
+     - ``test_wake_is_the_later_of_the_two_settling_times``, ``test_wake_from_the_last_of_two_enable_edges``,
+       ``test_pad_at_minus_40_c``, ``test_small_negative_power_down_current_fails`` and
+       ``test_k_of_exactly_one_flags_unstable``; each fails on its slip applied to a copy.
+   * - R30
+     - A
+     - The model's compression folded back and then diverged (+33.7 dBm out at 0 dBm in).
+     - Each stage follows its fitted cubic up to the cubic's peak and holds the peak beyond it,
+       so it is odd, bounded and has the same third-order term. A tanh was tried and not kept,
+       because its fifth-order term broke the bench's third-order slope check at ss_cold.
+     - ``test_output_power_rises_and_stays_within_the_supply`` in ``tests/test_model.py``, which
+       drives the compiled model from -30 to +5 dBm at 6 GHz and failed on the old model.
+   * - R31
+     - B
+     - The IIP3 stretch row read met at tt on the model at -30 dBm, but the transistors give
+       -8.29 and -8.61 dBm at make tones' own levels.
+     - The model's tones run at make tones' levels (-25 and -20 dBm, one constant); the records
+       say that the transistors miss -8 dBm at tt; make tones writes doc/tones.csv, which make
+       results reads beside the model's row. {TONES}
+     - ``make tones`` (outside CI) and the tests of the reader in ``tests/test_results.py``.
+   * - R32
+     - B
+     - The records described a Miller match that the kept sizing no longer has.
+     - The notes, the README and the datasheet say that the kept sizing is in effect a series-L
+       match (C01 and Lc resonate at 2.42 GHz) and why s11 is out of reach; the row s11 carries
+       its record in the locked limits.
+     - Note *S21 against S11 at the low band edge*; the locked limits.
+   * - R33
+     - (probe)
+     - An npn13G2 input stage on a scratch copy of the schematic met S21 and S11 at tt and
+       ss_hot.
+     - The variant kitwell_hbt is planned for the next release; its locked limits are copied.
+     - None yet; the row kitwell-hbt in ``signoff/pending``.
+   * - R34
+     - C
+     - The model's wake-up is one exponential, 35 dB too loud 2 ns after the edge.
+     - None in this release. The datasheet gives the model's 1 dB time beside the bench's.
+     - None.
+   * - R35
+     - C
+     - The model's noise figure and S22 are flat over the band.
+     - None in this release. The datasheet says that the model's noise is white and fitted at
+       6 GHz.
+     - None.
+
+Review of plan revision 4
+-------------------------
+
+Revision 4 of the architecture was reviewed by one reviewer who saw only the specification and the
+plan, by hand calculation on the kit's models, process specification and layout rules. V2 and V3
+concern the npn13G2 variant, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - V1
+     - A
+     - A source path of 0.5 Ohm moves M1's current and costs about 0.2 dB of S21, and the HBT's
+       emitter path has no resistance in signoff's extraction.
+     - For M1, at most 0.1 Ohm (1 mV at 9 mA) of source path that its replica does not share:
+       MRCS is Kelvin-connected to M1's source strap, and the wiring bench judges the offset
+       between M1's source terminals and the replica's. The HBT part comes with the variant.
+     - The row m1_source in ``signoff run signoff/wiring.toml`` ({M1_SOURCE}).
+   * - V4
+     - B
+     - An rppd head has one contact row and carries at most 0.88 mA per um of width, so RL1 at
+       11.3 mA needed at least 12.9 um and RL2 4.4 um.
+     - RL1 is 16 um (two 8 um halves, {RL1_HEAD} each at ff_hot) and RL2 5.5 um for its 4.8 mA.
+     - The current table in doc/layout.md (by hand; no tool checks current ratings).

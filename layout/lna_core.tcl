@@ -24,7 +24,7 @@ set bottom_row {
     {MRCG      nmos   1 {w 4 l 0.13 nf 1}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
     {M2        rfnmos 1 {w 4 l 0.13 nf 14}            {d2 bias_cg s2 vss}           wide}
-    {RL2       rppd   1 {w 5.5 l 2.59}                {d2 pk vss}}
+    {RL2       rppd   1 {w 6 l 2.85}                  {d2 pk vss}}
     {Rgb       rppd   1 {w 1 l 19}                    {bias_sf gb vss}}
     {MSW       pmos   1 {w 1 l 0.13 nf 2}             {gb charge_sf_n bias_sf vdd}}
     {Mb        isonmos 1 {w 4 l 0.13 nf 16}           {vdd gb sb sb}                wide}
@@ -72,9 +72,10 @@ set bars {
 }
 
 # nets whose current runs along straps and bars: Metal4 doubles them, and
-# Metal5 as well on d1, which carries half of M1's current on each side; s1 is
-# here for the replica's Kelvin bar across RL1b. Straps under 0.5 um get none.
-set heavy {d1 3 d2 2 sb 2 s1 2}
+# Metal5 triples them on d1 (half of M1's current on each side) and sb (the
+# follower's 5.2 mA); s1 is here for the replica's Kelvin bar across RL1b.
+# Straps under 0.5 um get none.
+set heavy {d1 3 d2 2 sb 3 s1 2}
 
 # coil pins drawn as TopMetal2 pads over their own device or resistor head
 set pads {
@@ -277,7 +278,7 @@ proc heavy_strap {net x1 y1 x2 y2 {keep {}}} {
 
 # MOS: straps on Metal3 over its own stripes, gate taken off the top bar
 proc mos_wires {inst boundary parameters nets wide} {
-    global stub wide_stub straps strap_nets heavy pad_nets
+    global stub wide_stub straps strap_nets strap_m5 heavy pad_nets
     lassign $boundary x0 y0 x1 y1
     lassign $nets drain gate source body
     set w [dict get $parameters w]
@@ -365,10 +366,12 @@ proc mos_wires {inst boundary parameters nets wide} {
             }
             heavy_strap $net $left $ya $right $yb $keep
             if {[dict get $heavy $net] > 2} {
-                # Metal5 keeps 0.6 um from a wide Metal5 pad on the source strap (M5.f)
-                set y5 [expr {$ya + 0.11}]
-                via 4 [expr {$left + 0.06}] [expr {$y5 + 0.06}] [expr {$right - 0.06}] [expr {$yb - 0.06}]
-                column $net $left $y5 $right $yb
+                # Metal5 keeps 0.6 um from the wide Metal5 over the device's other strap (M5.f)
+                set y5a [expr {$ya + 0.11}]
+                set y5b [expr {$yb - 0.11}]
+                via 4 [expr {$left + 0.06}] [expr {$y5a + 0.06}] [expr {$right - 0.06}] [expr {$y5b - 0.06}]
+                column $net $left $y5a $right $y5b
+                dict set strap_m5 $inst/$role 1
             }
         }
         via 3 [expr {$x - $width / 2.0}] $ya [expr {$x + $width / 2.0}] $yb
@@ -633,10 +636,13 @@ proc device_pad {net names bottom_edge} {
 # Metal3 bar between two straps, straight over the height they share, or
 # stepped through the gap between them where they share too little
 proc bar {from to} {
-    global straps strap_nets heavy
+    global straps strap_nets strap_m5 heavy
     set layers metal3
     if {[dict exists $heavy [dict get $strap_nets $from]]} {
         lappend layers metal4
+    }
+    if {[dict exists $strap_m5 $from] && [dict exists $strap_m5 $to]} {
+        lappend layers metal5
     }
     lassign [dict get $straps $from] ax1 ay1 ax2 ay2
     lassign [dict get $straps $to] bx1 by1 bx2 by2
@@ -681,6 +687,7 @@ set pad_nets {s1 pk}
 set columns {}
 set straps [dict create]
 set strap_nets [dict create]
+set strap_m5 [dict create]
 
 # expand the mirror bank into units
 set units {}

@@ -1,6 +1,6 @@
 # Kitwell
 
-Kitwell is a 3.1 to 10.6 GHz low-noise amplifier hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for an impulse-radio UWB receiver that powers it down between bursts. A common-source stage (M1) takes the signal from a Miller-feedback input match made of only a series gate coil Lg and a source coil Ls. The rest of the match comes from M1's own gate-drain capacitance, multiplied by the gain into the RC load at its drain: the rppd resistor RL1 in parallel with the common-gate stage's input, seen through the coupling capacitor C01. The common-gate stage (M2) has a resistive load with one shunt-peaking coil, and a source follower (Mb, Mi) drives the 50 Ohm output. A bias block mirrors the bench reference current into every gate and pulls the gates low when `en` falls.
+Kitwell is a 3.1 to 10.6 GHz low-noise amplifier hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for an impulse-radio UWB receiver that powers it down between bursts. A common-source stage (M1) takes the signal from a Miller-feedback input match made of only a series gate coil Lg and a source coil Ls. The rest of the match comes from M1's own gate-drain capacitance, multiplied by the gain into the RC load at its drain: the rppd resistor RL1 in parallel with the common-gate stage's input, seen through the coupling capacitor C01. The common-gate stage (M2) has a resistive load with one shunt-peaking coil, and a source follower (Mb, Mi) drives the 50 Ohm output. A bias block mirrors the bench reference current into every gate and pulls the gates low when `en` falls. With 9 dB of S21 taking priority, the kept sizing uses a large C01 that resonates with the choke Lc below the band, so in effect the input is a series-L match and S11 stays near -1 dB at 3.1 GHz. For this sg13_lv input stage the row S11 is out of reach (note *S21 against S11 at the low band edge*), and an npn13G2 input variant is planned beside it.
 
 ```
               +-------------------------- lna_core --------------------------------+
@@ -40,7 +40,9 @@ The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on t
 
 ## Layout
 
-The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 510 x 128 um (65,160 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, reads 9.82 dB at tt and 6.88 dB at ss_hot (note *Gain of the extracted core*).
+The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 505 x 119 um (59,926 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, is in the table above (lna_core repeats the amplifier's sp bench). vdd and vss are rails of TopMetal1 and TopMetal2 over the routing channel, labelled beside each stage, and every supply terminal rises to its rail on via arrays sized for its current at ff_hot; doc/layout.md tabulates each supply and signal-current path against the kit's ratings.
+
+The capacitance-only sign-off cannot see wiring resistance, so `signoff/wiring.toml` extracts the core with resistance and runs `python3 -m kitwell wiring`, a DC run of the amplifier at its operating point, at every corner. Its rows are the project's own: the drop from the vdd pin to any device terminal on vdd and the rise on vss at most 12 mV each, M1's source offset against its Kelvin replica at most 1 mV (0.1 Ohm at 9 mA) and the drop along d1 at most 27 mV. It also prints M1's, M2's and the follower's currents. A planted fault (RL1's vdd column drawn 1 um wide) must fail the vdd drop.
 
 `make nwell-check` runs `layout/nwell_spacing.py` on the GDS, which traces every n-well through its n+ tap and the metal stack to its net and fails on two wells on different nets closer than 1.8 um (SG13G2 Layout Rules, Rev. 0.4, rule NW.b1). We keep it because the kit's deck once passed MTGP's well on bias_cs at 1.03 um from MPBS's well on vdd, since its connectivity runs through the Activ under every gate and so puts all of the core's wells on one net.
 

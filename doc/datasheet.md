@@ -14,7 +14,7 @@ rfin --Lg-- g_in --Cin-- cs_stage --C01-- cg_stage --Cc-- sf_buffer --Cout------
                           vss             vss    vdd
 ```
 
-The drawn core `lna_core` is 510 by 128 um. The four coils are placed outside it and are modelled as lumped coils with a Q of 10 at both band edges (Lg 0.58 nH, Ls 0.03 nH, Lc 1.8 nH, Lpk 2.3 nH).
+The drawn core `lna_core` is 505 by 119 um, with vdd and vss on TopMetal2 rails across the core, labelled beside each stage. The four coils are placed outside it and are modelled as lumped coils with a Q of 10 at both band edges (Lg 0.58 nH, Ls 0.03 nH, Lc 1.8 nH, Lpk 2.3 nH).
 
 ## Ports
 
@@ -79,7 +79,7 @@ When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and
 
 ## Input match
 
-The match does not meet its row. At 3.1 GHz the gate looks mostly capacitive and only a small Miller real part is left, so S11 is between -0.6 and -1.0 dB at the low band edge and improves to about -4.6 dB at 10.6 GHz. Every sizing that brought S11 towards -6 dB cost S21 dB for dB or worse, and S21 was given priority. The trade is kept as a Pareto of the worst S21 against the worst S11 (note *S21 against S11 at the low band edge*). A receiver that needs a 50 Ohm input must provide its own match or accept the reflection, which also sets the noise match seen by the antenna.
+The match does not meet its row, and for this input stage it cannot together with 9 dB of S21. The kept sizing is in effect a series-L match. C01 and the choke Lc resonate at 2.42 GHz, so M1's drain sees little load and the Miller multiplication of its gate-drain capacitance is small (a gain of 0.9 to 1.5 from g1 to d1). The gate then looks like 0.31 to 0.33 pF through Cin, where a 50 Ohm match over the whole band with one series coil needs at least 0.63 pF. S11 is between -0.6 and -1.0 dB at the low band edge and improves to about -4.6 dB at 10.6 GHz. Every sizing that brought S11 towards -6 dB cost S21 dB for dB or worse, so S21 was given priority. The trade is kept as a Pareto of the worst S21 against the worst S11 (note *S21 against S11 at the low band edge*). A receiver that needs a 50 Ohm input must provide its own match or accept the reflection, which also sets the noise match seen by the antenna. The npn13G2 input variant planned beside this macro is meant for such receivers.
 
 ![S21 against S11 Pareto of the input match](plots/pareto.png)
 

@@ -1,6 +1,6 @@
 # Gain of the extracted core
 
-On the extracted core as first drawn, S21 at tt fell from 13.05 dB (schematic without wire loads) to 8.27 dB, both at 10.6 GHz, so the row s21 on the drawn core was missed at every corner but ff_cold. Attempts 11 to 14 below brought it to 9.82 dB at tt and 6.88 dB at ss_hot. The core was then redrawn with supply and current paths that hold at silicon (doc/layout.md), which cost about 0.4 dB, and attempts 15 to 17 and the current ratings leave it at 9.40 dB at tt and 6.43 dB at ss_hot. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 13.36 dB. The loss comes from the extracted capacitance, up to 120 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
+On the extracted core as first drawn, S21 at tt fell from 13.05 dB (schematic without wire loads) to 8.27 dB, both at 10.6 GHz, so the row s21 on the drawn core was missed at every corner but ff_cold. Attempts 11 to 14 below brought it to 9.82 dB at tt and 6.88 dB at ss_hot. The core was then redrawn with supply and current paths that hold at silicon (doc/layout.md), which cost about 0.4 dB, and attempts 15 to 17 and the current ratings leave it at 9.36 dB at tt and 6.38 dB at ss_hot. The transistor models are not the cause. With every capacitor of the extraction taken out, the same netlist gives 13.36 dB. The loss comes from the extracted capacitance, up to 120 fF on a node of the signal path (g1), where the schematic had carried 5 to 20 fF of estimated wire load.
 
 ## What was run
 
@@ -103,7 +103,7 @@ The supply grid on TopMetal1 and TopMetal2, the via stacks of every supply tap, 
 16. The fast-charge switches' junctions off g1. MPBS and MTGP have two fingers each and had g1 on both outer stripes; g1 is now on their shared middle stripe, which halves their junctions on M1's gate. Kept.
 17. A bias that raises M1's current within the same power at tt. The copy that feeds M1's replica went from 44 to 46 fingers (M1 about 4.5 % higher) and the sink copy of the follower from 24 to 21 fingers, so the supply current fell by 0.22 mA. S21 fell by 0.17 to 0.23 dB at every point, because the follower's transconductance is worth more to the top of the band than M1's extra current. Not kept.
 
-After attempt 16 the stage currents were brought within the kit's DC ratings (doc/layout.md): RL1 split into two 8 um halves on either side of M1, Metal4 over the d1, d2, sb and s1 straps and bars, Metal5 over M1's drains and RL2 widened to 5.5 um. That costs 0.16 to 0.17 dB and is kept, because the ratings are a rule of the layout, not a trade.
+After attempt 16 the stage currents were brought within the kit's DC ratings (doc/layout.md): RL1 split into two 8 um halves on either side of M1, Metal4 over the d1, d2, sb and s1 straps and bars, Metal5 over M1's drains and the sb straps, and RL2 widened to 6 um. That costs 0.2 dB and is kept, because the ratings are a rule of the layout, not a trade.
 
 | core | S21 tt (dB) | ss_hot | ss_hot_bcs | tt_lowv_hot |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ After attempt 16 the stage currents were brought within the kit's DC ratings (do
 | 15 | 9.50 | 6.53 | 6.74 | 7.29 |
 | 16 | 9.56 | 6.60 | 6.80 | 7.36 |
 | 17 | 9.33 | 6.37 | 6.63 | 7.11 |
-| 16 with the rated straps (kept) | 9.40 | 6.43 | 6.63 | 7.19 |
+| 16 with the rated straps (kept) | 9.36 | 6.38 | 6.59 | 7.15 |
 
 The minimum sits at 10.6 GHz at all four points. The first row of the table comes from the release 0.3 records, the others from the runs above.
 
@@ -122,4 +122,4 @@ At ss_hot S21 is low over the whole band, not only at its top. The supply curren
 
 ## Open
 
-The row s21 meets its 9 dB at tt (9.40 dB on the redrawn core) and misses at ss_hot (6.43 dB at 10.6 GHz). It stays in signoff/pending with these figures, and the crossings are in doc/crossings.md.
+The row s21 meets its 9 dB at tt (9.36 dB on the redrawn core) and misses at ss_hot (6.38 dB at 10.6 GHz). It stays in signoff/pending with these figures, and the crossings are in doc/crossings.md.

@@ -2,8 +2,8 @@
 
 Without help, M1's gate (g1) charges through Rb1 and Mb's gate (gb) through Rgb, and each takes 50 to 60 ns to settle at ss_cold. For the first nanoseconds after `en` rises, the bias block now raises a pulse (`charge` high, `charge_n` and `charge_sf_n` low) that does three things:
 
-- MPB, a pmos copy of the master at 4/7 of the width of MPCS, sends 0.29 mA through the switch MPBS straight into g1. This is on top of the 0.5 mA that MPCS sends into bias_cs.
-- MNB, four of the seven fingers of the replica MRCS, is switched onto g1 through its source switch MNBS. During the pulse g1 is a second replica at the same current density, so it settles at the replica voltage and cannot overshoot, however long the pulse lasts.
+- MPB, a pmos copy of the master at half the width of MPCS, sends 0.275 mA through the switch MPBS straight into g1. This is on top of the 0.5 mA that MPCS sends into bias_cs.
+- MNB, one 4 um finger like each of the two of the replica MRCS, is switched onto g1 through its source switch MNBS. During the pulse g1 is a second replica at the same current density, so it settles at the replica voltage and cannot overshoot, however long the pulse lasts.
 - MSW, a pmos across Rgb, holds gb at bias_sf (vdd) while M2 turns on, so the drop of d2 that Cc couples onto gb is absorbed.
 
 A small transmission gate (MTGN, with MTGP in its own n-well and its body on bias_cs) sits across Rb1 as well. It only evens out g1 and bias_cs near the end of the pulse, because the charge for g1 comes from MPB.

@@ -4,7 +4,9 @@ The specification asks for S21 of at least 9 dB and S11 of at most -6 dB over 3.
 
 ## Why they trade
 
-The gate is matched by Lg in series with a mostly capacitive input. A series resonance holds |S11| under -6 dB over 3.1 to 10.6 GHz only if the input looks like 50 Ohm in series with at least 0.63 pF, and -8 dB needs 0.84 pF. The Miller branch (C01 with Ls, resonating near 3.1 GHz) is what should supply the extra low-band capacitance and real part. That needs a small C01 and a real Ls, and both cost gain: a small C01 starves the common-gate stage of signal at 3.1 GHz, and Ls degenerates M1. Every search below that was free to do so raised C01 to 2 to 3 pF and shrank Ls to a few tens of pH, and each one that held S11 down kept C01 under 1 pF.
+The gate is matched by Lg in series with a mostly capacitive input. A series resonance holds |S11| under -6 dB over 3.1 to 10.6 GHz only if the input looks like 50 Ohm in series with at least 0.63 pF, and -8 dB needs 0.84 pF. The Miller branch was meant to supply that capacitance and the real part at the low band edge. That needs a small C01, so that d1 sees RL1 and the gain from g1 to d1 is high, and both cost S21: a small C01 starves the common-gate stage of signal at 3.1 GHz. Every search below that was free to do so raised C01 to 2 to 3 pF.
+
+The kept sizing is therefore in effect a plain series-L match. C01 (2.4 pF) and the choke Lc (1.8 nH) resonate at 2.42 GHz, so d1 sees about 15 Ohm at 3.1 GHz, the gain from g1 to d1 is only 0.9 to 1.5 across the band, and the Miller branch's own resonance lands near 8 GHz instead of 3.1 GHz. Seen through Cin, the gate shows 0.31 to 0.33 pF with a real part of 9 to 25 Ohm, half of what the bound needs. Even with C01 removed the Miller gain stays below gm1·RL1, about 4.5 at 1.2 V, so the gate cannot reach 0.63 pF from M1's gate-drain capacitance, and a source degeneration large enough to give 50 Ohm would cost about 12 dB of gm at 10.6 GHz. These figures are from the review of release 0.3 (doc/design_review.rst, R32), by hand and on the schematic. The row s11 is out of reach for the sg13_lv input stage together with 9 dB of S21, and carries that record in the locked limits (attempts 9 to 11 below). The npn13G2 input stage of the planned variant, with about five times the gm per current, moves the bound.
 
 ## Attempts
 

@@ -43,4 +43,6 @@ Attempt 6 was not kept because it pushed every capacitor to its bound. The kit's
 
 The M1 replica is 2 of M1's 36 fingers (1:18) at 0.54 mA, and the other bias changes for the headroom at 1.08 V are in the note on headroom. Cin (5.2 pF) and Cc (1.9 pF) are as in the first cut.
 
+Since then the resistors have kept their values but not their widths, because a head of rppd has one contact row and carries at most 0.88 mA per um: RL1 is 16 um wide and 4.25 um long (73 Ohm, drawn as two 8 um halves on either side of M1) and RL2 5.5 um by 2.59 um (135 Ohm). The M1 replica now has its source on M1's source strap (s1) instead of vss, so it shares M1's source path. Cin, Cc and Lc were later sized against the drawn capacitance (note *Gain of the extracted core*).
+
 S21 now holds 9 dB at every locked corner and at both crossings, with 0.42 dB to spare at ss_hot and 0.59 dB at ss_hot_bcs. The margin is thin against two things the schematic does not see. The isolation junction at sb costs 0.3 to 0.4 dB with a compact well (see the note on it), and the extracted wiring will replace the pre-layout estimate that the peaking was tuned against.
