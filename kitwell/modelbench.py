@@ -149,11 +149,12 @@ def complex_pairs(data, first):
     return data[:, first] + 1j * data[:, first + 1]
 
 
-def write_setup(folder, osdi):
+def write_amplifier(folder, osdi=()):
+    """The run folder's .spiceinit and amplifier.spice: the corner's transistors and the top level."""
     kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {kit / name}" for name in KIT_OSDI]
-    lines.append(f"osdi {osdi}")
+    lines += [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -167,6 +168,11 @@ def write_setup(folder, osdi):
         f".include {netlist}",
         "",
     ]))
+    return netlist, top
+
+
+def write_setup(folder, osdi):
+    netlist, top = write_amplifier(folder, [osdi])
     probes = probe_subcircuits(netlist.read_text(errors="replace"), top.read_text())
     (folder / "blocks.spice").write_text(".include amplifier.spice\n" + probes)
 

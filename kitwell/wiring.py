@@ -1,26 +1,18 @@
 """Supply drops and signal-current paths of the rc-extracted core at its operating point."""
 
-import os
 import re
-import shutil
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
 
 from .errors import ReductionError
+from .modelbench import CORE, ROOT, TOP, run_deck, write_amplifier
 from .textfile import parse_float
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "wiring" / "dc.sp"
-CORE = "lna_core"
-TOP = "kitwell_lna"
+DECKS = ROOT / "benches" / "wiring"
 BENCH_NODES = {"rfin": "rfin", "rfout": "rfout", "en": "en", "iref": "iref", "vdd": "vdd", "vss": "0"}
-KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-LOG_FAILURES = re.compile(
-    r"^(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)", re.I | re.M)
 
 
 def net_of(node):
@@ -207,47 +199,10 @@ def figures_of(operating):
     return figures
 
 
-def environment(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        raise ReductionError(f"${name} is not set")
-    return text
-
-
-def write_setup(folder, netlist, header):
-    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in KIT_OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    (folder / "amplifier.spice").write_text("\n".join([
-        "* rc-extracted core of the corner under test",
-        f".include {header}",
-        f".include {ROOT / 'lna' / 'coil.spice'}",
-        f".include {ROOT / 'lna' / 'kitwell_lna.spice'}",
-        f".include {netlist}",
-        "",
-    ]))
-
-
-def run(folder):
-    deck = folder / DECK.name
-    shutil.copyfile(DECK, deck)
-    log = folder / "dc.log"
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failure = LOG_FAILURES.search(text)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
-        raise ReductionError(f"ngspice {DECK.name} failed: {reason} (see {log})")
-
-
 def run_wiring_bench(folder):
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    header = Path(environment("SIGNOFF_HEADER"))
-    write_setup(folder, netlist, header)
-    run(folder)
+    netlist, top = write_amplifier(folder)
+    run_deck(folder, "dc", DECKS)
     ports, resistors, devices = read_core(netlist.read_text(errors="replace"))
-    top_nets = core_instance((ROOT / "lna" / "kitwell_lna.spice").read_text())
-    operating = Operating(ports, resistors, devices, vector_names(ports, top_nets),
+    operating = Operating(ports, resistors, devices, vector_names(ports, core_instance(top.read_text())),
                           read_raw(folder / "wiring.raw"))
     return figures_of(operating)

@@ -35,23 +35,22 @@ M1's replica MRCS has its source on M1's source strap, joined by a Metal3 bar, s
 
 ## Current paths
 
-The currents are those of the wiring bench at ff_hot (`signoff sim signoff/wiring.toml wiring --corner ff_hot` on the rc-extracted core): M1 10.25 mA, M2 4.77 mA and the follower 4.80 mA. The ratings are from the SG13G2 Process Specification (Rev. 1.2, section 2.15): Contact 0.3 mA a cut, Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1 1.4 mA a cut, TopMetal1 15 mA/um and TopMetal2 16 mA/um. Resistances are by hand from the same document (Metal2 to Metal5 88 mOhm/sq, TopMetal1 18, TopMetal2 11, Via1 to Via4 9 Ohm a cut, TopVia1 2.2 Ohm, TopVia2 1.1 Ohm); cut counts are from the drawn areas at the kit's pitch.
+The currents are those of the wiring bench at ff_hot (`signoff sim signoff/wiring.toml wiring --corner ff_hot` on the rc-extracted core): M1 10.27 mA, M2 4.77 mA and the follower 5.18 mA. The ratings are from the SG13G2 Process Specification (Rev. 1.2, section 2.15): Contact 0.3 mA a cut (so 0.88 mA per um of an rppd head's single contact row), Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1 1.4 mA a cut, TopMetal1 15 mA/um and TopMetal2 16 mA/um. Resistances are by hand from the same document (Metal2 to Metal5 88 mOhm/sq, TopMetal1 18, TopMetal2 11, Via1 to Via4 9 Ohm a cut, TopVia1 2.2 Ohm, TopVia2 1.1 Ohm), and cut counts from the drawn areas at the kit's pitch. The load column is the current over the weakest element's rating.
 
-| path | current at ff_hot | element | width and length | squares | resistance | cuts | rating | status |
-|---|---|---|---|---|---|---|---|---|
-| vdd and vss rails | about 23 mA in all | TopMetal1 under TopMetal2 | 12.5 um x 498 um | 40 | 0.27 Ohm end to end, about 30 mOhm between labels | TopVia2 along the length | 190 mA each layer | within |
-| RL1 vdd head | 10.25 mA | contact row, two Via1 rows, Via2 to Via4 arrays over 16 x 2.15 um, Metal5 column 14 um wide | 14 um x 22 um (column) | 1.6 | 0.14 Ohm (column) | 47 contacts, 78 Via1, about 190 Via2, 170 Via3 and Via4, about 200 TopVia1 | 14.1 mA (contacts), 31 mA (Via1) | within |
-| M1 source to the s1 pad | 10.25 mA | three Via2 a stripe on 18 stripes, Via3 and Via4 over both straps, Metal5 to TopMetal2 pad over M1 | 24 um x 9 um (pad) | under 1 | about 0.02 Ohm (TopVia2) | 54 Via2, about 150 Via3 and Via4, about 60 TopVia2 | 21.6 mA (Via2) | within |
-| d1, RL1 to M1's drains | 10.25 mA | Metal3 bar and M1_0's drain strap | 1.3 um x 12 um | 9 | 0.8 Ohm | 60 Via2 on the drains | 2.6 mA | exceeded 3.9 times |
-| d2, RL2 to M2's drains | 4.77 mA | Metal3 bar and M2's drain strap | 1.3 um x 9 um | 7 | 0.6 Ohm | 24 Via2 on the drains | 2.6 mA | exceeded 1.8 times |
-| RL2 heads (pk and d2) | 4.77 mA | contact row of a 5 um head | 5 um | | | 14 contacts | 4.4 mA | exceeded 1.08 times |
-| s2, M2 source to the s2 pad | 4.77 mA | three Via2 a stripe on 7 stripes, stack to the pad | | | | 21 Via2 | 8.4 mA | within |
-| Mb drain from vdd | 4.80 mA | three Via2 a stripe, Via3 and Via4 over the drain straps, Metal5 columns | | | | about 100 Via2 | 40 mA | within |
-| sb, Mb's source to Mi's drain | 4.80 mA | Metal3 straps and the stepped bar between them | 1.3 um | | | | 2.6 mA | exceeded 1.85 times |
-| Mi source to vss | 4.80 mA | Via3 and Via4 over Mi's vss strap on both sides of the sb stub, Metal5 columns | | | | over 40 Via3 | 16 mA | within |
-| mirror bank sources, replicas, logic | 0.5 mA or less each | Via3 and Via4 over the strap, 1 um Metal5 column | | | | | 0.4 mA a cut | within |
-
-The four signal-current paths marked exceeded run along the 1.3 um Metal3 straps inside the devices and the bars between them, which carry the whole stage current at the end where the load resistor joins. They are listed in `signoff/pending` (layout-signal-straps). The fix is to split RL1 into two halves on either side of M1, so that each strap carries half of M1's current, and to stack Metal4 over the d1, d2 and sb straps and bars with Via3 arrays; RL2 needs 5.5 um of width for its contact rows.
+| path | current at ff_hot | weakest element | its size | its rating | load | resistance |
+|---|---|---|---|---|---|---|
+| vdd and vss rails | about 23 mA in all | TopMetal1 under TopMetal2, TopVia2 along the length | 12.5 um x 505 um each | 190 mA each layer | 12 % | 0.27 Ohm end to end, about 30 mOhm between labels |
+| RL1 heads on vdd, each half | 5.14 mA | contact row of an 8 um head | 22 contacts | 6.9 mA | 75 % | two Via1 rows (38 cuts), about 95 Via2 and 76 Via3 and Via4, a 6 um Metal5 column (0.35 Ohm), about 100 TopVia1 |
+| d1, each half of M1 to its RL1 half | 5.14 mA | M1's drain strap, Metal3 and Metal4 1.3 um with Metal5 1.08 um | 10.5 um long, 8 squares a layer | 7.4 mA | 70 % | about 0.25 Ohm; 30 Via2 a cell (12 mA); the bars are 1.9 um of Metal3 and Metal4 (7.6 mA) |
+| M1 source to the s1 pad | 10.27 mA | three Via2 a source stripe | 54 cuts | 21.6 mA | 48 % | Via3 and Via4 arrays over both straps, TopVia1 and about 60 TopVia2 under the pad, under 0.05 Ohm |
+| M1's replica to M1's source strap | 0.55 mA | Metal3 and Metal4 bar across RL1b | 1.3 um x 10 um | 5.2 mA | 11 % | 0.34 Ohm, which sets part of M1's source offset |
+| pk pad and RL2's heads | 4.77 mA | contact row of a 6 um head | 17 contacts | 5.3 mA | 90 % | stack under the pk pad as under s1 |
+| d2, RL2 to M2's drains | 4.77 mA | M2's drain strap, Metal3 and Metal4 1.3 um | 8 um long | 5.2 mA | 92 % | 24 Via2 (9.6 mA); the bar is 1.9 um of Metal3 and Metal4 |
+| s2, M2's source to the s2 pad | 4.77 mA | three Via2 a source stripe | 21 cuts | 8.4 mA | 57 % | stack under the s2 pad |
+| Mb's drain from vdd | 5.18 mA | three Via2 a drain stripe | 108 cuts | 43 mA | 12 % | Via3 and Via4 over the drain straps on both sides of the sb stub, full-width Metal5 columns |
+| sb, Mb's source to Mi's drain | 5.18 mA | Mb's and Mi's sb straps, Metal3 and Metal4 1.3 um with Metal5 1.08 um | 8 to 9 um long | 7.4 mA | 70 % | the stepped bar between them carries all three layers, 1.3 um each (7.6 mA) |
+| Mi's source to vss | 5.18 mA | three Via2 a stripe | 27 cuts | 10.8 mA | 48 % | Via3 and Via4 over Mi's vss strap on both sides of the sb stub, Metal5 columns |
+| mirror bank sources, replicas and logic | 0.55 mA or less each | Via3 and Via4 under a 1 um Metal5 column | 2 cuts or more | 0.8 mA | 70 % at most | |
 
 The wiring configuration (`signoff run signoff/wiring.toml`) extracts the core with resistance and runs `python3 -m kitwell wiring` at every corner: the amplifier at its operating point, enabled, from a transient. It prints the largest drop from the vdd pin to a device terminal on vdd and the largest rise on vss, the drop along d1 from RL1 to M1's drains, M1's source path against the s1 pin, M1's source offset against its Kelvin replica (the drop M1 does not share with it, weighted by each terminal's current), and the currents of M1, M2 and the follower, which come from Kirchhoff's law at their terminals in the extracted network. Its rows are the project's own: each supply drop at most 12 mV, M1's source offset at most 1 mV and d1 at most 27 mV. Magic counts the cuts of a via or contact region from its area, which for a single row gives about half the real count, so RL1's head, with one contact row, reads about 1 Ohm and sets the vdd drop. That is why RL1 is 16 um wide rather than the 12.9 um its contact rating needs.
 
