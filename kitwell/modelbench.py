@@ -40,14 +40,20 @@ def environment(name):
 
 # netlists
 
-def subcircuit(text, name):
-    """Lines of one .subckt block, with continuation lines joined."""
+def joined_lines(text):
+    """Netlist lines with continuation lines joined to the line they continue."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Lines of one .subckt block, with continuation lines joined."""
+    lines = joined_lines(text)
     start = None
     for index, line in enumerate(lines):
         words = line.split()

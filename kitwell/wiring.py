@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import ReductionError
-from .modelbench import CORE, ROOT, TOP, run_deck, write_amplifier
+from .modelbench import CORE, ROOT, TOP, joined_lines, run_deck, write_amplifier
 from .textfile import parse_float
 
 DECKS = ROOT / "benches" / "wiring"
@@ -18,16 +18,6 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 def net_of(node):
     """Schematic net of an extracted node: vdd__label7xt81 is a piece of vdd."""
     return node.split("__", 1)[0].lower()
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def read_core(text, cell=CORE):
