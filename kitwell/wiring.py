@@ -102,8 +102,7 @@ def read_raw(path):
 class Operating:
     """Node voltages of the extracted network, and currents by Kirchhoff's law at its nodes."""
 
-    def __init__(self, ports, resistors, devices, vectors, raw):
-        self.ports = ports
+    def __init__(self, resistors, devices, vectors, raw):
         self.devices = devices
         self.vectors = vectors
         self.raw = raw
@@ -140,9 +139,10 @@ class Operating:
 
 
 def mos(drain, gate, source):
+    """A test for MOS devices by their nets; drain and source in either order, as extracted."""
     def select(nodes, model):
-        return (model in MOS_MODELS and len(nodes) == 4 and net_of(nodes[0]) == drain
-                and net_of(nodes[1]) == gate and net_of(nodes[2]) == source)
+        return (model in MOS_MODELS and len(nodes) == 4 and net_of(nodes[1]) == gate
+                and sorted([net_of(nodes[0]), net_of(nodes[2])]) == sorted([drain, source]))
     return select
 
 
@@ -152,7 +152,7 @@ def weighted_rise(operating, nodes, reference):
     rises = np.array([operating.voltage(node) for node in nodes]) - reference
     total = currents.sum()
     if not np.all(currents > 0):
-        raise ReductionError(f"terminals {nodes[0]} and on do not all deliver current")
+        raise ReductionError(f"not every terminal from {nodes[0]} on delivers current")
     return float(np.dot(currents, rises) / total), float(total)
 
 
@@ -193,6 +193,6 @@ def run_wiring_bench(folder):
     netlist, top = write_amplifier(folder)
     run_deck(folder, "dc", DECKS)
     ports, resistors, devices = read_core(netlist.read_text(errors="replace"))
-    operating = Operating(ports, resistors, devices, vector_names(ports, core_instance(top.read_text())),
+    operating = Operating(resistors, devices, vector_names(ports, core_instance(top.read_text())),
                           read_raw(folder / "wiring.raw"))
     return figures_of(operating)

@@ -45,10 +45,10 @@ def raw_text(values):
     return "\n".join(lines) + "\n"
 
 
-def operating(voltages):
-    ports, resistors, devices = wiring.read_core(NETLIST)
+def operating(voltages, netlist=NETLIST):
+    ports, resistors, devices = wiring.read_core(netlist)
     nets = wiring.core_instance(TOP)
-    return wiring.Operating(ports, resistors, devices, wiring.vector_names(ports, nets), voltages)
+    return wiring.Operating(resistors, devices, wiring.vector_names(ports, nets), voltages)
 
 
 def circuit(i_rl1=9e-3, i_m1=(5e-3, 4e-3), i_replica=0.5e-3, i_m2=4e-3, i_sink=4e-3):
@@ -133,7 +133,7 @@ def test_terminal_without_wiring_fails():
     voltages = circuit()
     ports, resistors, devices = wiring.read_core(NETLIST.replace("R9 xsf_sb xsf_sb__t1 1\n", ""))
     nets = wiring.core_instance(TOP)
-    state = wiring.Operating(ports, resistors, devices, wiring.vector_names(ports, nets), voltages)
+    state = wiring.Operating(resistors, devices, wiring.vector_names(ports, nets), voltages)
     with pytest.raises(ReductionError, match="no extracted wiring"):
         wiring.figures_of(state)
 
@@ -143,3 +143,9 @@ def test_missing_node_voltage_fails():
     del voltages["xdut.xcore.d1__t2"]
     with pytest.raises(ReductionError, match="no voltage"):
         wiring.figures_of(operating(voltages))
+
+
+def test_source_and_drain_in_either_order():
+    swapped = NETLIST.replace("X5 xsf_sb__t1 bias_sf_sink vss__t1 vss", "X5 vss__t1 bias_sf_sink xsf_sb__t1 vss")
+    figures = wiring.figures_of(operating(circuit(i_sink=3e-3), swapped))
+    assert figures["i_follower_ma"] == pytest.approx(3.0)
