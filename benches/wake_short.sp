@@ -12,13 +12,14 @@ Vbench vbench 0 {vdd}
 Iref vbench iref {iref}
 Rref vbench iref 1meg
 
-* active from t = 0, down for 15 ns from 205 ns, the shortest gap between bursts
-Ven en_drive 0 pwl(0 {vdd} 205n {vdd} 205.2n {held*vdd} 220n {held*vdd} 220.2n {vdd})
+* active from t = 0, down for 15 ns from 20 ns, the shortest gap between bursts
+Ven en_drive 0 pwl(0 {vdd} 20n {vdd} 20.2n {held*vdd} 35n {held*vdd} 35.2n {vdd})
 Ren en_drive en 100
 
-* -40 dBm available from a 50 ohm source, from 190 ns on, so the reference
-* run is steady over the 10 ns before the edge.
-Vsrc src 0 sin(0 6.3246m 6e9 190n)
+* -40 dBm available from a 50 ohm source, from 10 ns on, so the reference
+* run is steady over the 10 ns before the edge. The run ends 80 ns after the
+* edge, twice the wake-up limit.
+Vsrc src 0 sin(0 6.3246m 6e9 10n)
 Rsrc src rfin 50
 Rload rfout 0 50
 
@@ -37,7 +38,7 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 .control
 set num_threads=1
 
-tran 4p 345n 0 20p
+tran 4p 115n 0 20p
 * fast-charge pulse, from the enable edge to the fall of charge
 let half = v(vdd)[0]/2
 meas tran pulse_s trig v(en) val=$&half rise=1 targ v(xdut.xcore.charge) val=$&half fall=1
@@ -50,7 +51,7 @@ wrdata wake_en.txt v(en)
 
 alterparam held=1
 reset
-tran 4p 345n 0 20p
+tran 4p 115n 0 20p
 linearize v(rfout)
 wrdata wake_ref.txt v(rfout)
 .endc
