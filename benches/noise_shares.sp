@@ -51,7 +51,7 @@ let noise_pct_rb1 = 100*onoise_n.xdut.xcore.xcs.xrb1.nr1^2/total
 let noise_pct_rl2 = 100*onoise_n.xdut.xcore.xcg.xrl2.nr1^2/total
 let noise_pct_mi = 100*onoise_n.xdut.xcore.xsf.xmi.nsg13_lv_nmos^2/total
 let noise_pct_rgb = 100*onoise_n.xdut.xcore.xsf.xrgb.nr1^2/total
-let noise_pct_m1_replica = 100*onoise_n.xdut.xcore.xbias.xmrcs.nsg13_lv_nmos^2/total
+let noise_pct_m1_replica = 100*onoise_n.xdut.xcore.xcs.xmrcs.nsg13_lv_nmos^2/total
 let noise_pct_m1_copy = 100*onoise_n.xdut.xcore.xbias.xmpcs.nsg13_lv_pmos^2/total
 print noise_pct_m1 noise_pct_rl1 noise_pct_rb1 noise_pct_m2 noise_pct_rl2 noise_pct_mb noise_pct_mi noise_pct_rgb noise_pct_m1_replica noise_pct_m1_copy
 .endc

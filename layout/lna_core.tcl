@@ -19,7 +19,7 @@ set bottom_row {
     {MDCS      nmos   1 {w 2 l 0.13 nf 1}             {bias_cs en_n vss vss}}
     {Rb1       rppd   1 {w 1 l 4.35}                  {bias_cs g1 vss}}
     {MTGP      pmos   1 {w 1 l 0.13 nf 2}             {bias_cs charge_n g1 bias_cs}}
-    {well_gap  gap    1 {width 1.0}                   {}}
+    {well_space gap   1 {width 1.0}                   {}}
     {MPBS      pmos   1 {w 4 l 0.13 nf 2}             {boost charge_n g1 vdd}}
     {MRCG      nmos   1 {w 4 l 0.13 nf 1}             {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 {w 2 l 0.13 nf 1}             {bias_cg en_n vss vss}}
@@ -233,12 +233,10 @@ proc supply_tap {net x1 y1 x2 y2 {width 0} {top ""}} {
     via 5 $cx1 [expr {$ra + 0.45}] $cx2 [expr {$rb - 0.45}]
 }
 
-# a terminal's Metal3 area, to its trunk or its rail
-proc connect {net x y width xa ya xb yb {column_width 1.0}} {
+# a signal terminal's stub to its trunk; the nets of the coil pads have none
+proc connect {net x y width} {
     global pad_nets
-    if {[is_supply $net]} {
-        supply_tap $net $xa $ya $xb $yb $column_width
-    } elseif {$net ni $pad_nets} {
+    if {$net ni $pad_nets} {
         stub $net $x $y $width up
     }
 }
@@ -375,7 +373,7 @@ proc mos_wires {inst boundary parameters nets wide} {
             }
         }
         via 3 [expr {$x - $width / 2.0}] $ya [expr {$x + $width / 2.0}] $yb
-        connect $net $x [expr {$ya - 0.05}] $width 0 0 0 0
+        connect $net $x [expr {$ya - 0.05}] $width
     }
 
     lassign [spot $inst/G] xg yg
@@ -474,7 +472,7 @@ proc res_wires {inst boundary parameters nets} {
         } elseif {$w >= 2} {
             set x [expr {$xc + $sign * $w / 4.0}]
             via 3 [expr {$x - $wide_stub / 2.0}] $ya [expr {$x + $wide_stub / 2.0}] $yb
-            connect $net $x $ya $wide_stub 0 0 0 0
+            connect $net $x $ya $wide_stub
         } else {
             # the two heads' stubs run at different x, so neither crosses the other's Via3
             set x [expr {$xc + $sign * 0.25}]

@@ -65,8 +65,8 @@ def main():
     margins = run("sp", corners)
     shares = run("noise", ["tt"])
 
-    missing = [corner for corner in corners if corner not in margins]
-    if missing or "tt" not in shares:
+    missing = [corner for corner in corners if not margins.get(corner)]
+    if missing or not shares.get("tt"):
         print(f"make margins: no figures from {', '.join(missing) or 'the noise shares'}; "
               f"logs in {CONFIG.parent}", file=sys.stderr)
         return 1
