@@ -31,8 +31,8 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
        input impedance, the pk capacitance and the Cc divider give about 9 dB at tt and 6 dB at
        ss_hot.
      - The chain is sized from sp runs scored at both band edges and at four corners (note *S21
-       at ss_hot*). Release 0.2 reads 9.20 dB at ss_hot on the schematic, and R3 gives the
-       extracted core.
+       at ss_hot*). The schematic reads 9.07 dB at ss_hot (``make results``), and R3
+       gives the extracted core.
      - ``benches/sp.sp`` at every corner (rows s21_tt, s21, s21_mismatch), with the branch currents
        printed beside S21.
    * - N3
@@ -126,9 +126,9 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
        -6 dB gives up 3 dB or more of S21.
      - S21 takes priority. The S11 trade was searched eleven times on the RF transistor model and
        kept as a Pareto of S21 min against S11 max (note *S21 against S11 at the low band edge*).
-       The kept sizing reads -0.61 dB at ss_hot on the extracted core (-0.88 dB on the schematic
-       before Cin was cut for the drawn capacitance). The row stays unmet and is listed in
-       signoff/pending with its best figure.
+       The kept sizing reads -0.64 dB at ss_hot on the redrawn extracted core (``signoff run
+       signoff/kitwell.toml``). The row is out of reach for this input stage (R32) and is listed
+       in signoff/pending with its best figure.
      - ``benches/sp.sp`` at every corner (rows s11, s11_stretch); the Pareto note with its runs.
    * - R2
      - A
@@ -143,26 +143,27 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
      - A
      - S21 reaches at most 8.49 dB at ss_hot in the 0.1 searches.
      - Ten numbered attempts (note *S21 at ss_hot*) moved current into M1 and M2, used 4 um fingers
-       on M1 and Mb, and re-tuned C01, RL1, RL2, Cout and all four coils. The schematic holds
-       9.20 dB at ss_hot with the fast-charge path in place. On the extracted core fourteen more
-       attempts (note *Gain of the extracted core*) cut Cin and Cc against their plate capacitance,
-       moved M2 and Mi to 4 um fingers and re-tuned Lc. It reads 9.82 dB at tt and 6.88 dB at
-       ss_hot, so the row stands in signoff/pending at ss_hot with that figure.
+       on M1 and Mb, and re-tuned C01, RL1, RL2, Cout and all four coils. The schematic reads
+       9.07 dB at ss_hot (``make results``). On the extracted core seventeen more attempts
+       (note *Gain of the extracted core*) cut Cin and Cc against their plate capacitance, moved M2
+       and Mi to 4 um fingers, re-tuned Lc, and on the redrawn core took the follower's current
+       off the channel and halved the switch junctions on g1. It reads 9.36 dB at tt, 6.38 dB at
+       ss_hot and 8.69 dB at ss_cold, so the row stands in signoff/pending with those figures.
      - ``benches/sp.sp`` at every corner in CI on the extracted core (rows s21_tt, s21,
        s21_mismatch); ``make crossings``.
    * - R4
      - B
      - NF is 5.83 dB at ss_hot and 6.11 dB at ss_hot_bcs.
-     - NF at ss_hot was part of every sizing score. The kept sizing reads 4.86 dB at ss_hot on
-       the extracted core (``signoff run signoff/kitwell.toml``).
-     - ``benches/noise.sp`` at every corner in CI (row nf); ``make crossings`` runs it where S21
-       is lowest.
+     - NF at ss_hot was part of every sizing score. The kept sizing reads 4.89 dB at ss_hot on
+       the redrawn extracted core (``signoff run signoff/kitwell.toml``).
+     - ``benches/noise.sp`` at every corner in CI (row nf); ``make crossings`` runs it at every
+       crossing.
    * - R5
      - B
      - Wake-up is 37.4 ns at ss_cold, set by Rb1 with Cin and by Rgb with Cc.
      - A fast-charge pulse after enable: MPB feeds g1 while MNB holds it at the replica voltage,
-       and MSW shorts Rgb (note *Fast charge of M1's and Mb's gates*). Wake-up reads 21.1 ns at
-       ss_cold on the extracted core (``signoff run signoff/kitwell.toml``).
+       and MSW shorts Rgb (note *Fast charge of M1's and Mb's gates*). Wake-up reads 20.06 ns at
+       ss_cold on the redrawn extracted core (``signoff run signoff/kitwell.toml``).
      - ``benches/wake.sp`` at every corner in CI (row wake), with g1, gb, the pulse and the bias
        lines saved; ``make crossings``.
    * - R6
@@ -186,7 +187,7 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
      - B
      - MPCG has 3 mV and MFD2 -33 mV of margin at ss_hot.
      - The pmos mirror is 40u/0.3u per 0.1 mA and the feeder switch MFDSW is 96 um. MPCG keeps
-       82 mV and MFD2 82 mV at ss_hot on the schematic.
+       99 mV and MFD2 82 mV at ss_hot on the schematic.
      - ``make margins``.
    * - R9
      - C
@@ -231,7 +232,8 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
        outlast M2's turn-on.
      - The pulse is timed by CT (0.43 pF cap_cmim) charged by MPT, a 1/16 copy of the master, so
        it tracks the master over corners. The boost current (MPB, 0.275 mA) adds to MPCS during
-       the pulse, which lasts 15.4 ns at ss_cold, 1.3 times the computed charge time.
+       the pulse, which lasts 20.23 ns at ss_cold and 14.12 ns at ff_hot on the redrawn extracted
+       core (wake_pulse_ns in ``signoff run signoff/kitwell.toml``).
      - ``benches/wake.sp`` prints wake_pulse_ns at every corner.
    * - R15
      - B
@@ -247,7 +249,7 @@ run signoff/kitwell.toml`` on the drawn core, capacitance only.
      - A pulse made from en and a delayed copy does not re-arm after 15 ns of power-down.
      - MTD empties the timer from en_n, below 0.1 V 0.79 ns after en falls.
      - The row wake_short (``benches/wake_short.sp``, 15 ns down, then enable) at ss_cold and
-       ff_hot in ``signoff run signoff/kitwell.toml``: {WAKE_SHORT}.
+       ff_hot in ``signoff run signoff/kitwell.toml``: 20.06 ns at ss_cold and 14.23 ns at ff_hot.
    * - R17
      - B
      - The lumped RF model as one 112-finger instance gives 41 ohm of gate resistance.
@@ -286,8 +288,10 @@ signoff/kitwell.toml model --corner CORNER --samples 0`` on the extracted core.
      - The planted M2 replica fault is refitted into the model, so s21_error_db stays near
        0.2 dB and no model row fails.
      - Kept. The model follows the circuit by design, so no circuit slip can fail model_s21. The
-       fault moves the model's figures (gain_second from 5.04 to 3.22, s21_model_db from 13.87 to
-       11.73 dB at tt) and the transistor row s21_tt catches it (6.31 dB).
+       fault, which draws the replica with two 4 um fingers, moves the model's figures
+       (gain_second from 5.11 to 4.49, s21_model_db from 13.75 to 13.09 dB at tt, from ``signoff
+       sim signoff/kitwell.toml model --corner tt`` on the tree and on a patched copy) and the
+       transistor row s21_tt catches it (8.21 dB, the sp bench on the patched copy).
      - The [[fault]] cg_replica_fingers in ``signoff run``.
    * - M3
      - A
@@ -304,7 +308,8 @@ signoff/kitwell.toml model --corner CORNER --samples 0`` on the extracted core.
        and then drops back.
      - The on time is the last time the proxy is outside the band. The model's 1 dB wake-up is
        then 1.7 to 3.6 ns longer than the wake bench's at every corner (19.1 ns against 16.9 ns
-       at tt, 24.7 ns against 21.1 ns at ss_cold).
+       at tt, 24.7 ns against 21.1 ns at ss_cold, on the release 0.3 core; not taken again on
+       the redrawn core).
      - ``test_settle_times_*``; the wake-up figures in the datasheet.
    * - M5
      - B
@@ -382,9 +387,9 @@ Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
      - vdd and vss rails on TopMetal1 and TopMetal2 over the channel, labelled beside each stage;
        every supply tap rises on Via3, Via4, Metal5 and TopVia1 arrays over its own strap; each
        decap beside its stage; RL1 16 um wide because its head's single contact row sets the
-       drop. The worst drop is {VDD_DROP} and the worst rise {VSS_RISE}.
+       drop. The worst drop is 10.2 mV (ff_hot) and the worst rise 7.0 mV (ff_hot).
      - The rows vdd_drop and vss_rise (at most 12 mV) at every corner in ``signoff run
-       signoff/wiring.toml``; its [[fault]] rl1_narrow_column ({FAULT_WIRING}); the current
+       signoff/wiring.toml``; its [[fault]] rl1_narrow_column (18.7 mV at tt with the fault, from ``signoff sim`` on a patched copy); the current
        table in doc/layout.md (by hand).
    * - R19
      - A
@@ -393,8 +398,8 @@ Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
      - The s1 pad sits over M1's source straps with Via3 to TopVia2 arrays under it; RL1 is drawn
        as two 8 um halves on either side of M1, joined to its drain straps by Metal3 and Metal4
        bars; M1's replica MRCS has its source on M1's source strap (Kelvin), so the strap, the
-       pad and Ls are shared. M1's source offset against its replica is {M1_SOURCE} and the d1
-       drop {D1_DROP}.
+       pad and Ls are shared. M1's source offset against its replica is at most 0.73 mV (ss_hot) and the d1
+       drop at most 11.5 mV (ff_hot).
      - The rows m1_source (at most 1 mV) and d1_drop (at most 27 mV) at every corner in
        ``signoff run signoff/wiring.toml``, which also prints M1's, M2's and the follower's
        currents.
@@ -410,7 +415,7 @@ Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
      - B
      - Active power is 23.77 mW at tt and 5 of CI's 20 mismatch samples exceed 24 mW.
      - A row of the project's own, power_mismatch, judges the supply bench over 20 samples at tt.
-       The bias was not re-centred (note *Active power over the mismatch samples*): {POWER_MISMATCH}.
+       The bias was not re-centred (note *Active power over the mismatch samples*): the samples read 22.84 to 24.66 mW, and 6 of 20 exceed 24 mW.
      - The row power_mismatch in ``signoff run signoff/kitwell.toml``; it stands in
        ``signoff/pending``.
    * - R22
@@ -418,14 +423,14 @@ Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
      - The fault cg_replica_fingers drew a 16 um replica, because the layout script's w is per
        finger; the slip it describes passed LVS and read 8.71 dB at tt.
      - The patch draws ``w 4 ... nf 2`` in the layout and ``w=8u ng=2`` in the schematic, as
-       its first lines say. Measured again: {FAULT_CG}.
+       its first lines say. Measured again: M2 falls from 4.2 to 2.57 mA and S21 to 8.21 dB at tt, from the sp bench on a patched copy.
      - The [[fault]] cg_replica_fingers in ``signoff run signoff/kitwell.toml``.
    * - R23
      - B
      - The table named coverage that was not in the tree (R7, R13, R15, R16) and six of its
        figures disagreed with the runs.
      - The short power-down case is the bench ``benches/wake_short.sp`` (15 ns down, then enable)
-       with a row of the project's own, wake_short, at ss_cold and ff_hot: {WAKE_SHORT}. Rows R7,
+       with a row of the project's own, wake_short, at ss_cold and ff_hot: 20.06 ns at ss_cold and 14.23 ns at ff_hot. Rows R7,
        R13, R15 and R16 name what exists, and the figures above were taken again from named runs.
      - The row wake_short in ``signoff run signoff/kitwell.toml``; this table.
    * - R24
@@ -487,7 +492,8 @@ Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
        -8.29 and -8.61 dBm at make tones' own levels.
      - The model's tones run at make tones' levels (-25 and -20 dBm, one constant); the records
        say that the transistors miss -8 dBm at tt; make tones writes doc/tones.csv, which make
-       results reads beside the model's row. {TONES}
+       results reads beside the model's row. On the redrawn core make tones gives -8.40 and -8.71 dBm
+       at tt against the model's -7.79 dBm.
      - ``make tones`` (outside CI) and the tests of the reader in ``tests/test_results.py``.
    * - R32
      - B
@@ -537,10 +543,10 @@ concern the npn13G2 variant, which is not built yet.
      - For M1, at most 0.1 Ohm (1 mV at 9 mA) of source path that its replica does not share:
        MRCS is Kelvin-connected to M1's source strap, and the wiring bench judges the offset
        between M1's source terminals and the replica's. The HBT part comes with the variant.
-     - The row m1_source in ``signoff run signoff/wiring.toml`` ({M1_SOURCE}).
+     - The row m1_source in ``signoff run signoff/wiring.toml`` (at most 0.73 mV (ss_hot)).
    * - V4
      - B
      - An rppd head has one contact row and carries at most 0.88 mA per um of width, so RL1 at
        11.3 mA needed at least 12.9 um and RL2 4.4 um.
-     - RL1 is 16 um (two 8 um halves, {RL1_HEAD} each at ff_hot) and RL2 5.5 um for its 4.8 mA.
+     - RL1 is 16 um (two 8 um halves, 5.14 mA each at ff_hot) and RL2 5.5 um for its 4.8 mA.
      - The current table in doc/layout.md (by hand; no tool checks current ratings).

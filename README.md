@@ -22,19 +22,30 @@ The limits are the specification's, and every row that is not met is listed in `
 
 | row | limit | extracted tt | extracted worst | schematic tt | schematic worst | status |
 |---|---|---|---|---|---|---|
-| S21 min over the band (dB) | at least 9 | 9.82 | 6.88 (ss_hot) | 11.22 | 9.06 (ss_hot) | met at tt, unmet at ss_hot on the extracted core |
-| S21 min with mismatch, 20 samples at tt (dB) | at least 9 | 9.65 to 10.03 | | | | met |
-| S11 max over the band (dB) | at most -6 | -0.80 | -0.61 (ss_hot) | -0.92 | -0.70 (ss_hot) | unmet |
-| noise figure max over the band (dB) | at most 6 | 3.53 | 4.86 (ss_hot) | 3.56 | 4.74 (ss_hot) | met |
-| Rollett k min, 0.5 to 20 GHz | above 1 | 20.8 | 19.5 (ff_cold) | 20.6 | 18.8 (ff_cold) | met |
-| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.58 | 0.64 (ff_cold) | 0.57 | 0.64 (ff_cold) | met |
-| wake-up (ns) | at most 40 | 16.9 | 21.1 (ss_cold) | 12.7 | 14.6 (ss_cold) | met |
+| S21 min over the band (dB) | at least 9 | 9.36 | 6.38 (ss_hot) | 11.22 | 9.07 (ss_hot) | met at tt, ff_cold and ff_hot, unmet at ss_hot and ss_cold (8.69) on the extracted core |
+| S21 min with mismatch, 20 samples at tt (dB) | at least 9 | 9.10 to 9.53 | | | | met |
+| S11 max over the band (dB) | at most -6 | -0.83 | -0.64 (ss_hot) | -0.92 | -0.69 (ss_hot) | unmet, out of reach for this input stage |
+| noise figure max over the band (dB) | at most 6 | 3.53 | 4.89 (ss_hot) | 3.55 | 4.74 (ss_hot) | met |
+| Rollett k min, 0.5 to 20 GHz | above 1 | 22.4 | 21.0 (ff_cold) | 20.7 | 18.9 (ff_cold) | met |
+| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.58 | 0.64 (ff_cold) | 0.58 | 0.64 (ff_cold) | met |
+| wake-up (ns) | at most 40 | 16.4 | 20.1 (ss_cold) | 12.7 | 14.6 (ss_cold) | met |
 | power-down current (uA), ff_hot | at most 10 | | 1.29 | | 1.29 | met |
-| active power (mW), tt | at most 24 | 23.77 | | 23.77 | | met |
-| model against the transistors, S21 at 6 GHz (dB) | at most 1 | 0.17 | 0.36 (ss_hot) | | | met |
-| IIP3 on the model (dBm), stretch | at least -8 | -7.88 | -9.63 (ss_cold) | | | met at tt, ff_cold and ff_hot, unmet at ss_hot and ss_cold |
+| active power (mW), tt | at most 24 | 23.80 | | 23.79 | | met |
+| model against the transistors, S21 at 6 GHz (dB) | at most 1 | 0.08 | 0.27 (ss_hot) | | | met |
+| IIP3 on the model (dBm), stretch | at least -8 | -7.79 | -9.48 (ss_cold) | | | met on the model at tt, ff_cold and ff_hot; the transistors read -8.40 dBm at tt (make tones) |
 
-On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 14); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows come from the bench `model`, which fits the model from block runs on the extracted core at each corner (see the datasheet); the schematic columns leave them out. `make tones` checks the model's IIP3 against a two-tone run on the extracted transistors at tt (note *IIP3 of the model*).
+The configurations also hold rows of the project's own, on the extracted core:
+
+| row | limit | tt | worst | status | run |
+|---|---|---|---|---|---|
+| active power over 20 mismatch samples (mW) | at most 24 | 22.84 to 24.66 | 24.66 | unmet in 6 of 20 samples | signoff run signoff/kitwell.toml |
+| wake-up after 15 ns of power-down (ns) | at most 40 | | 20.1 (ss_cold) | met at ss_cold and ff_hot | signoff run signoff/kitwell.toml |
+| drop from the vdd pin to a device terminal (mV) | at most 12 | 8.9 | 10.2 (ff_hot) | met | signoff run signoff/wiring.toml |
+| rise from the vss pin to a device terminal (mV) | at most 12 | 6.0 | 7.0 (ff_hot) | met | signoff run signoff/wiring.toml |
+| M1's source offset against its Kelvin replica (mV) | at most 1 | 0.59 | 0.73 (ss_hot) | met | signoff run signoff/wiring.toml |
+| drop along d1 from RL1 to M1's drains (mV) | at most 27 | 10.0 | 11.5 (ff_hot) | met | signoff run signoff/wiring.toml |
+
+On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 17); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The schematic figures come from `make results` on the schematic as it now is. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows come from the bench `model`, which fits the model from block runs on the extracted core at each corner (see the datasheet); the schematic columns leave them out. `make tones` checks the model's IIP3 against a two-tone run on the extracted transistors at tt (note *IIP3 of the model*).
 
 The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on the extracted core: S21, S11 and the noise figure at the five corners, the wake-up envelope at ss_cold and ff_hot, the supply current through an enable, a power-down and a second enable at tt and ff_hot, and the model's S21 against the transistors' at the five corners. Each names its bench, netlist and corners in its footer. The S21 against S11 plot is drawn from the points of note *S21 against S11 at the low band edge*, typed into `doc/plots/pareto.csv`.
 

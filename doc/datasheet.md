@@ -45,19 +45,21 @@ Min and max are taken over the five corners of the specification (tt at 1.2 V an
 
 | parameter | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
-| S21, minimum over the band | 3.1 to 10.6 GHz | 6.88 (ss_hot) | 9.82 | 11.87 (ff_cold) | at least 9 dB | extracted, signoff run |
-| S21 at 6 GHz | | 11.17 (ss_hot) | 13.70 | 15.39 (ff_cold) | | extracted, model bench reference run |
-| S21 minimum with mismatch | 20 samples at tt | 9.65 | | 10.03 | at least 9 dB | extracted, signoff run |
-| S11, maximum over the band | 3.1 to 10.6 GHz | -1.02 (ff_cold) | -0.80 | -0.61 (ss_hot) | at most -6 dB | extracted, signoff run |
-| noise figure, maximum over the band | 3.1 to 10.6 GHz | 2.57 (ff_cold) | 3.53 | 4.86 (ss_hot) | at most 6 dB | extracted, signoff run |
-| Rollett k, minimum | 0.5 to 20 GHz | 19.5 (ff_cold) | 20.8 | 22.8 (ss_hot) | above 1 | extracted, signoff run |
+| S21, minimum over the band | 3.1 to 10.6 GHz | 6.38 (ss_hot) | 9.36 | 11.41 (ff_cold) | at least 9 dB | extracted, signoff run |
+| S21 at 6 GHz | | 11.09 (ss_hot) | 13.67 | 15.39 (ff_cold) | | extracted, model bench reference run |
+| S21 minimum with mismatch | 20 samples at tt | 9.10 | | 9.53 | at least 9 dB | extracted, signoff run |
+| S11, maximum over the band | 3.1 to 10.6 GHz | -1.04 (ff_cold) | -0.83 | -0.64 (ss_hot) | at most -6 dB | extracted, signoff run |
+| noise figure, maximum over the band | 3.1 to 10.6 GHz | 2.56 (ff_cold) | 3.53 | 4.89 (ss_hot) | at most 6 dB | extracted, signoff run |
+| Rollett k, minimum | 0.5 to 20 GHz | 21.0 (ff_cold) | 22.4 | 24.5 (ss_hot) | above 1 | extracted, signoff run |
 | abs(delta), maximum | 0.5 to 20 GHz | 0.51 (ss_hot) | 0.58 | 0.64 (ff_cold) | below 1 | extracted, signoff run |
-| wake-up time | 200 ps en edge to within 1 dB | 14.7 (ff_hot) | 16.9 | 21.1 (ss_cold) | at most 40 ns | extracted, signoff run |
-| supply current, enabled | | 16.96 (ss_cold) | 19.81 | 22.52 (ff_hot) | | extracted, model bench bias run |
-| active power | tt | | 23.77 | | at most 24 mW | extracted, signoff run |
+| wake-up time | 200 ps en edge to within 1 dB | 14.4 (ff_hot) | 16.4 | 20.1 (ss_cold) | at most 40 ns | extracted, signoff run |
+| wake-up after 15 ns of power-down | | 14.2 (ff_hot) | | 20.1 (ss_cold) | at most 40 ns (own row) | extracted, wake_short bench |
+| supply current, enabled | | 16.98 (ss_cold) | 19.83 | 22.56 (ff_hot) | | extracted, model bench bias run |
+| active power | tt | | 23.80 | | at most 24 mW | extracted, signoff run |
+| active power with mismatch | 20 samples at tt | 22.84 | 23.79 (mean) | 24.66 | at most 24 mW (own row) | extracted, signoff run |
 | supply current, powered down | | | 0.033 (tt) | 1.29 (ff_hot) | at most 10 uA at ff_hot | extracted, signoff run and make plots |
-| model against transistors, S21 at 6 GHz | | 0.05 (ff_hot) | 0.17 | 0.36 (ss_hot) | at most 1 dB | model and extracted, model bench |
-| IIP3, tones at 6.00 and 6.01 GHz | | -9.63 (ss_cold) | -7.88 | -6.39 (ff_hot) | at least -8 dBm (stretch) | model, model bench |
+| model against transistors, S21 at 6 GHz | | 0.04 (ff_hot) | 0.08 | 0.27 (ss_hot) | at most 1 dB | model and extracted, model bench |
+| IIP3, tones at 6.00 and 6.01 GHz | | -9.48 (ss_cold) | -7.79 | -6.35 (ff_hot) | at least -8 dBm (stretch) | model, model bench |
 
 Both S21 and S11 have their worst point at a band edge. The S21 minimum falls at 10.6 GHz at every corner and every S11 maximum between 3.25 and 3.4 GHz. The powered-down current at tt and the currents after a second enable come from `make plots` (`signoff sim signoff/kitwell.toml supply --corner tt,ff_hot --samples 0`, extracted).
 
@@ -71,7 +73,7 @@ Both S21 and S11 have their worst point at a band edge. The S21 minimum falls at
 
 While `en` is low, every nmos bias line is held at vss, the pmos gates at vdd and the follower's source at vss, so the signal devices carry only leakage. The iref diode stays on and takes the bench reference current, which is not counted. The supply current falls from 19.8 mA to below 1 uA within about 40 ns of the falling edge at tt, and settles at 0.033 uA at tt and 1.29 uA at ff_hot.
 
-When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and the follower's gate, which sit behind large RC time constants (Rb1 with Cin, Rgb with Cc), get a fast-charge path for a pulse timed by a capacitor charged from a copy of the master current, so the pulse tracks the process corner. The amplifier is within 1 dB of its final gain 14.7 to 21.1 ns after the 50% point of a 200 ps edge. A power-down as short as 15 ns re-arms the pulse timer (note *Wake-up after a short power-down*). The second enable in the supply plot returns to the same active current (19.81 mA at tt, 22.52 mA at ff_hot).
+When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and the follower's gate, which sit behind large RC time constants (Rb1 with Cin, Rgb with Cc), get a fast-charge path for a pulse timed by a capacitor charged from a copy of the master current, so the pulse tracks the process corner. The amplifier is within 1 dB of its final gain 14.4 to 20.1 ns after the 50% point of a 200 ps edge. A power-down as short as 15 ns re-arms the pulse timer, and the wake-up after it is the same (14.2 to 20.1 ns, note *Wake-up after a short power-down*). The second enable in the supply plot returns to the same active current (19.83 mA at tt, 22.55 mA at ff_hot).
 
 ![Wake-up envelope at ss_cold and ff_hot](plots/wake.png)
 
@@ -98,14 +100,14 @@ The model bench (`python3 -m kitwell model`, the bench `model` of the sign-off c
 
 | parameter | value | meaning |
 |---|---|---|
-| r_in, l_in, c_in | 12.3 Ohm, 0.64 nH, 0.32 pF | input network |
-| gm, cubic | 61.8 mS, -0.51 1/V^2 | M1, third-order term referred to the model's gate node |
-| r_first, f_first, q_first | 20.3 Ohm, 7.57 GHz, 0.70 | input stage band-pass |
-| gain_second, f_second, cubic_second | 5.04, 13.4 GHz, -8.9 1/V^2 | common-gate stage |
-| gain_out, r_out, cubic_out | 0.80, 35.5 Ohm, -0.30 1/V^2 | follower |
-| noise_in | 6.83e-19 V^2/Hz | noise added at the input |
-| tau_on, tau_off | 8.6 ns, 0.40 ns | bias state |
-| i_active, i_down | 19.81 mA, 0.039 uA | supply current |
+| r_in, l_in, c_in | 13.1 Ohm, 0.63 nH, 0.31 pF | input network |
+| gm, cubic | 61.9 mS, -0.53 1/V^2 | M1, third-order term referred to the model's gate node |
+| r_first, f_first, q_first | 20.4 Ohm, 7.62 GHz, 0.69 | input stage band-pass |
+| gain_second, f_second, cubic_second | 5.11, 11.6 GHz, -8.9 1/V^2 | common-gate stage |
+| gain_out, r_out, cubic_out | 0.79, 34.8 Ohm, -0.30 1/V^2 | follower |
+| noise_in | 6.77e-19 V^2/Hz | noise added at the input |
+| tau_on, tau_off | 8.3 ns, 0.40 ns | bias state |
+| i_active, i_down | 19.83 mA, 0.040 uA | supply current |
 
 ![Model S21 against the extracted transistors](plots/model.png)
 
@@ -118,17 +120,18 @@ openvaf model/kitwell_lna.va -o kitwell_lna.osdi
 N1 rfin rfout en iref vdd vss kitwell
 ```
 
-Note what the model leaves out. Its S-parameters hold only while it is enabled, because it keeps its input network and output resistance when the bias state is zero. S21 agrees within 0.4 dB at 6 GHz and within about 1 dB at the band edges (see the plot), and S11 comes from the series RLC fit, which reads about 0.4 dB more reflective than the transistors at 3.1 GHz at tt. The noise source is white and was fitted at 6 GHz alone, so the model's noise figure does not follow the transistors' rise towards 10.6 GHz. `en` switches at half the supply. The iref pin is a resistor that holds the reference's operating voltage. The wake-up is a single exponential whose time constant is taken from the product of the stage currents, so its 1 dB time is 1.7 to 3.6 ns longer than the transistors' (19.1 ns against 16.9 ns at tt) and it does not show the fast-charge pulse.
+Note what the model leaves out. Its S-parameters hold only while it is enabled, because it keeps its input network and output resistance when the bias state is zero. S21 agrees within 0.3 dB at 6 GHz and within about 1 dB at the band edges (see the plot), and S11 comes from the series RLC fit, which reads about 0.4 dB more reflective than the transistors at 3.1 GHz at tt. The noise source is white and was fitted at 6 GHz alone, so the model's noise figure does not follow the transistors' rise towards 10.6 GHz. `en` switches at half the supply. The iref pin is a resistor that holds the reference's operating voltage. The wake-up is a single exponential whose time constant is taken from the product of the stage currents, so on the release 0.3 core its 1 dB time was 1.7 to 3.6 ns longer than the transistors' (19.1 ns against 16.9 ns at tt; not taken again on the redrawn core), and it does not show the fast-charge pulse.
 
-IIP3 on the model is set by the common-gate stage, whose drain runs out of headroom on large swings, and by the follower, in about equal parts. M1's own third-order term is small. Each of the three stages follows its fitted cubic up to the cubic's peak and is held at that peak for larger swings, so the output saturates instead of folding back. Beyond about 1 dB of compression the model is only a rough guide, because every cubic was fitted at small swings. The model's tones run at the same two levels as `make tones` (-25 and -20 dBm per tone), and IIP3 is taken at the lower one. At tt the model reads -7.88 dBm, and two tones on the extracted transistors (`make tones`) give -8.29 dBm at -25 dBm per tone, so the model is about 0.4 dB optimistic there (note *IIP3 of the model*). The transistors were run at tt alone.
+IIP3 on the model is set by the common-gate stage, whose drain runs out of headroom on large swings, and by the follower, in about equal parts. M1's own third-order term is small. Each of the three stages follows its fitted cubic up to the cubic's peak and is held at that peak for larger swings, so the output saturates instead of folding back. Beyond about 1 dB of compression the model is only a rough guide, because every cubic was fitted at small swings. The model's tones run at the same two levels as `make tones` (-25 and -20 dBm per tone), and IIP3 is taken at the lower one. At tt the model reads -7.79 dBm. Two tones on the extracted transistors (`make tones`, doc/tones.csv) give -8.40 dBm at -25 dBm per tone and -8.71 dBm at -20 dBm, so the transistors miss the stretch row's -8 dBm at tt, and the model is 0.6 dB optimistic there (note *IIP3 of the model*). The transistors were run at tt alone.
 
 ## Rows that are not met
 
 | row | best figure | reason |
 |---|---|---|
-| S21 at least 9 dB at every corner | 6.88 dB at ss_hot (9.82 dB at tt) | gm falls at 1.08 V and 85 C, and the drawn capacitance at s2 and gb costs 1.4 dB against the schematic. Fourteen numbered attempts are in the note *Gain of the extracted core*. The crossings tt_lowv_hot, ss_hot_bcs and ff_lowv_hot also miss (doc/crossings.md) |
-| S11 at most -6 dB | -0.61 dB at ss_hot | the trade with S21 at 3.1 GHz (note *S21 against S11 at the low band edge*) |
-| S11 at most -10 dB (stretch) | -0.61 dB at ss_hot | as above |
-| IIP3 at least -8 dBm on the model (stretch) | -9.63 dBm at ss_cold, -8.37 dBm at ss_hot, met at tt, ff_cold and ff_hot | the common-gate stage's headroom at 1.08 V |
+| S21 at least 9 dB at every corner | 6.38 dB at ss_hot and 8.69 dB at ss_cold (9.36 dB at tt) | gm falls at 1.08 V and 85 C, the power limit applies at tt, and the drawn capacitance and the rated straps cost about 2 dB against the schematic. Seventeen numbered attempts are in the note *Gain of the extracted core*. The crossings are in doc/crossings.md |
+| S11 at most -6 dB | -0.64 dB at ss_hot | out of reach for this input stage together with 9 dB of S21 (note *S21 against S11 at the low band edge*) |
+| S11 at most -10 dB (stretch) | -0.64 dB at ss_hot | as above |
+| active power over 20 mismatch samples (own row) | 24.66 mW in the worst sample, 6 of 20 above 24 mW | re-centring costs S21 at tt (note *Active power over the mismatch samples*) |
+| IIP3 at least -8 dBm on the model (stretch) | -9.48 dBm at ss_cold, -8.26 dBm at ss_hot, met at tt, ff_cold and ff_hot | the common-gate stage's headroom at 1.08 V; the transistors miss it at tt too |
 
 Every other row of the specification is met at every corner on the extracted core.
