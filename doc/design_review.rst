@@ -77,7 +77,8 @@ benches at one corner; ``signoff run`` is the whole configuration at every corne
      - B
      - M1's replica is a diode while M1 sits at vdd - RL1 I1, so I1 moves from -10 % to +13 %
        over corners; a narrow RL1 exceeds the rppd current density.
-     - RL1 is 9.8 um wide, 1.07 mA/um at ff_hot. The spread of I1 is carried into the gain,
+     - RL1 is 16 um wide (two 8 um halves), 0.64 mA/um at ff_hot, within both the body's
+       1.2 mA/um and the head's 0.88 mA/um (V4). The spread of I1 is carried into the gain,
        because every sizing is scored at tt, ss_hot, ss_hot_bcs and tt_lowv_hot together.
      - ``benches/sp.sp`` and ``benches/supply.sp`` print the M1 branch current at every corner.
    * - N9
@@ -316,8 +317,9 @@ signoff/kitwell.toml model --corner CORNER --samples 0`` on the extracted core.
      - M1's cubic is the only nonlinearity, so IIP3 reads +7.1 dBm at tt, which would put each
        tone at +20.8 dBm at the output of a 1.2 V amplifier.
      - The follower's third-order term from its own DC sweep with a 50 ohm load at DC, and the
-       common-gate stage's compression from a 6 GHz test current at two levels. IIP3 reads -7.88
-       dBm at tt.
+       common-gate stage's compression from a 6 GHz test current at two levels. IIP3 reads -7.79
+       dBm at tt on the redrawn core (model bench in ``signoff run``), and the transistors -8.40
+       dBm (``make tones``).
      - ``make tones`` on the extracted transistors at tt (note *IIP3 of the model*).
    * - M6
      - B

@@ -11,6 +11,7 @@ from .modelbench import run_model_bench
 from .noise import reduce_noise_file
 from .sp import reduce_sp_file
 from .supply import reduce_supply_file
+from .textfile import parse_float
 from .wake import reduce_wake_files
 from .wiring import run_wiring_bench
 
@@ -68,10 +69,7 @@ def environment_float(name, given):
     text = os.environ.get(name)
     if text is None or not text.strip():
         raise ReductionError(f"${name} is not set and no option gives it")
-    try:
-        return float(text)
-    except ValueError:
-        raise ReductionError(f"${name} = '{text}' is not a number") from None
+    return parse_float(text.strip(), f"${name}", 0)
 
 
 def run_folder(given):

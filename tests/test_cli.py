@@ -78,6 +78,7 @@ def test_noise_needs_a_temperature(cases, tmp_path, kitwell):
     assert "SIGNOFF_TEMP" in result.stderr
 
     assert_failed(kitwell("noise", "--dir", tmp_path, env={"SIGNOFF_TEMP": "hot"}))
+    assert_failed(kitwell("noise", "--dir", tmp_path, env={"SIGNOFF_TEMP": "2_7"}))
 
 
 def test_noise_other_source_resistance(tmp_path, kitwell, make_columns, figures_from):
