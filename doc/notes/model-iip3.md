@@ -8,7 +8,7 @@ We added two terms to the model, each from a block run of its own. The follower'
 
 ## Bounded compression
 
-Each stage of that model was g (x + c x^3), which has its peak at x = sqrt(-1/(3c)) and falls beyond it. A 6 GHz single tone on the tt card of `model/cards/` (model only, a scratch deck under /tmp, not committed) gave -3.43 dBm out at -7 dBm in, -23.54 dBm at -5 dBm and +33.71 dBm at 0 dBm, with rfout swinging tens of volts. We first replaced each stage by v tanh(x/v) with v = sqrt(-1/(3c)), which has the same slope and cubic. Its fifth-order term works against the cubic, so at the tone levels of `make tones` (-25 and -20 dBm) the products grew only 2.74 dB per dB at tt and 2.65 at ss_cold, below the bench's 2.7, and the model's IIP3 at tt rose to -7.56 dBm against -8.29 dBm on the transistors. These figures come from the model's tone deck run on the committed cards of the five corners, and the tt IIP3 also from `signoff sim signoff/kitwell.toml model --corner tt --samples 0` on the extracted core.
+Each stage of that model was g (x + c x^3), which has its peak at x = sqrt(-1/(3c)) and falls beyond it. A 6 GHz single tone on the tt card that `model/cards/` held for the release 0.3 core (model only, a scratch deck under /tmp, not committed; the same card is kept as tests/cases/model_card_tt.spice) gave -3.43 dBm out at -7 dBm in, -23.54 dBm at -5 dBm and +33.71 dBm at 0 dBm, with rfout swinging tens of volts. We first replaced each stage by v tanh(x/v) with v = sqrt(-1/(3c)), which has the same slope and cubic. Its fifth-order term works against the cubic, so at the tone levels of `make tones` (-25 and -20 dBm) the products grew only 2.74 dB per dB at tt and 2.65 at ss_cold, below the bench's 2.7, and the model's IIP3 at tt rose to -7.56 dBm against -8.29 dBm on the transistors. These figures come from the model's tone deck run on the committed cards of the five corners, and the tt IIP3 also from `signoff sim signoff/kitwell.toml model --corner tt --samples 0` on the extracted core.
 
-The model now follows the fitted cubic up to its peak and holds the peak beyond it. Below the peak it is the cubic itself, so the two tones read exactly what the pure cubic reads at the same levels (-7.82 dBm with a slope of 2.93 at tt, -9.54 dBm with 2.88 at ss_cold, from the same runs). The single tone on the tt card then rises monotonically to -0.13 dBm out at +5 dBm in, with -0.38 dBm at -7 dBm in and the 1 dB compression point at about -16.9 dBm in. `test_output_power_rises_and_stays_within_the_supply` holds the sweep to this. The model bench moved its tones from -30 and -24 dBm to the levels of `make tones`, so the model and the transistors are compared at the same drive.
+The model now follows the fitted cubic up to its peak and holds the peak beyond it. Below the peak it is the cubic itself, so the two tones read exactly what the pure cubic reads at the same levels (-7.82 dBm with a slope of 2.93 at tt, -9.54 dBm with 2.88 at ss_cold, from the same runs). On that card the single tone then rises monotonically to -0.13 dBm out at +5 dBm in, with -0.38 dBm at -7 dBm in and the 1 dB compression point at about -16.9 dBm in. `test_output_power_rises_and_stays_within_the_supply` holds the sweep to this. The model bench moved its tones from -30 and -24 dBm to the levels of `make tones`, so the model and the transistors are compared at the same drive.
 
