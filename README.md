@@ -51,7 +51,7 @@ The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on t
 
 ## Layout
 
-The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 505 x 119 um (59,926 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, is in the table above (lna_core repeats the amplifier's sp bench). vdd and vss are rails of TopMetal1 and TopMetal2 over the routing channel, labelled beside each stage, and every supply terminal rises to its rail on via arrays sized for its current at ff_hot; doc/layout.md tabulates each supply and signal-current path against the kit's ratings.
+The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_core.tcl` and is described in `doc/layout.md`. It takes 505 x 119 um (59,985 um2, the area that `signoff run signoff/lna_core.toml` reports), and that run gives zero DRC errors and an LVS match. Its own row, S21 on the extracted core, is in the table above (lna_core repeats the amplifier's sp bench). vdd and vss are rails of TopMetal1 and TopMetal2 over the routing channel, labelled beside each stage, and every supply terminal rises to its rail on via arrays sized for its current at ff_hot; doc/layout.md tabulates each supply and signal-current path against the kit's ratings.
 
 The capacitance-only sign-off cannot see wiring resistance, so `signoff/wiring.toml` extracts the core with resistance and runs `python3 -m kitwell wiring`, a DC run of the amplifier at its operating point, at every corner. Its rows are the project's own: the drop from the vdd pin to any device terminal on vdd and the rise on vss at most 12 mV each, M1's source offset against its Kelvin replica at most 1 mV (0.1 Ohm at 9 mA) and the drop along d1 at most 27 mV. It also prints M1's, M2's and the follower's currents. A planted fault (RL1's vdd column drawn 1 um wide) must fail the vdd drop.
 

@@ -62,4 +62,4 @@ Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes,
 
 ## Results
 
-`signoff run signoff/lna_core.toml` gives DRC with no errors, LVS matched and the planted layout fault caught by LVS. The core is 505 x 119 um (59,926 um2, the area that run reports). Its own row, S21 on the extracted core, is in the README's results table.
+`signoff run signoff/lna_core.toml` gives DRC with no errors and LVS matched. The planted layout fault, M1's source strapped to vss, is refused by the script's own Metal5 spacing check before any GDS is written. The core is 505 x 119 um (59,985 um2, the area that run reports). Its own row, S21 on the extracted core, is in the README's results table.
