@@ -39,8 +39,8 @@ m=1
 }
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1}
-T {RL1 73 Ohm: 0.67 V drop at 9.2 mA leaves
-M1 160 mV of margin at ss_hot. 16u wide: each head has
+T {RL1 73 Ohm: 0.66 V drop at 9.0 mA leaves
+M1 156 mV of margin at ss_hot. 16u wide: each head has
 one contact row (0.88 mA/um, 10.3 mA at ff_hot), and the
 row's resistance sets the vdd drop at RL1. Drawn as two
 8u halves, one each side of M1} 320 -70 0 0 0.2 0.2 {}

@@ -334,7 +334,13 @@ proc mos_wires {inst boundary parameters nets wide} {
         lappend plan [list $role $net $left $ya $right $yb {*}$taps]
     }
 
+    # the source's stub rises through the drain strap, which keeps clear of it
     lassign [lindex $plan 1] - source_net - - - - source_x source_width
+    set keep {}
+    if {![is_supply $source_net] && $source_net ni $pad_nets} {
+        set keep [list [expr {$source_x - $source_width / 2.0 - 0.3}] \
+            [expr {$source_x + $source_width / 2.0 + 0.3}]]
+    }
     foreach item $plan {
         lassign $item role net left ya right yb x width
         if {[is_supply $net]} {
@@ -342,11 +348,8 @@ proc mos_wires {inst boundary parameters nets wide} {
             if {$yb - $ya < 0.5} {
                 # a short strap is tapped where its stub was, with Metal4 up for area
                 supply_tap $net [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb 0.62 [expr {$yb + 0.5}]
-            } elseif {$role eq "d" && ![is_supply $source_net]} {
-                # the source stub rises through the drain strap
-                set keep_left [expr {$source_x - $source_width / 2.0 - 0.3}]
-                set keep_right [expr {$source_x + $source_width / 2.0 + 0.3}]
-                foreach {a b} [list $left $keep_left $keep_right $right] {
+            } elseif {$role eq "d" && [llength $keep]} {
+                foreach {a b} [list $left {*}$keep $right] {
                     if {$b - $a >= 0.62} {
                         supply_tap $net $a $ya $b $yb $column_width
                     }
@@ -357,12 +360,7 @@ proc mos_wires {inst boundary parameters nets wide} {
             continue
         }
         if {$yb - $ya >= 0.5 && [dict exists $heavy $net]} {
-            set keep {}
-            if {$role eq "d" && ![is_supply $source_net] && $source_net ni $pad_nets} {
-                set keep [list [expr {$source_x - $source_width / 2.0 - 0.3}] \
-                    [expr {$source_x + $source_width / 2.0 + 0.3}]]
-            }
-            heavy_strap $net $left $ya $right $yb $keep
+            heavy_strap $net $left $ya $right $yb [expr {$role eq "d" ? $keep : {}}]
             if {[dict get $heavy $net] > 2} {
                 # Metal5 keeps 0.6 um from the wide Metal5 over the device's other strap (M5.f)
                 set y5a [expr {$ya + 0.11}]

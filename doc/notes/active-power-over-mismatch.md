@@ -10,4 +10,8 @@ Taking that current from the stages costs gain. Attempt 17 of the note *Gain of 
 
 Taking it from the bias overhead (the replicas draw about 1.1 mA and the master 0.4 mA) changes what sets the ratios. A replica at half current needs half the width, which for M2's and Mi's single-finger replicas means a 2 um finger against 4 um fingers in the devices they copy, and M1's replica would lose its one shared source stripe, which the Kelvin source offset relies on. A master at half current and half area raises the spread that is common to every stage, which is the spread this row judges.
 
-The lever that remains is the spread itself: larger feeder and master devices at the same currents. It is not tried yet.
+## Attempts
+
+1. Current moved out of the follower into M1 (attempt 17 of the note *Gain of the extracted core*): the supply current at tt fell by 0.22 mA, from 19.83 to 19.60 mA, and S21 fell by 0.23 dB at tt and 0.17 to 0.23 dB at ss_hot and the two crossings. It was scored on S21 alone, without the 20 mismatch samples of the power row, and not kept.
+
+That is the only attempt made on this row. The lever that remains is the spread itself: larger feeder and master devices at the same currents, which is not tried yet.

@@ -8,8 +8,8 @@ The core was redrawn around supply rails on TopMetal1 and TopMetal2 over the rou
 
 ## Two findings on the way
 
-RL1's head set the vdd drop. The first redraw read 11.3 mV from the vdd pin to RL1 at tt, of which 11 mV was between RL1's terminal and the metal above it. Magic counts the cuts of a via or contact region from its area over the pitch squared, which for a single row gives about half the real count, so RL1's one contact row read about 1.3 Ohm. The contact row cannot be made longer without making RL1 wider, so RL1 went from 13 to 16 um (and its length from 3.4 to 4.25 um, for the same 73 Ohm). The drop is now 10.2 mV at ff_hot, the worst corner. The kit's rppd model may already hold part of that contact resistance, in which case the check is pessimistic by that much.
+RL1's head set the vdd drop. The first redraw read 11.3 mV from the vdd pin to RL1 at tt, of which 11 mV was between RL1's terminal and the metal above it. Magic counts the cuts of a via or contact region from its area over the pitch squared, which for a single row gives about half the real count, so RL1's one contact row read about 1.3 Ohm. The contact row cannot be made longer without making RL1 wider, so RL1 went from 13 to 16 um (and its length from 3.4 to 4.25 um, for the same 73 Ohm). The drop is now 10.2 mV at ff_hot, the worst corner, in the same run. The kit's rppd model may already hold part of that contact resistance, in which case the check is pessimistic by that much.
 
 The stage currents ran along the device straps. With RL1 on one side of M1, the 1.3 um Metal3 strap over M1's drains and the bar to RL1 carried all of M1's 10.3 mA at ff_hot, 3.9 times the rating of the strap, and the d2 and sb paths carried about twice theirs. No check in the flow sees current density, so this was found by tabulating every path by hand against the process specification. RL1 is now drawn as two 8 um halves, one on each side of M1, so each cell's strap carries half of M1's current, and the heavy straps and bars have Metal4 over them (Metal5 as well on d1 and sb) with Via3 arrays. RL2 went to 6 um for its contact row. Those changes cost about 0.2 dB of S21 (note *Gain of the extracted core*).
 
-M1's replica first returned to the vss rail. Its source is now Kelvin-connected to M1's source strap, so the strap, the s1 pad and Ls do not shift the copy, and the wiring bench judges the offset between M1's source terminals and the replica's, which is at most 0.73 mV (ss_hot) against the 1 mV row. Counted from the pin to M1's terminals instead, the drop is 4.4 to 5.7 mV, because the contacts and stripe vias of 144 um of transistor alone are about 0.1 Ohm, and the replica has the same per stripe.
+M1's replica first returned to the vss rail. Its source is now Kelvin-connected to M1's source strap, so the strap, the s1 pad and Ls do not shift the copy, and the wiring bench judges the offset between M1's source terminals and the replica's, which is at most 0.73 mV (ss_hot) against the 1 mV row (`signoff run signoff/wiring.toml`, rc-extracted core). Counted from the pin to M1's terminals instead, the same run gives 4.26 to 5.71 mV, because the contacts and stripe vias of 144 um of transistor alone are about 0.1 Ohm, and the replica has the same per stripe.
