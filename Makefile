@@ -1,7 +1,8 @@
 # Kitwell build, simulation and sign-off
 
 LEAVES := cs_stage cg_stage sf_buffer bias
-CELLS := $(LEAVES) lna_core
+LEAVES_HBT := ce_stage bias_hbt
+CELLS := $(LEAVES) lna_core $(LEAVES_HBT) lna_core_hbt
 BENCHES = $(shell $(PYTHON) tools/glance.py --benches)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -35,6 +36,8 @@ build/netlist/%.spice: cells/%.sch cells/%.sym | setup
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@" >&2; rm -f $@; exit 1; }
 
 build/netlist/lna_core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym)
+build/netlist/lna_core_hbt.spice: $(foreach cell,cg_stage sf_buffer bias $(LEAVES_HBT),cells/$(cell).sch cells/$(cell).sym)
+build/netlist/bias_hbt.spice: cells/bias.sch cells/bias.sym
 
 # every bench runs even after a miss; the exit status is that of the worst bench
 sim: netlist layout
