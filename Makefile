@@ -3,6 +3,7 @@
 LEAVES := cs_stage cg_stage sf_buffer bias
 LEAVES_HBT := ce_stage bias_hbt
 CELLS := $(LEAVES) lna_core $(LEAVES_HBT) lna_core_hbt
+CORES := lna_core lna_core_hbt
 BENCHES = $(shell $(PYTHON) tools/glance.py --benches)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -55,21 +56,22 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Magic gives no exit status for a failed script, so the closing line of the log is checked
-layout: build/layout/lna_core.gds
+layout: $(CORES:%=build/layout/%.gds)
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
-	@grep -q '^lna_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; }
+	@mkdir -p build/layout && rm -f $@ build/layout/$*.mag build/layout/$*.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@grep -q '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log >&2; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # the kit's deck joins every well of the core into one net, so NW.b1 has its own check
-nwell-check: build/layout/lna_core.gds
-	$(KLAYOUT_PYTHON) layout/nwell_spacing.py $<
+nwell-check: $(CORES:%=build/layout/%.gds)
+	@for gds in $^; do $(KLAYOUT_PYTHON) layout/nwell_spacing.py $$gds || exit 1; done
 
-layout-png: build/layout/lna_core.gds
-	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png 1600
+layout-png: $(CORES:%=build/layout/%.gds)
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core.gds doc/layout.png 1600
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core_hbt.gds doc/layout_hbt.png 1600
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -59,7 +59,9 @@ def build_parser():
     supply.add_argument("--negate", action="store_true",
                         help="the file holds the current into the supply source")
     bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
-    bench("wiring", "supply drops and current paths of the rc-extracted core, in $SIGNOFF_DIR")
+    wiring = bench("wiring", "supply drops and current paths of the rc-extracted core, in $SIGNOFF_DIR")
+    wiring.add_argument("--cell", default="lna_core",
+                        help="drawn core whose extraction $SIGNOFF_NETLIST holds (default: lna_core)")
     return parser
 
 
@@ -90,7 +92,7 @@ def reduce(arguments):
                                environment_float("SIGNOFF_TEMP", None),
                                environment_float("SIGNOFF_IREF", None))
     if arguments.bench == "wiring":
-        return run_wiring_bench(folder.resolve())
+        return run_wiring_bench(folder.resolve(), arguments.cell)
     if arguments.bench == "sp":
         return reduce_sp_file(folder / "sp.s2p")
     if arguments.bench == "noise":

@@ -155,7 +155,7 @@ def complex_pairs(data, first):
     return data[:, first] + 1j * data[:, first + 1]
 
 
-def write_amplifier(folder, osdi=()):
+def write_amplifier(folder, osdi=(), top_file="kitwell_lna.spice"):
     """The run folder's .spiceinit and amplifier.spice: the corner's transistors and the top level."""
     kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -165,7 +165,7 @@ def write_amplifier(folder, osdi=()):
 
     netlist = Path(environment("SIGNOFF_NETLIST"))
     header = Path(environment("SIGNOFF_HEADER"))
-    top = ROOT / "lna" / "kitwell_lna.spice"
+    top = ROOT / "lna" / top_file
     (folder / "amplifier.spice").write_text("\n".join([
         "* transistors of the corner under test",
         f".include {header}",

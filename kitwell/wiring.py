@@ -2,17 +2,19 @@
 
 import re
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .errors import ReductionError
-from .modelbench import CORE, ROOT, TOP, joined_lines, run_deck, write_amplifier
+from .modelbench import ROOT, joined_lines, run_deck, write_amplifier
 from .textfile import parse_float
 
 DECKS = ROOT / "benches" / "wiring"
 BENCH_NODES = {"rfin": "rfin", "rfout": "rfout", "en": "en", "iref": "iref", "vdd": "vdd", "vss": "0"}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+NPN_MODELS = ("npn13g2",)
 
 
 def net_of(node):
@@ -20,7 +22,53 @@ def net_of(node):
     return node.split("__", 1)[0].lower()
 
 
-def read_core(text, cell=CORE):
+def mos(drain, gate, source):
+    """A test for MOS devices by their nets; drain and source in either order, as extracted."""
+    def select(nodes, model):
+        return (model in MOS_MODELS and len(nodes) == 4 and net_of(nodes[1]) == gate
+                and sorted([net_of(nodes[0]), net_of(nodes[2])]) == sorted([drain, source]))
+    return select
+
+
+def npn(collector, base, emitter):
+    """A test for npn13G2 devices by their collector, base and emitter nets."""
+    def select(nodes, model):
+        return (model in NPN_MODELS and len(nodes) == 4
+                and [net_of(node) for node in nodes[:3]] == [collector, base, emitter])
+    return select
+
+
+@dataclass(frozen=True)
+class Core:
+    """A drawn core as the wiring bench sees it: its top level, its input device and that device's
+    Kelvin replica, the net they share at their source or emitter, the load net from RL1 and the net
+    on which the input device's terminals carry its current."""
+
+    top: str
+    top_file: str
+    device: object
+    replica: object
+    shared: str
+    load: str
+    current: str
+    note: str = ""
+
+
+CORES = {
+    "lna_core": Core("kitwell_lna", "kitwell_lna.spice", mos("d1", "xcs_g1", "s1"),
+                     mos("bias_cs", "bias_cs", "s1"), shared="s1", load="d1", current="s1"),
+    "lna_core_hbt": Core(
+        "kitwell_lna_hbt", "kitwell_lna_hbt.spice", npn("xce_c1", "xce_b1", "e1"),
+        npn("bias_cs", "xbias_br", "e1"), shared="e1", load="xce_c1", current="xce_c1",
+        note="signoff's extraction puts every npn13G2 terminal on its net's bare node with no wire "
+             "resistance: the emitters of Q1 and QR both sit on the e1 pin, and Q1's collectors on one "
+             "point of xce_c1 where Magic joins them. So m1_source and s1_path read zero and d1_drop "
+             "runs from RL1's heads to that point; the paths inside the array are in the hand table "
+             "of doc/layout.md"),
+}
+
+
+def read_core(text, cell="lna_core"):
     """Ports, resistors and devices of the flat extracted subcircuit."""
     ports, resistors, devices = None, [], []
     inside = False
@@ -51,15 +99,15 @@ def read_core(text, cell=CORE):
     return ports, resistors, devices
 
 
-def core_instance(top_text):
+def core_instance(top_text, cell="lna_core"):
     """The core's port nets inside the top level, in port order."""
     found = []
     for line in joined_lines(top_text):
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == CORE:
+        if words and words[0].lower().startswith("x") and words[-1].lower() == cell:
             found.append([word.lower() for word in words[1:-1]])
     if len(found) != 1:
-        raise ReductionError(f"{TOP} holds {len(found)} instances of {CORE}, expected one")
+        raise ReductionError(f"the top level holds {len(found)} instances of {cell}, expected one")
     return found[0]
 
 
@@ -138,14 +186,6 @@ class Operating:
         return sorted(found)
 
 
-def mos(drain, gate, source):
-    """A test for MOS devices by their nets; drain and source in either order, as extracted."""
-    def select(nodes, model):
-        return (model in MOS_MODELS and len(nodes) == 4 and net_of(nodes[1]) == gate
-                and sorted([net_of(nodes[0]), net_of(nodes[2])]) == sorted([drain, source]))
-    return select
-
-
 def weighted_rise(operating, nodes, reference):
     """Mean rise of terminals above a reference, weighted by the current each delivers."""
     currents = np.array([operating.outflow(node) for node in nodes])
@@ -156,7 +196,7 @@ def weighted_rise(operating, nodes, reference):
     return float(np.dot(currents, rises) / total), float(total)
 
 
-def figures_of(operating):
+def figures_of(operating, core=CORES["lna_core"]):
     port = operating.voltage
     figures = {}
 
@@ -166,22 +206,28 @@ def figures_of(operating):
     vss = port("vss")
     figures["vss_rise_mv"] = 1e3 * (max(port(node) for node in operating.terminals("vss")) - vss)
 
-    # M1's source against the s1 pin, and against its Kelvin replica, whose
-    # one source stripe carries the same current as each of M1's; an offset
-    # either way shifts the mirror
-    m1 = operating.terminals("s1", mos("d1", "xcs_g1", "s1"))
-    replica = operating.terminals("s1", mos("bias_cs", "bias_cs", "s1"))
-    figures["s1_path_mv"], i_m1 = weighted_rise(operating, m1, port("s1"))
-    figures["s1_path_mv"] *= 1e3
-    replica_rise, _ = weighted_rise(operating, replica, port("s1"))
-    figures["m1_source_mv"] = abs(figures["s1_path_mv"] - 1e3 * replica_rise)
+    # the input device's source or emitter against its pin, and against its
+    # Kelvin replica, whose unit carries the same current as each of the
+    # device's; an offset either way shifts the mirror
+    device = operating.terminals(core.shared, core.device)
+    replica = operating.terminals(core.shared, core.replica)
+    if device == replica == [core.shared]:
+        # both on the pin's own node, where the extraction leaves an npn13G2's emitters
+        figures["s1_path_mv"] = figures["m1_source_mv"] = 0.0
+    else:
+        figures["s1_path_mv"], _ = weighted_rise(operating, device, port(core.shared))
+        figures["s1_path_mv"] *= 1e3
+        replica_rise, _ = weighted_rise(operating, replica, port(core.shared))
+        figures["m1_source_mv"] = abs(figures["s1_path_mv"] - 1e3 * replica_rise)
 
-    # d1 from RL1 to M1's drains
-    d1 = [port(node) for node in operating.terminals("d1")]
-    figures["d1_drop_mv"] = 1e3 * (max(d1) - min(d1))
+    # from RL1 to the input device's drains or collectors
+    load = [port(node) for node in operating.terminals(core.load)]
+    figures["d1_drop_mv"] = 1e3 * (max(load) - min(load))
 
-    # branch currents
-    figures["i_m1_ma"] = 1e3 * i_m1
+    # branch currents; a terminal that takes current in has a negative outflow
+    carriers = operating.terminals(core.current, core.device)
+    sign = 1.0 if core.current == core.shared else -1.0
+    figures["i_m1_ma"] = sign * 1e3 * sum(operating.outflow(node) for node in carriers)
     m2 = operating.terminals("s2", mos("d2", "bias_cg", "s2"))
     figures["i_m2_ma"] = 1e3 * sum(operating.outflow(node) for node in m2)
     sink = operating.terminals("xsf_sb", mos("xsf_sb", "bias_sf_sink", "vss"))
@@ -189,10 +235,16 @@ def figures_of(operating):
     return figures
 
 
-def run_wiring_bench(folder):
-    netlist, top = write_amplifier(folder)
+def run_wiring_bench(folder, cell="lna_core"):
+    if cell not in CORES:
+        raise ReductionError(f"no wiring description of the core {cell}")
+    core = CORES[cell]
+    netlist, top = write_amplifier(folder, top_file=core.top_file)
+    (folder / "dut.spice").write_text(f"Xdut rfin rfout en iref vdd 0 {core.top}\n")
     run_deck(folder, "dc", DECKS)
-    ports, resistors, devices = read_core(netlist.read_text(errors="replace"))
-    operating = Operating(resistors, devices, vector_names(ports, core_instance(top.read_text())),
+    ports, resistors, devices = read_core(netlist.read_text(errors="replace"), cell)
+    operating = Operating(resistors, devices, vector_names(ports, core_instance(top.read_text(), cell)),
                           read_raw(folder / "wiring.raw"))
-    return figures_of(operating)
+    if core.note:
+        print(f"note: {core.note}")
+    return figures_of(operating, core)

@@ -14,7 +14,8 @@ Ren en_drive en 100
 Rsrc rfin 0 50
 Rload rfout 0 50
 
-Xdut rfin rfout en iref vdd 0 kitwell_lna
+* the amplifier of the core under test, written by the bench
+.include dut.spice
 
 .control
 set num_threads=1
