@@ -389,7 +389,8 @@ proc npn_pattern {counts nets} {
 
 # Metal2 riser from y up to the tap row, a Metal3 tap and the stub to the trunk
 proc npn_riser {net x y1 y2 tap} {
-    global stub
+    global stub npn_taps
+    lappend npn_taps $x
     rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] [expr {$tap + 0.25}]
     rect metal3 [expr {$x - 0.13}] [expr {$tap - 0.16}] [expr {$x + 0.13}] [expr {$tap + 0.6}]
     via {2 3} [expr {$x - 0.1}] [expr {$tap - 0.1}] [expr {$x + 0.1}] [expr {$tap + 0.1}]
@@ -405,6 +406,8 @@ proc npn_riser {net x y1 y2 tap} {
 # dummy's terminals are one Metal2 plate on vss.
 proc npn_row {name x0 top counts nets} {
     global npn_pitch straps strap_nets wide_stub
+    global npn_taps
+    set npn_taps {}
     set pattern [npn_pattern $counts $nets]
     set count [llength $pattern]
     lassign [dict get $nets main] main_c main_b main_e
@@ -412,7 +415,7 @@ proc npn_row {name x0 top counts nets} {
     # rows of the unit, from its emitter centre
     set tap 3.75
     set y0 [expr {$top - $tap - 0.6}]
-    set c_strap {0.98 3.3}
+    set c_strap {1.6 3.3}
     set e_strap {-0.78 0.77}
     set b_strap {-2.95 -1.55}
     set first [expr {$x0 + 3.35}]
@@ -437,10 +440,10 @@ proc npn_row {name x0 top counts nets} {
         # collector up and base down to Metal2 patches, emitter pad widened
         rect metal1 [expr {$xc - 0.975}] [expr {$y0 + 1.01}] [expr {$xc + 0.975}] [expr {$y0 + 2.4}]
         via 1 [expr {$xc - 0.9}] [expr {$y0 + 1.35}] [expr {$xc + 0.9}] [expr {$y0 + 2.34}]
-        rect metal2 [expr {$xc - 1.5}] [expr {$y0 + 0.98}] [expr {$xc + 1.5}] [expr {$y0 + 2.4}]
+        rect metal2 [expr {$xc - 1.5}] [expr {$y0 + 1.3}] [expr {$xc + 1.5}] [expr {$y0 + 2.4}]
         rect metal1 [expr {$xc - 0.925}] [expr {$y0 - 2.4}] [expr {$xc + 0.925}] [expr {$y0 - 1.01}]
         via 1 [expr {$xc - 0.85}] [expr {$y0 - 2.34}] [expr {$xc + 0.85}] [expr {$y0 - 1.35}]
-        rect metal2 [expr {$xc - 1.5}] [expr {$y0 - 2.95}] [expr {$xc + 1.5}] [expr {$y0 - 1.0}]
+        rect metal2 [expr {$xc - 1.5}] [expr {$y0 - 2.95}] [expr {$xc + 1.5}] [expr {$y0 - 1.3}]
 
         if {$kind eq "dummy"} {
             rect metal2 [expr {$xc - 1.5}] [expr {$y0 - 2.95}] [expr {$xc + 1.5}] [expr {$y0 + 2.4}]
@@ -463,9 +466,9 @@ proc npn_row {name x0 top counts nets} {
         # collector and base
         set slot [expr {$xc - $npn_pitch / 2.0}]
         if {$strapped && $net_c eq $main_c} {
-            via 2 [expr {$xc - 1.44}] [expr {$y0 + 1.04}] [expr {$xc + 1.44}] [expr {$y0 + 2.34}]
+            via 2 [expr {$xc - 1.44}] [expr {$y0 + 1.66}] [expr {$xc + 1.44}] [expr {$y0 + 2.34}]
         } elseif {$net_c ne $net_b} {
-            npn_riser $net_c $xc [expr {$y0 + 0.98}] [expr {$y0 + 2.4}] [expr {$y0 + $tap}]
+            npn_riser $net_c $xc [expr {$y0 + 1.3}] [expr {$y0 + 2.4}] [expr {$y0 + $tap}]
         } else {
             rect metal2 [expr {$slot - 0.15}] [expr {$y0 + 1.9}] [expr {$xc - 1.5}] [expr {$y0 + 2.4}]
         }
@@ -486,7 +489,6 @@ proc npn_row {name x0 top counts nets} {
         set yb [expr {$y0 + $yb}]
         rect metal3 $outer_left $ya $outer_right $yb
         heavy_strap $main_c $outer_left $ya $outer_right $yb
-        dict set straps $name/c [list $outer_left $ya $outer_right $yb]
         dict set strap_nets $name/c $main_c
 
         lassign $e_strap ya yb
@@ -521,6 +523,20 @@ proc npn_row {name x0 top counts nets} {
         # label, so the strap is labelled where the stub leaves it
         box values [q [expr {$xs - 0.5}]]um [q [expr {$y0 + 1.5}]]um [q [expr {$xs + 0.5}]]um [q [expr {$y0 + 2.5}]]um
         label $main_c c metal3
+
+        # at both ends, clear of the taps, the strap rises almost to the top of
+        # the array, so that the bars to the load are nearly as tall as the
+        # load's heads; it stops 0.3 um short of the ring tie beside the load
+        set ear_top [expr {$top - 0.3}]
+        set ya [expr {$y0 + [lindex $c_strap 0]}]
+        set yb [expr {$y0 + [lindex $c_strap 1]}]
+        set taps [lsort -real $npn_taps]
+        foreach {a b} [list $outer_left [expr {[lindex $taps 0] - 0.45}] \
+                [expr {[lindex $taps end] + 0.45}] $outer_right] {
+            rect metal3 $a $yb $b $ear_top
+            heavy_strap $main_c $a [expr {$yb - 0.5}] $b $ear_top
+        }
+        dict set straps $name/c [list $outer_left $ya $outer_right $ear_top]
     }
 
     set boundary [list $x0 [expr {$y0 - 3.33}] [expr {[lindex $centres end] + 3.35}] $top]
@@ -823,6 +839,7 @@ foreach entry $row {
     set previous $kind
     if {$gen eq "npn"} {
         set boundary [npn_row $name [expr {$x + 0.45}] [expr {$top_edge - 0.45}] $parameters $nets]
+        dict set lefts $name [lindex $boundary 0]
         set bottom_edge [expr {min($bottom_edge, [lindex $boundary 1] - 1.45)}]
         set x [expr {[lindex $boundary 2] + $device_gap}]
         continue
@@ -857,6 +874,7 @@ foreach entry $row {
         shift $inst $dy
         set boundary [list $x $dy [expr {$bx1 - 0.46}] [expr {$dy + $height}]]
         puts "placed $inst at $boundary"
+        dict set lefts $inst $x
         set bottom_edge [expr {min($bottom_edge, $dy - $top_margin - 1.0)}]
         if {$gen eq "rppd" && $segments > 1} {
             series_wires $inst $boundary $parameters $nets $segments
@@ -877,9 +895,12 @@ set right_edge $x
 set cap_y [expr {$channel_top + $cap_drop}]
 set x $cap_gap
 foreach entry $top_row {
-    lassign [sized $entry 1] name side nets tabs
+    lassign [sized $entry 1] name side nets tabs over
     if {$tabs eq ""} {
         set tabs left
+    }
+    if {$over ne ""} {
+        set x [expr {max($x, [dict get $lefts $over])}]
     }
     set x [expr {[capacitor $name $x $cap_y $side $nets $tabs] + $cap_gap}]
 }

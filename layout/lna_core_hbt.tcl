@@ -166,21 +166,23 @@ set mirror {
     {MPT   1 timer    {w 5 l 0.3 nf 2}}
 }
 
-# top row, left to right: name size nets (top plate, bottom plate), and where
-# the plate taps sit when not both at the left (apart: top left, bottom right)
+# top row, left to right: name size nets (top plate, bottom plate), where the
+# plate taps sit when not both at the left (apart: top left, bottom right), and
+# the device of the bottom row that the capacitor must not start left of, so
+# that the stages' coupling capacitors sit over their own devices
 set top_row {
     {Cin    Cin   {b_in b1}          apart}
     {Cdec1  Cdec  {vdd vss}}
-    {Cc1    Cc1   {c1 out1}}
-    {C01    C01   {out1 s2}}
-    {Cg2    Cg2   {bias_cg vss}}
-    {Cc     Cc    {d2 gb}}
-    {Cdec2  Cdec  {vdd vss}}
-    {Cout   Cout  {sb rfout}}
-    {Cdec3  Cdec  {vdd vss}}
     {CCS    CCS   {bias_cs vss}}
+    {Cg2    Cg2   {bias_cg vss}}
+    {Cc1    Cc1   {c1 out1}          left  RL1b}
+    {Cdec2  Cdec  {vdd vss}          left  MNBS}
+    {C01    C01   {out1 s2}          left  M2}
+    {Cc     Cc    {d2 gb}}
+    {Cout   Cout  {sb rfout}}
     {CSK    CSK   {bias_sf_sink vss}}
     {CT     CT    {timer vss}}
+    {Cdec3  Cdec  {vdd vss}}
 }
 
 # channel trunks from the bottom up: net width

@@ -149,3 +149,86 @@ def test_source_and_drain_in_either_order():
     swapped = NETLIST.replace("X5 xsf_sb__t1 bias_sf_sink vss__t1 vss", "X5 vss__t1 bias_sf_sink xsf_sb__t1 vss")
     figures = wiring.figures_of(operating(circuit(i_sink=3e-3), swapped))
     assert figures["i_follower_ma"] == pytest.approx(3.0)
+
+
+# the npn13G2 core as signoff extracts it: every npn13G2 terminal on its net's
+# bare node, Q1's collectors 1 and 2 ohm from the heads of RL1's halves, and
+# the emitters of Q1 and its replica both on the e1 pin
+HBT_NETLIST = """* test core
+.subckt lna_core_hbt b_in e1 s2 pk rfout en iref vdd vss
+X1 xce_c1 xce_b1 e1 vss npn13g2 nx=1
+X2 xce_c1 xce_b1 e1 vss npn13g2 nx=1
+X3 bias_cs xbias_br e1 vss npn13g2 nx=1
+X4 vss vss vss vss npn13g2 nx=1
+X5 d2 bias_cg s2__t1 vss sg13_lv_nmos w=4u l=0.13u
+X6 xsf_sb__t1 bias_sf_sink vss__t1 vss sg13_lv_nmos w=4u l=0.13u
+X7 xce_c1__t1 vdd__t1 vss rppd w=8u l=5u
+X8 xce_c1__t2 vdd__t2 vss rppd w=8u l=5u
+R1 xce_c1 xce_c1__t1 1
+R2 xce_c1 xce_c1__t2 2
+R3 vdd vdd__t1 1
+R4 vdd vdd__t2 0.5
+R5 vss vss__t1 0.5
+R6 s2 s2__t1 1
+R7 xsf_sb xsf_sb__t1 1
+R8 e1 e1__t1 0.01
+.ends
+"""
+
+HBT_TOP = """.subckt kitwell_lna_hbt rfin rfout en iref vdd vss
+Xcore b_in e1 s2 pk rfout en iref vdd vss lna_core_hbt
+.ends
+"""
+
+
+def hbt_operating(i_a=4e-3, i_b=3e-3):
+    voltages = {
+        "vdd": 1.2, "xdut.xcore.vdd__t1": 1.2 - 1 * i_a, "xdut.xcore.vdd__t2": 1.2 - 0.5 * i_b,
+        "xdut.xcore.xce_c1": 0.56, "xdut.xcore.xce_c1__t1": 0.56 + 1 * i_a,
+        "xdut.xcore.xce_c1__t2": 0.56 + 2 * i_b,
+        "xdut.e1": 0.001, "xdut.xcore.e1__t1": 0.001,
+        "xdut.xcore.vss__t1": 0.002,
+        "xdut.s2": 0.02, "xdut.xcore.s2__t1": 0.024,
+        "xdut.xcore.xsf_sb": 0.4, "xdut.xcore.xsf_sb__t1": 0.396,
+    }
+    ports, resistors, devices = wiring.read_core(HBT_NETLIST, "lna_core_hbt")
+    nets = wiring.core_instance(HBT_TOP, "lna_core_hbt")
+    return wiring.Operating(resistors, devices, wiring.vector_names(ports, nets), voltages)
+
+
+def test_hbt_core_figures():
+    figures = wiring.figures_of(hbt_operating(), wiring.CORES["lna_core_hbt"])
+    assert figures["i_m1_ma"] == pytest.approx(7.0)
+    assert figures["d1_drop_mv"] == pytest.approx(6.0)
+    assert figures["vdd_drop_mv"] == pytest.approx(4.0)
+    assert figures["vss_rise_mv"] == pytest.approx(2.0)
+    assert figures["i_m2_ma"] == pytest.approx(4.0)
+    assert figures["i_follower_ma"] == pytest.approx(4.0)
+
+
+def test_hbt_emitters_on_the_pin_read_zero():
+    figures = wiring.figures_of(hbt_operating(), wiring.CORES["lna_core_hbt"])
+    assert figures["s1_path_mv"] == 0.0
+    assert figures["m1_source_mv"] == 0.0
+
+
+def test_hbt_core_says_what_the_extraction_cannot_see():
+    assert "no wire resistance" in wiring.CORES["lna_core_hbt"].note
+    assert wiring.CORES["lna_core"].note == ""
+
+
+def test_npn_selector_takes_terminals_in_order():
+    select = wiring.npn("xce_c1", "xce_b1", "e1")
+    assert select(["xce_c1", "xce_b1", "e1", "vss"], "npn13g2")
+    assert not select(["e1", "xce_b1", "xce_c1", "vss"], "npn13g2")
+    assert not select(["xce_c1", "xce_b1", "e1", "vss"], "sg13_lv_nmos")
+
+
+def test_core_instance_of_the_other_core_fails():
+    with pytest.raises(ReductionError, match="0 instances of lna_core_hbt"):
+        wiring.core_instance(TOP, "lna_core_hbt")
+
+
+def test_unknown_core_fails(tmp_path):
+    with pytest.raises(ReductionError, match="no wiring description"):
+        wiring.run_wiring_bench(tmp_path, "lna_core_x")

@@ -26,7 +26,9 @@ let i_vdd_ma = -1000*i(Vdd)
 let i_ce_ma = 1000*@r.xdut.xle.rs[i]
 let i_cg_ma = 1000*@r.xdut.xlc.rs[i]
 let i_rest_ma = i_vdd_ma - i_ce_ma - i_cg_ma
-let v_c1 = v(xdut.xcore.xce.c1)
+* c1 read through Rcc, which carries no DC current, since out1 is a net of
+* the core itself and keeps its name in the extracted netlist
+let v_c1 = v(xdut.xcore.out1)
 let v_d2 = v(xdut.xcore.d2)
 print i_vdd_ma i_ce_ma i_cg_ma i_rest_ma v_c1 v_d2
 
