@@ -18,6 +18,7 @@ Ren en_drive en 100
 
 * -40 dBm available from a 50 ohm source, from 200 ns on. The tone starts
 * 20 ns before the edge so that the silent power-down runs in long steps.
+* The run ends 80 ns after the edge, twice the wake-up limit.
 Vsrc src 0 sin(0 6.3246m 6e9 200n)
 Rsrc src rfin 50
 Rload rfout 0 50
@@ -37,7 +38,7 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 .control
 set num_threads=1
 
-tran 4p 345n 0 20p
+tran 4p 300n 0 20p
 * fast-charge pulse, from the enable edge to the fall of charge
 let half = v(vdd)[0]/2
 meas tran pulse_s trig v(en) val=$&half rise=1 targ v(xdut.xcore.charge) val=$&half fall=1
@@ -50,7 +51,7 @@ wrdata wake_en.txt v(en)
 
 alterparam held=1
 reset
-tran 4p 345n 0 20p
+tran 4p 300n 0 20p
 linearize v(rfout)
 wrdata wake_ref.txt v(rfout)
 .endc

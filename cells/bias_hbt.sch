@@ -49,7 +49,7 @@ T {QR: 2 single-emitter npn13G2, 1:15 to Q1, at Q1's density.
 Emitters on Q1's emitter strap (Kelvin), so the strap, the pin and Le do not shift the copy} 760 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rbr
 w=1e-6
-l=69.0e-6
+l=47.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -58,7 +58,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l18 lab=bias_cs}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l19 lab=br}
-T {Rbr 17.9 kOhm, 15 times Rb1 at Rb1's width: the replica's base
+T {Rbr 12.3 kOhm, 15 times Rb1 at Rb1's width: the replica's base
 current drops as much as Q1's does on Rb1, so the copy tracks beta} 1020 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MRBP
 l=0.13u

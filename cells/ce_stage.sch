@@ -67,7 +67,7 @@ T {Rcc 10 kOhm: holds out1 at c1's DC level with no current;
 150 times Cc1's 64 Ohm at 3.1 GHz} 620 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=Rb1
 w=1e-6
-l=4.35e-6
+l=2.9e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -76,8 +76,8 @@ m=1
 }
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=bias_cs}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=b1}
-T {Rb1 1.2 kOhm: far above the source; its base-current
-drop is copied by the replica's own base resistor} 920 -70 0 0 0.2 0.2 {}
+T {Rb1 820 Ohm: far above the source. Its base-current drop,
+copied in the replica's base, is taken from MPCS's headroom} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cin
 model=cap_cmim
 w=45e-6

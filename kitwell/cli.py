@@ -37,7 +37,9 @@ def build_parser():
                          help="run folder (default: $SIGNOFF_DIR)")
         return sub
 
-    bench("sp", "S21, S11, S22, k and |delta| from sp.s2p")
+    sp = bench("sp", "S21, S11, S22, k and |delta| from sp.s2p")
+    sp.add_argument("--wide-ghz", type=float, metavar="GHZ",
+                    help="also S21 min and S11 max from 3.1 GHz up to this frequency")
 
     noise = bench("noise", "noise figure from noise.txt")
     noise.add_argument("--temp", type=float, metavar="C",
@@ -92,7 +94,8 @@ def reduce(arguments):
     if arguments.bench == "wiring":
         return run_wiring_bench(folder.resolve())
     if arguments.bench == "sp":
-        return reduce_sp_file(folder / "sp.s2p")
+        wide_top_hz = None if arguments.wide_ghz is None else arguments.wide_ghz * 1e9
+        return reduce_sp_file(folder / "sp.s2p", wide_top_hz=wide_top_hz)
     if arguments.bench == "noise":
         temp_c = environment_float("SIGNOFF_TEMP", arguments.temp)
         return reduce_noise_file(folder / "noise.txt", temp_c, arguments.rs)

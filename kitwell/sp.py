@@ -28,7 +28,7 @@ def floored_db(values):
     return np.maximum(np.nan_to_num(values, nan=FLOOR_DB, neginf=FLOOR_DB), FLOOR_DB)
 
 
-def reduce_twoport(twoport, band_hz=BAND_HZ, stability_band_hz=STABILITY_BAND_HZ):
+def reduce_twoport(twoport, band_hz=BAND_HZ, stability_band_hz=STABILITY_BAND_HZ, wide_top_hz=None):
     freq = twoport.freq_hz
     what = twoport.source or "S-parameters"
 
@@ -58,8 +58,18 @@ def reduce_twoport(twoport, band_hz=BAND_HZ, stability_band_hz=STABILITY_BAND_HZ
     figures["unstable"] = int(
         potentially_unstable(k[in_stability_band], delta[in_stability_band])
     )
+    scaled = ["s21_min_ghz", "s11_max_ghz", "s22_max_ghz", "k_min_ghz", "delta_max_ghz"]
 
-    for name in ("s21_min_ghz", "s11_max_ghz", "s22_max_ghz", "k_min_ghz", "delta_max_ghz"):
+    # how far above the band the gain and match hold
+    if wide_top_hz is not None:
+        in_wide = band_mask(freq, band_hz[0], wide_top_hz, what=what)
+        figures["s21_min_wide_db"], figures["s21_min_wide_ghz"] = pick(
+            s_db[:, 1, 0], freq, in_wide, "min")
+        figures["s11_max_wide_db"], figures["s11_max_wide_ghz"] = pick(
+            s_db[:, 0, 0], freq, in_wide, "max")
+        scaled += ["s21_min_wide_ghz", "s11_max_wide_ghz"]
+
+    for name in scaled:
         figures[name] /= 1e9
     return figures
 

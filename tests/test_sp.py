@@ -262,3 +262,29 @@ def test_stability_worst_picked_at_either_end(order):
     assert figures["delta_max"] == pytest.approx(1 / 1.5)
     assert figures["delta_max_ghz"] == pytest.approx(worst_ghz)
     assert figures["unstable"] == 0
+
+
+# the stretch band above 10.6 GHz
+
+def test_wide_band_sees_a_dip_above_the_band():
+    s = place(amplifier, (1, 0), {12.0: 1.0, 15.0: 0.5})
+    s[index(13.0), 0, 0] = 0.7
+
+    figures = reduce_twoport(TwoPort(GRID_GHZ * 1e9, s), wide_top_hz=14e9)
+
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(3.16), abs=1e-9)
+    assert figures["s21_min_wide_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["s21_min_wide_ghz"] == pytest.approx(12.0)
+    assert figures["s11_max_wide_db"] == pytest.approx(20 * np.log10(0.7), abs=1e-9)
+    assert figures["s11_max_wide_ghz"] == pytest.approx(13.0)
+
+
+def test_wide_band_figures_only_when_asked():
+    figures = reduce_twoport(TwoPort(GRID_GHZ * 1e9, amplifier()))
+
+    assert not any("wide" in name for name in figures)
+
+
+def test_wide_band_top_off_the_sweep_fails():
+    with pytest.raises(ReductionError, match="no sweep point at 13.9 GHz"):
+        reduce_twoport(TwoPort(GRID_GHZ * 1e9, amplifier()), wide_top_hz=13.9e9)
