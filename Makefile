@@ -3,7 +3,7 @@
 LEAVES := cs_stage cg_stage sf_buffer bias
 LEAVES_HBT := ce_stage bias_hbt
 CELLS := $(LEAVES) lna_core $(LEAVES_HBT) lna_core_hbt
-BENCHES = $(shell $(PYTHON) tools/glance.py --benches)
+VARIANTS := signoff/kitwell.toml signoff/kitwell_hbt.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
@@ -39,16 +39,17 @@ build/netlist/lna_core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$
 build/netlist/lna_core_hbt.spice: $(foreach cell,cg_stage sf_buffer bias $(LEAVES_HBT),cells/$(cell).sch cells/$(cell).sym)
 build/netlist/bias_hbt.spice: cells/bias.sch cells/bias.sym
 
-# every bench runs even after a miss; the exit status is that of the worst bench
+# every bench of both variants runs even after a miss; the exit status is that of the worst bench
 sim: netlist layout
 	@status=0; \
-	for bench in $(BENCHES); do \
-	  signoff sim signoff/kitwell.toml $$bench --corner tt || status=1; \
+	for config in $(VARIANTS); do \
+	  name=$$(basename $$config .toml); \
+	  for bench in $$($(PYTHON) tools/glance.py $$config --benches); do \
+	    signoff sim $$config $$bench --corner tt || status=1; \
+	    test -f build/signoff/$$name.sim.$$bench/spec/values.csv || status=1; \
+	  done; \
+	  echo; $(PYTHON) tools/glance.py $$config || status=1; \
 	done; \
-	for bench in $(BENCHES); do \
-	  test -f build/signoff/kitwell.sim.$$bench/spec/values.csv || status=1; \
-	done; \
-	echo; $(PYTHON) tools/glance.py || status=1; \
 	exit $$status
 
 test: setup

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=c1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=b1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=e1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Q1: 30 single-emitter npn13G2, 7.6 mA at tt, 15 times
+T {Q1: 30 single-emitter npn13G2, 7.7 mA at tt, 15 times
 the replica's two. One emitter an instance, so each has
 its own area draw and I1 spreads by 7.3 % over mismatch} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
@@ -39,7 +39,7 @@ m=1
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=c1}
 T {RL1 86 Ohm: the real part of the Miller match at 3.1 GHz;
-0.66 V drop at ss_hot leaves Vce 0.41 V at 1.08 V. 16u wide
+0.68 V drop at ss_hot leaves Vce 0.40 V at 1.08 V. 16u wide
 for the heads' contact rows (0.88 mA/um), two 8u halves} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cc1
 model=cap_cmim

@@ -1,0 +1,25 @@
+# Input match of the npn13G2 variant
+
+The first cut of the variant put Q1's collector straight onto the common-gate stage that the two variants share, with its 2.4 pF C01. On the schematic it gave far more gain than needed but no match: S21 was 18.1 dB at tt and 14.7 dB at ss_hot, and S11 was -2.3 and -2.0 dB, both at 3.1 GHz. The match relies on Cbc multiplied by the gain into the collector load. Through 2.4 pF the common-gate input (about 25 Ohm) sits across RL1 even at 3.1 GHz, so the load is small and reactive there and the Miller term adds little real part at the input.
+
+A smaller coupling capacitance lets RL1 dominate the load at the low band edge. We swept it in scratch copies of the sp run (cell netlists edited by hand, not kept) with the other sizes fixed:
+
+| coupling capacitance | S21 tt (dB) | S11 tt (dB) | S21 ss_hot (dB) | S11 ss_hot (dB) |
+| --- | --- | --- | --- | --- |
+| 2.4 pF (C01 alone) | 18.06 | -2.34 | 14.71 | -1.96 |
+| 0.6 pF | 16.18 | -6.36 | 13.98 | -6.08 |
+| 0.43 pF | 11.31 | -6.35 | 9.83 | -6.71 |
+
+## Fix
+
+C01 belongs to the shared cg_stage, so the variant keeps it and adds Cc1 (0.54 pF) in series in ce_stage, which couples about 0.44 pF. The node between the two capacitors then had no DC path, and the first run stopped with a singular matrix at out1. Rcc (10 kOhm, about 150 times Cc1's reactance at 3.1 GHz) across Cc1 holds out1 at the collector's DC level without current. RL1 went from 73 to 86 Ohm, Cin from 2.1 to 3 pF and Q1 from 28 to 30 emitters, which moved the worst S11 from the low edge towards the middle of the corners' spread.
+
+| corner | S21 min (dB) | S11 max (dB) | NF max (dB) |
+| --- | --- | --- | --- |
+| tt | 14.69 | -9.63 | 2.26 |
+| ss_hot | 12.70 | -8.55 | 3.23 |
+| ss_cold | 15.48 | -9.32 | 1.92 |
+| ff_cold | 15.68 | -9.85 | 1.63 |
+| ff_hot | 13.36 | -8.12 | 2.57 |
+
+These are schematic figures from `signoff sim signoff/kitwell_hbt.toml sp --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` and the same for the noise bench. At the crossings tt_lowv_hot, ss_hot_bcs, ss_cold_bcs and ff_lowv_hot the same sizing gave S21 of 12.56, 11.24, 13.80 and 12.03 dB and S11 of -9.04, -7.74, -9.04 and -7.99 dB on the schematic. The extracted figures are in the README.
