@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png nwell-check sim test signoff check crossings margins results plots tones model-cards clean
+.PHONY: setup netlist layout layout-png nwell-check sim test signoff check crossings crossings-hbt margins margins-hbt results plots tones model-cards clean
 
 setup:
 	@for tool in ngspice xschem magic openvaf signoff; do \
@@ -80,9 +80,17 @@ check: test nwell-check signoff
 crossings: netlist layout
 	$(PYTHON) tools/crossings.py --jobs 2
 
+# outside CI: the same for the npn13G2 input variant, on its schematic, into doc/crossings_hbt.md
+crossings-hbt: netlist
+	$(PYTHON) tools/crossings.py --config signoff/kitwell_hbt.toml --jobs 2
+
 # outside CI: device margins and noise shares, which only the schematic can probe
 margins: netlist
 	$(PYTHON) tools/margins.py
+
+# outside CI: Vce of the variant's npn13G2 devices and the margins of its bias copies, into doc/margins_hbt.md
+margins-hbt: netlist
+	$(PYTHON) tools/margins.py --config signoff/kitwell_hbt.toml
 
 # after signoff run and make tones: every row at every corner, schematic and extracted, into doc/results.md
 results: netlist layout

@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+import tomllib
 from pathlib import Path
 
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -10,6 +11,25 @@ PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 MET = re.compile(r"^row \S+, met\b")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TONE_COLUMNS = ["run", "corner", "netlist", "level_dbm", "products_db", "iip3_dbm"]
+
+
+def read_configuration(project, root):
+    """A configuration of the amplifier, its one limits file, and its tag (_hbt for kitwell_hbt.toml)."""
+    path = Path(project) if Path(project).is_absolute() else Path(root) / project
+    config = tomllib.loads(path.read_text())
+    included = config.get("include")
+    if isinstance(included, list) and len(included) == 1:
+        included = included[0]
+    if not isinstance(included, str):
+        raise ValueError(f"{path}: include must name one limits file")
+    limits = tomllib.loads((Path(root) / included).read_text())
+    tag = "" if path.stem == "kitwell" else "_" + path.stem.removeprefix("kitwell_")
+    return path, config, limits, tag
+
+
+def relative(path, root):
+    path = Path(path)
+    return path.relative_to(root) if path.is_relative_to(root) else path
 
 
 def toml_value(value):
