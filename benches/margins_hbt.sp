@@ -23,14 +23,11 @@ let v_follower = v(xdut.xcore.xsf.sb)
 print v_follower
 
 * Vce at the terminals and Vbc at the model's inner junction, in mV (one instance of each repeated device).
-* QNB carries current only during the fast-charge pulse, when its collector and base are both on b1.
 let vce_q1_mv = 1000*(v(xdut.xcore.xce.c1) - v(xdut.e1))
 let vbc_q1_mv = 1000*@q.xdut.xcore.xce.xq1_1_.qnpn13g2[vbc]
 let vce_qr_mv = 1000*(v(xdut.xcore.bias_cs) - v(xdut.e1))
 let vbc_qr_mv = 1000*@q.xdut.xcore.xbias.xqr_1_.qnpn13g2[vbc]
-let vce_qnb_mv = 1000*(v(xdut.xcore.xce.b1) - v(xdut.xcore.xce.boost_tail))
-let vbc_qnb_mv = 1000*@q.xdut.xcore.xce.xqnb.qnpn13g2[vbc]
-print vce_q1_mv vbc_q1_mv vce_qr_mv vbc_qr_mv vce_qnb_mv vbc_qnb_mv
+print vce_q1_mv vbc_q1_mv vce_qr_mv vbc_qr_mv
 
 * saturation margins, Vds - Vdsat in mV
 let margin_m2_mv = 1000*@n.xdut.xcore.xcg.xm2_1_.nsg13_lv_nmos[vsat]

@@ -1,4 +1,4 @@
-* Kitwell npn13G2 input variant through the enable edge: Vce of Q1 and QNB and the margins of the pulse's pmos copies
+* Kitwell npn13G2 input variant through the enable edge: Vce of Q1 and the timer copy's margin
 .include lna/coil.spice
 .include lna/kitwell_lna_hbt.spice
 
@@ -18,9 +18,9 @@ Rload rfout 0 50
 Xdut rfin rfout en iref vdd 0 kitwell_lna_hbt
 
 .save v(vdd) v(en) v(xdut.xcore.charge) v(xdut.xcore.charge_n) v(xdut.xcore.xce.c1) v(xdut.e1)
-.save v(xdut.xcore.xce.b1) v(xdut.xcore.xce.boost_tail)
+.save v(xdut.xcore.xce.b1)
 .save @q.xdut.xcore.xce.xq1_1_.qnpn13g2[vbc]
-.save @n.xdut.xcore.xbias.xbias.xmpb.nsg13_lv_pmos[vsat] @n.xdut.xcore.xbias.xbias.xmpt.nsg13_lv_pmos[vsat]
+.save @n.xdut.xcore.xbias.xbias.xmpt.nsg13_lv_pmos[vsat]
 
 .control
 set num_threads=1
@@ -32,24 +32,18 @@ meas tran pulse_end when v(xdut.xcore.charge)=$&half fall=1
 let pulse_ns = 1e9*(pulse_end - edge)
 print pulse_ns
 
-* The pulse's window closes as charge_n starts to rise, because MPBS then opens and MPB's drain rises to vdd.
+* the timer's window closes as charge_n starts to rise
 meas tran inside when v(xdut.xcore.charge_n)=$&early rise=1
 let vce_q1 = v(xdut.xcore.xce.c1) - v(xdut.e1)
 let vbc_q1 = @q.xdut.xcore.xce.xq1_1_.qnpn13g2[vbc]
-let vce_qnb = v(xdut.xcore.xce.b1) - v(xdut.xcore.xce.boost_tail)
-let margin_mpb = @n.xdut.xcore.xbias.xbias.xmpb.nsg13_lv_pmos[vsat]
 let margin_mpt = @n.xdut.xcore.xbias.xbias.xmpt.nsg13_lv_pmos[vsat]
 meas tran vce_q1_min min vce_q1 from=edge to=50n
 meas tran vbc_q1_max max vbc_q1 from=edge to=50n
-meas tran vce_qnb_end find vce_qnb at=inside
-meas tran margin_mpb_min min margin_mpb from=edge to=inside
 meas tran margin_mpt_min min margin_mpt from=edge to=inside
 
 let vce_q1_min_mv = 1000*vce_q1_min
 let vbc_q1_max_mv = 1000*vbc_q1_max
-let vce_qnb_end_mv = 1000*vce_qnb_end
-let margin_mpb_mv = 1000*margin_mpb_min
 let margin_mpt_mv = 1000*margin_mpt_min
-print vce_q1_min_mv vbc_q1_max_mv vce_qnb_end_mv margin_mpb_mv margin_mpt_mv
+print vce_q1_min_mv vbc_q1_max_mv margin_mpt_mv
 .endc
 .end

@@ -56,12 +56,11 @@ end
 let noise_pct_rl1 = 100*onoise_n.xdut.xcore.xce.xrl1.nr1^2/total
 let noise_pct_rb1 = 100*onoise_n.xdut.xcore.xce.xrb1.nr1^2/total
 let noise_pct_rcc = 100*onoise_n.xdut.xcore.xce.xrcc.nr1^2/total
-let noise_pct_qnb = 100*onoise_q.xdut.xcore.xce.xqnb.qnpn13g2^2/total
 let noise_pct_rl2 = 100*onoise_n.xdut.xcore.xcg.xrl2.nr1^2/total
 let noise_pct_mi = 100*onoise_n.xdut.xcore.xsf.xmi.nsg13_lv_nmos^2/total
 let noise_pct_rgb = 100*onoise_n.xdut.xcore.xsf.xrgb.nr1^2/total
 let noise_pct_rbr = 100*onoise_n.xdut.xcore.xbias.xrbr.nr1^2/total
 let noise_pct_mpcs = 100*onoise_n.xdut.xcore.xbias.xbias.xmpcs.nsg13_lv_pmos^2/total
-print noise_pct_q1 noise_pct_rl1 noise_pct_rb1 noise_pct_rcc noise_pct_qnb noise_pct_m2 noise_pct_rl2 noise_pct_mb noise_pct_mi noise_pct_rgb noise_pct_qr noise_pct_rbr noise_pct_mpcs
+print noise_pct_q1 noise_pct_rl1 noise_pct_rb1 noise_pct_rcc noise_pct_m2 noise_pct_rl2 noise_pct_mb noise_pct_mi noise_pct_rgb noise_pct_qr noise_pct_rbr noise_pct_mpcs
 .endc
 .end

@@ -13,7 +13,6 @@ C {devices/iopin.sym} -360 80 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -360 120 0 0 {name=p_vss lab=vss}
 C {devices/ipin.sym} -360 160 0 0 {name=p_charge lab=charge}
 C {devices/ipin.sym} -360 200 0 0 {name=p_charge_n lab=charge_n}
-C {devices/ipin.sym} -360 240 0 0 {name=p_boost lab=boost}
 T {common-emitter input stage} -40 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[1:30]
 model=npn13G2
@@ -29,7 +28,7 @@ the replica's two. One emitter an instance, so each has
 its own area draw and I1 spreads by 7.3 % over mismatch} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RL1
 w=16e-6
-l=5.0e-6
+l=4.85e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -38,8 +37,8 @@ m=1
 }
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=c1}
-T {RL1 86 Ohm: the real part of the Miller match at 3.1 GHz;
-0.68 V drop at ss_hot leaves Vce 0.40 V at 1.08 V. 16u wide
+T {RL1 83 Ohm: the real part of the Miller match at 3.1 GHz;
+0.66 V drop at ss_hot leaves Vce 0.42 V at 1.08 V. 16u wide
 for the heads' contact rows (0.88 mA/um), two 8u halves} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cc1
 model=cap_cmim
@@ -126,41 +125,6 @@ C {devices/lab_pin.sym} 1780 160 0 0 {name=l21 lab=charge_n}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=l22 lab=bias_cs}
 T {body on bias_cs in its own n-well; shorts Rb1 near 0.85 V,
 where the nmos is off, so b1 sits at the replica's base} 1930 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 0 {name=MPBS
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l23 lab=boost}
-C {devices/lab_pin.sym} 1820 350 0 1 {name=l24 lab=b1}
-C {devices/lab_pin.sym} 1780 320 0 0 {name=l25 lab=charge_n}
-C {devices/lab_pin.sym} 1820 320 0 1 {name=l26 lab=vdd}
-T {passes the boost current onto b1 during the pulse} 1930 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 480 0 0 {name=QNB
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l27 lab=b1}
-C {devices/lab_pin.sym} 1780 480 0 0 {name=l28 lab=b1}
-C {devices/lab_pin.sym} 1820 510 0 1 {name=l29 lab=boost_tail}
-C {devices/lab_pin.sym} 1820 480 0 1 {name=l30 lab=vss}
-T {one emitter at Q1's density sinks the boost, so b1 cannot overshoot} 1930 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 640 0 0 {name=MNBS
-l=0.13u
-w=20u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 610 0 1 {name=l31 lab=boost_tail}
-C {devices/lab_pin.sym} 1820 670 0 1 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 1780 640 0 0 {name=l33 lab=charge}
-C {devices/lab_pin.sym} 1820 640 0 1 {name=l34 lab=vss}
-T {under 10 mV at the boost current} 1930 630 0 0 0.2 0.2 {}
 T {During the pulse b1 is a second replica: Rb1 is shorted, and so is the replica's own base resistor,
-so Q1's Vbe equals the replica's and Q1 does not saturate. The boost current charges b1 on top.} 1800 760 0 0 0.2 0.2 {}
+so Q1's Vbe equals the replica's and Q1 does not saturate. The base charges from the replica's
+current alone. A boost into b1 near 0.85 V would push the shared boost copy MPB out of saturation.} 1800 760 0 0 0.2 0.2 {}

@@ -35,8 +35,5 @@ T {charge} -37 45 3 0 0.12 0.12 {}
 B 5 -22.5 77.5 -17.5 82.5 {name=charge_n dir=in}
 L 7 -20 60 -20 80 {}
 T {charge_n} -17 45 3 0 0.12 0.12 {}
-B 5 37.5 77.5 42.5 82.5 {name=boost dir=in}
-L 7 40 60 40 80 {}
-T {boost} 43 45 3 0 0.12 0.12 {}
 T {@symname} -30 -20 0 0 0.2 0.2 {}
 T {@name} -30 10 0 0 0.2 0.2 {}

@@ -47,13 +47,13 @@ C {devices/lab_pin.sym} 500 420 0 1 {name=l26 lab=bias_sf}
 C {devices/lab_pin.sym} 500 460 0 1 {name=l27 lab=bias_sf_sink}
 C {devices/lab_pin.sym} -40 80 0 0 {name=l28 lab=charge}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l29 lab=charge_n}
-C {devices/lab_pin.sym} 40 80 0 0 {name=l30 lab=boost}
 C {devices/lab_pin.sym} 760 80 0 0 {name=l31 lab=charge_sf_n}
 C {devices/lab_pin.sym} 780 80 0 0 {name=l32 lab=en_n}
 C {devices/lab_pin.sym} 340 520 0 0 {name=l33 lab=charge}
 C {devices/lab_pin.sym} 360 520 0 0 {name=l34 lab=charge_n}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l35 lab=charge_sf_n}
-C {devices/lab_pin.sym} 420 520 0 0 {name=l36 lab=boost}
+C {devices/lab_pin.sym} 420 520 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 440 520 0 0 {name=l37 lab=en_n}
 C {devices/lab_pin.sym} 300 460 0 0 {name=l38 lab=e1}
 T {Q1's replica in the bias block has its emitter on e1, Kelvin to Q1's emitter strap} 300 600 0 0 0.2 0.2 {}
+T {The shared bias block's boost copy MPB is not used here: its drain sits on vdd, so it carries no current} 300 640 0 0 0.2 0.2 {}

@@ -52,7 +52,7 @@ def test_expected_figures_are_the_print_lines_of_the_decks():
     assert variant.expected("sp")[:3] == ["v_follower", "vce_q1_mv", "vbc_q1_mv"]
     assert "margin_mpcs_mv" in variant.expected("sp")
     assert variant.expected("pulse") == ["pulse_ns", "vce_q1_min_mv", "vbc_q1_max_mv",
-                                         "vce_qnb_end_mv", "margin_mpb_mv", "margin_mpt_mv"]
+                                         "margin_mpt_mv"]
     assert variant.expected("noise")[0] == "noise_pct_q1"
 
 
@@ -77,7 +77,7 @@ def test_gaps_name_a_missing_corner_figure_and_number():
 
 def test_floors_apply_to_margins_and_to_the_vce_of_q1_alone():
     assert margins.floor_of("margin_mpcs_mv") == 50
-    assert margins.floor_of("margin_mpb_mv") == 50
+    assert margins.floor_of("margin_mpt_mv") == 50
     assert margins.floor_of("vce_q1_mv") == 400
     assert margins.floor_of("vce_q1_min_mv") == 400
     assert margins.floor_of("vce_qr_mv") is None
@@ -91,19 +91,33 @@ def test_variant_report(tmp_path):
     margins.report(hbt_results(), CORNERS, variant)
     lines = variant.report.read_text().splitlines()
 
-    assert "| Q1 Vce | 538 | 402 | 458 | 432 | 495 |" in lines
-    assert "| QR Vbc | 15 | -3 | 15 | 10 | 16 |" in lines
-    assert "| mpcs | 200 | 86 | 49 | 109 | 128 |" in lines
-    assert "| MPB Vds - Vdsat, lowest in the pulse (mV) | 77 | -41 | -44 | -17 | -35 |" in lines
-    assert "| fast-charge pulse, en to the fall of charge (ns) | 12.5 | 13.5 | 14.4 | 11.8 | 11.5 |" \
+    assert "| Q1 Vce | 556 | 419 | 475 | 450 | 511 |" in lines
+    assert "| QR Vbc | 19 | 7 | 18 | 15 | 18 |" in lines
+    assert "| mpcs | 204 | 96 | 52 | 114 | 130 |" in lines
+    assert "| MPT Vds - Vdsat, lowest in the pulse (mV) | 378 | 284 | 307 | 291 | 276 |" in lines
+    assert "| fast-charge pulse, en to the fall of charge (ns) | 12.4 | 13.4 | 14.3 | 11.8 | 11.5 |" \
         in lines
+    assert "Margins under the floor: none." in lines
+    assert ("MPCS's Vds - Vdsat 52 mV at ss_cold and Q1's Vce 419 mV at ss_hot." in lines[
+        lines.index("Margins under the floor: none.") + 2])
+    assert "| q1 | 8.71 |" in lines
+
+
+def test_variant_report_lists_what_is_under_the_floor(tmp_path):
+    variant = margins.Variant("signoff/kitwell_hbt.toml")
+    variant.report = tmp_path / "margins_hbt.md"
+    results = hbt_results()
+    results["sp"]["ss_cold"]["margin_mpcs_mv"] = 48.8
+    results["pulse"]["ss_hot"]["vce_q1_min_mv"] = 349.0
+    margins.report(results, CORNERS, variant)
+    lines = variant.report.read_text().splitlines()
+
     [low] = [line for line in lines if line.startswith("Margins under the floor")]
     assert "margin_mpcs_mv at ss_cold (49 mV)" in low
     assert "Q1 Vce, lowest after the edge, at ss_hot (349 mV)" in low
     assert "Q1's Vce at" not in low
-    assert ("MPCS's Vds - Vdsat 49 mV at ss_cold and Q1's Vce 402 mV at ss_hot." in lines[
+    assert ("MPCS's Vds - Vdsat 49 mV at ss_cold and Q1's Vce 419 mV at ss_hot." in lines[
         lines.index(low) + 2])
-    assert "| q1 | 8.55 |" in lines
 
 
 def test_default_report_has_the_layout_of_before(tmp_path):
@@ -136,7 +150,7 @@ def test_a_run_with_a_gap_writes_no_report(tmp_path, monkeypatch):
     variant.config = tmp_path / "margins_hbt.toml"
     variant.report = tmp_path / "margins_hbt.md"
     results = hbt_results()
-    del results["pulse"]["ss_cold"]["margin_mpb_mv"]
+    del results["pulse"]["ss_cold"]["margin_mpt_mv"]
     monkeypatch.setattr(margins, "Variant", lambda project: variant)
     monkeypatch.setattr(margins, "run", lambda bench, corners, variant: results[bench])
 

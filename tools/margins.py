@@ -37,8 +37,6 @@ PULSE_LABELS = {
     "pulse_ns": "fast-charge pulse, en to the fall of charge (ns)",
     "vce_q1_min_mv": "Q1 Vce, lowest after the edge (mV)",
     "vbc_q1_max_mv": "Q1 Vbc, highest after the edge (mV)",
-    "vce_qnb_end_mv": "QNB Vce at the end of the pulse (mV)",
-    "margin_mpb_mv": "MPB Vds - Vdsat, lowest in the pulse (mV)",
     "margin_mpt_mv": "MPT Vds - Vdsat, lowest in the pulse (mV)",
 }
 PRINT = re.compile(r"^print\s+(.+)$", re.M)

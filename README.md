@@ -89,7 +89,7 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | `make crossings` | runs sp, noise, supply and wake at the seven crossings of the specified ranges into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
 | `make crossings-hbt` | runs the benches that `signoff/kitwell_hbt.toml` lists (today sp alone) at the same seven crossings on the npn13G2 variant's schematic into `doc/crossings_hbt.md`; outside CI |
-| `make margins-hbt` | prints Vce and Vbc of Q1, QR and QNB, Vds - Vdsat of the bias copies and of the shared stages, the same through an enable edge, and the noise shares of the npn13G2 variant from its schematic into `doc/margins_hbt.md`; outside CI |
+| `make margins-hbt` | prints Vce and Vbc of Q1 and QR, Vds - Vdsat of the bias copies and of the shared stages, the same through an enable edge, and the noise shares of the npn13G2 variant from its schematic into `doc/margins_hbt.md`; outside CI |
 | `make results` | after `signoff run` and `make tones`, tabulates every row on both netlists into `doc/results.md`, with the transistors' IIP3 from `doc/tones.csv` beside the model's; outside CI |
 | `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
 | `make model-cards` | fits the model at the five corners and writes one card for each into `model/cards/`; outside CI |
@@ -97,7 +97,7 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
-Both crossing targets run only the benches that their configuration lists. A bench that the configuration lacks is named in the report together with the rows that it leaves unjudged, and a listed bench whose run prints no figures or leaves no `values.csv` fails the target. In `make margins-hbt` we also enable the amplifier after a power-down (`benches/margins_pulse_hbt.sp`), because QNB and the boost copy MPB conduct only during the fast-charge pulse. At the operating point QNB's emitter floats behind the open MNBS, so its Vce there is not a bias figure. The floors of 400 mV on Q1's Vce and 50 mV on Vds - Vdsat apply at every corner, and also to the lowest values after the enable edge.
+Both crossing targets run only the benches that their configuration lists. A bench that the configuration lacks is named in the report together with the rows that it leaves unjudged, and a listed bench whose run prints no figures or leaves no `values.csv` fails the target. In `make margins-hbt` we also enable the amplifier after a power-down (`benches/margins_pulse_hbt.sp`), because Q1's Vce is lowest at the end of the fast-charge pulse and the timer copy MPT conducts only then. The floors of 400 mV on Q1's Vce and 50 mV on Vds - Vdsat apply at every corner, and also to the lowest values after the enable edge.
 
 The table that `make sim` ends with is printed by `tools/glance.py`. Each row of the specification gets one line, in the limits file's order, with its figure at tt, its limit, the netlist it was simulated on (extracted or schematic) and the status that signoff itself wrote into the bench's `spec/table.md`. The tool judges nothing against the limits. The mismatch row is shown as its worst sample and the spread of its samples, and `python3 tools/glance.py --samples` lists every sample. A row that the specification holds at other corners only (pd_current, at ff_hot) reads "not at tt", and a row whose bench the configuration lacks reads "no bench". A bench that left no `values.csv` or `table.md` shows its rows as "not run" and makes the target fail, as does a line that cannot be read.
 

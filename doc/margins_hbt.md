@@ -9,12 +9,10 @@ Vce at the terminals and Vbc at the inner junction of the model in mV (Q1's Vce 
 
 | device | tt | ss_hot | ss_cold | tt_lowv_hot | ss_hot_bcs |
 |---|---|---|---|---|---|
-| Q1 Vce | 538 | 402 | 458 | 432 | 495 |
-| Q1 Vbc | 310 | 402 | 449 | 361 | 286 |
-| QR Vce | 832 | 806 | 893 | 783 | 765 |
-| QR Vbc | 15 | -3 | 15 | 10 | 16 |
-| QNB Vce | 457 | 353 | 232 | 414 | 337 |
-| QNB Vbc | 0 | 0 | 0 | 0 | 0 |
+| Q1 Vce | 556 | 419 | 475 | 450 | 511 |
+| Q1 Vbc | 291 | 385 | 432 | 343 | 270 |
+| QR Vce | 829 | 797 | 890 | 778 | 762 |
+| QR Vbc | 19 | 7 | 18 | 15 | 18 |
 
 Vds - Vdsat in mV (at least 50 mV at every 1.08 V point):
 
@@ -25,7 +23,7 @@ Vds - Vdsat in mV (at least 50 mV at every 1.08 V point):
 | mfd2 | 268 | 82 | 137 | 133 | 82 |
 | mi | 205 | 66 | 65 | 100 | 66 |
 | mpcg | 271 | 99 | 123 | 150 | 99 |
-| mpcs | 200 | 86 | 49 | 109 | 128 |
+| mpcs | 204 | 96 | 52 | 114 | 130 |
 | mpsk | 299 | 129 | 148 | 180 | 129 |
 | follower source sb to vss (mV) | 471 | 334 | 303 | 380 | 334 |
 
@@ -33,31 +31,28 @@ Through the enable edge, from benches/margins_pulse_hbt.sp (en rises at 2 ns aft
 
 | figure | tt | ss_hot | ss_cold | tt_lowv_hot | ss_hot_bcs |
 |---|---|---|---|---|---|
-| fast-charge pulse, en to the fall of charge (ns) | 12.5 | 13.5 | 14.4 | 11.8 | 11.5 |
-| Q1 Vce, lowest after the edge (mV) | 459 | 349 | 419 | 360 | 429 |
-| Q1 Vbc, highest after the edge (mV) | 397 | 462 | 492 | 441 | 360 |
-| QNB Vce at the end of the pulse (mV) | 820 | 772 | 879 | 764 | 753 |
-| MPB Vds - Vdsat, lowest in the pulse (mV) | 77 | -41 | -44 | -17 | -35 |
-| MPT Vds - Vdsat, lowest in the pulse (mV) | 378 | 284 | 307 | 290 | 276 |
+| fast-charge pulse, en to the fall of charge (ns) | 12.4 | 13.4 | 14.3 | 11.8 | 11.5 |
+| Q1 Vce, lowest after the edge (mV) | 557 | 420 | 476 | 450 | 511 |
+| Q1 Vbc, highest after the edge (mV) | 291 | 384 | 432 | 343 | 270 |
+| MPT Vds - Vdsat, lowest in the pulse (mV) | 378 | 284 | 307 | 291 | 276 |
 
-Margins under the floor: margin_mpcs_mv at ss_cold (49 mV); Q1 Vce, lowest after the edge, at ss_hot (349 mV); Q1 Vce, lowest after the edge, at tt_lowv_hot (360 mV); MPB Vds - Vdsat, lowest in the pulse, at ss_hot (-41 mV); MPB Vds - Vdsat, lowest in the pulse, at ss_cold (-44 mV); MPB Vds - Vdsat, lowest in the pulse, at tt_lowv_hot (-17 mV); MPB Vds - Vdsat, lowest in the pulse, at ss_hot_bcs (-35 mV).
+Margins under the floor: none.
 
-Lowest at the operating point of the figures that the sizing is scored on: MPCS's Vds - Vdsat 49 mV at ss_cold and Q1's Vce 402 mV at ss_hot.
+Lowest at the operating point of the figures that the sizing is scored on: MPCS's Vds - Vdsat 52 mV at ss_cold and Q1's Vce 419 mV at ss_hot.
 
 Shares of the output noise at 10.6 GHz at tt, in percent:
 
 | device | share |
 |---|---|
-| q1 | 8.55 |
-| rl1 | 1.28 |
-| rb1 | 5.94 |
+| q1 | 8.71 |
+| rl1 | 1.33 |
+| rb1 | 8.35 |
 | rcc | 0.02 |
-| qnb | 0.02 |
-| m2 | 5.85 |
-| rl2 | 2.19 |
-| mb | 1.95 |
-| mi | 1.71 |
+| m2 | 5.73 |
+| rl2 | 2.18 |
+| mb | 1.93 |
+| mi | 1.70 |
 | rgb | 0.21 |
 | qr | 0.40 |
-| rbr | 0.27 |
-| mpcs | 0.00 |
+| rbr | 0.45 |
+| mpcs | 0.01 |

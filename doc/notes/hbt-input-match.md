@@ -12,14 +12,14 @@ A smaller coupling capacitance lets RL1 dominate the load at the low band edge. 
 
 ## Fix
 
-C01 belongs to the shared cg_stage, so the variant keeps it and adds Cc1 (0.54 pF) in series in ce_stage, which couples about 0.44 pF. The node between the two capacitors then had no DC path, and the first run stopped with a singular matrix at out1. Rcc (10 kOhm, about 150 times Cc1's reactance at 3.1 GHz) across Cc1 holds out1 at the collector's DC level without current. RL1 went from 73 to 86 Ohm, Cin from 2.1 to 3 pF and Q1 from 28 to 30 emitters, which moved the worst S11 from the low edge towards the middle of the corners' spread.
+C01 belongs to the shared cg_stage, so the variant keeps it and adds Cc1 (0.54 pF) in series in ce_stage, which couples about 0.44 pF. The node between the two capacitors then had no DC path, and the first run stopped with a singular matrix at out1. Rcc (10 kOhm, about 150 times Cc1's reactance at 3.1 GHz) across Cc1 holds out1 at the collector's DC level without current. RL1 went from 73 to 83 Ohm, Cin from 2.1 to 3 pF and Q1 from 28 to 30 emitters. Rb1 (820 Ohm) and the fast-charge path are as in the notes on MPCS's headroom and on the boost at the base.
 
 | corner | S21 min (dB) | S11 max (dB) | NF max (dB) |
 | --- | --- | --- | --- |
-| tt | 14.69 | -9.63 | 2.26 |
-| ss_hot | 12.70 | -8.55 | 3.23 |
-| ss_cold | 15.48 | -9.32 | 1.92 |
-| ff_cold | 15.68 | -9.85 | 1.63 |
-| ff_hot | 13.36 | -8.12 | 2.57 |
+| tt | 14.65 | -9.50 | 2.25 |
+| ss_hot | 12.75 | -8.73 | 3.20 |
+| ss_cold | 15.48 | -9.35 | 1.92 |
+| ff_cold | 15.62 | -9.72 | 1.63 |
+| ff_hot | 13.30 | -8.00 | 2.58 |
 
-These are schematic figures from `signoff sim signoff/kitwell_hbt.toml sp --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` and the same for the noise bench. At the crossings tt_lowv_hot, ss_hot_bcs, ss_cold_bcs and ff_lowv_hot the same sizing gave S21 of 12.56, 11.24, 13.80 and 12.03 dB and S11 of -9.04, -7.74, -9.04 and -7.99 dB on the schematic. The extracted figures are in the README.
+These are schematic figures from `signoff sim signoff/kitwell_hbt.toml sp --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` and the same for the noise bench. The crossings are in doc/crossings_hbt.md (`make crossings-hbt`). The extracted figures are in the README.

@@ -14,4 +14,4 @@ The lower current density cost 2.3 dB of S21 at ss_hot and most of the S11 margi
 
 ## Fix
 
-Rb1 is 820 Ohm and Rbr 12.3 kOhm, so the base-current drop at ss_cold falls from about 11 to 8 mV. The noise figure at ss_hot went from 3.08 to 3.23 dB. Q1's Vce at 1.08 V is 0.40 V at ss_hot and 0.46 V at ss_cold.
+Rb1 is 820 Ohm and Rbr 12.3 kOhm, so the base-current drop at ss_cold falls from about 11 to 8 mV. The noise figure at ss_hot went from 3.08 to 3.23 dB. With RL1 at 83 Ohm, `make margins-hbt` now gives MPCS 52 mV at ss_cold and Q1's Vce at least 0.42 V at every 1.08 V point (doc/margins_hbt.md).

@@ -1,0 +1,7 @@
+# Boost current at Q1's base
+
+The first cut of ce_stage copied the sg13_lv design's fast-charge path whole: besides the switches across Rb1, the bias block's boost copy MPB (0.29 mA) fed b1 through MPBS during the pulse, and a one-emitter diode QNB sank it. `make margins-hbt` showed two faults at the 1.08 V points. MPB's Vds - Vdsat fell to -41 mV at ss_hot, -44 mV at ss_cold, -17 mV at tt_lowv_hot and -35 mV at ss_hot_bcs, because b1 sits near 0.85 V where M1's gate sat near 0.55 V. The boost also lifted b1 above the replica's base, so Q1's Vce dipped to 349 mV at ss_hot and 360 mV at tt_lowv_hot at the end of the pulse.
+
+## Fix
+
+ce_stage has no boost path. During the pulse the base charges from the replica's current alone, through the switches across Rb1 and Rbr, so b1 settles exactly at the replica's base. The bias block is shared unchanged, so MPB stays in it with its drain on vdd and carries no current. On the schematic the wake-up at ss_cold went from 14.6 to 17.9 ns and at ff_hot from 11.6 to 11.2 ns (`signoff sim signoff/kitwell_hbt.toml wake --schematic --corner ss_cold,ff_hot --samples 0`), and after a 15 ns power-down it is 17.2 and 11.2 ns. Q1's lowest Vce after the enable edge is now its operating value.
