@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import ReductionError
-from .modelbench import run_model_bench
+from .modelbench import TOP, TOPS, run_model_bench
 from .noise import reduce_noise_file
 from .sp import reduce_sp_file
 from .supply import reduce_supply_file
@@ -58,7 +58,9 @@ def build_parser():
                         help="supply voltage (default: $SIGNOFF_VDD)")
     supply.add_argument("--negate", action="store_true",
                         help="the file holds the current into the supply source")
-    bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
+    model = bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
+    model.add_argument("--top", choices=sorted(TOPS), default=TOP,
+                       help=f"top level whose core $SIGNOFF_NETLIST holds (default: {TOP})")
     bench("wiring", "supply drops and current paths of the rc-extracted core, in $SIGNOFF_DIR")
     return parser
 
@@ -88,7 +90,7 @@ def reduce(arguments):
     if arguments.bench == "model":
         return run_model_bench(folder.resolve(), environment_float("SIGNOFF_VDD", None),
                                environment_float("SIGNOFF_TEMP", None),
-                               environment_float("SIGNOFF_IREF", None))
+                               environment_float("SIGNOFF_IREF", None), TOPS[arguments.top])
     if arguments.bench == "wiring":
         return run_wiring_bench(folder.resolve())
     if arguments.bench == "sp":

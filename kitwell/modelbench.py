@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,38 @@ CG_WINDOW_S = (2e-9, 6e-9)
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LOG_FAILURES = re.compile(
     r"^(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)", re.I | re.M)
+
+
+@dataclass(frozen=True)
+class Top:
+    """A top level, its core, and the inner nets that the block decks bring out.
+
+    Every shared deck instantiates kitwell_probe, whose extra ports are the probes in order.
+    A top's own decks, found ahead of the shared ones, can also force the held nets
+    through kitwell_probe_held.
+    """
+    name: str
+    core: str
+    probes: tuple
+    held: tuple = ()
+    decks: tuple = (DECKS,)
+    tone_levels_dbm: tuple = TONE_LEVELS_DBM
+
+    @property
+    def path(self):
+        return ROOT / "lna" / f"{self.name}.spice"
+
+
+TOPS = {top.name: top for top in [
+    Top(TOP, CORE, tuple(PROBED_NETS)),
+    # The CG stage's input is out1, behind Cc1, and the transfer sweep holds Q1's collector c1.
+    # The tones are 10 dB below the sg13_lv design's, because the variant has about 4 dB more gain
+    # from the source to the CG stage, and at -25 and -20 dBm the model's products grew only
+    # 2.55 dB per dB at ss_cold.
+    Top("kitwell_lna_hbt", "lna_core_hbt",
+        ("bias_cs", "out1", "d2", "bias_sf", "xsf_gb", "xsf_sb", "xce_b1"),
+        held=("xce_c1",), decks=(DECKS / "hbt", DECKS), tone_levels_dbm=(-35.0, -30.0)),
+]}
 
 
 def environment(name):
@@ -101,32 +134,51 @@ def expose(netlist_text, cell, nets, suffix="_probe"):
     return [" ".join([".subckt", cell + suffix, *header[2:], *nets]), *body, ".ends", *children]
 
 
-def probe_subcircuits(netlist_text, top_text, nets=PROBED_NETS):
+def probe_subcircuits(netlist_text, top_text, nets=PROBED_NETS, core=CORE, top=TOP,
+                      name="kitwell_probe", suffix="_probe"):
     """Copies of the core and the top level that bring the probed nets out."""
-    core = expose(netlist_text, CORE, nets)
+    core_lines = expose(netlist_text, core, nets, suffix)
 
-    top = subcircuit(top_text, TOP)
-    header = top[0].split()
+    block = subcircuit(top_text, top)
+    header = block[0].split()
     body = []
     instances = 0
-    for line in top[1:-1]:
+    for line in block[1:-1]:
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == CORE:
-            line = " ".join([*words[:-1], *nets, CORE + "_probe"])
+        if words and words[0].lower().startswith("x") and words[-1].lower() == core:
+            line = " ".join([*words[:-1], *nets, core + suffix])
             instances += 1
         body.append(line)
     if instances != 1:
-        raise ReductionError(f"{TOP} holds {instances} instances of {CORE}, expected one")
-    top = [" ".join([".subckt", "kitwell_probe", *header[2:], *nets]), *body, ".ends"]
-    return "\n".join(["* probe copies: the same devices, with inner nets as ports", *core, "",
-                      *top, ""])
+        raise ReductionError(f"{top} holds {instances} instances of {core}, expected one")
+    top_lines = [" ".join([".subckt", name, *header[2:], *nets]), *body, ".ends"]
+    return "\n".join(["* probe copies: the same devices, with inner nets as ports", *core_lines,
+                      "", *top_lines, ""])
+
+
+def top_probes(netlist_text, top_text, top):
+    """The probe copies that a top's decks instantiate."""
+    text = probe_subcircuits(netlist_text, top_text, list(top.probes), top.core, top.name)
+    if top.held:
+        text += probe_subcircuits(netlist_text, top_text, [*top.probes, *top.held], top.core,
+                                  top.name, "kitwell_probe_held", "_held")
+    return text
 
 
 # runs
 
+def find_deck(name, decks):
+    """The first folder's copy of a deck, with decks one folder or several in order."""
+    folders = [decks] if isinstance(decks, Path) else list(decks)
+    for folder in folders:
+        if (folder / f"{name}.sp").is_file():
+            return folder / f"{name}.sp"
+    raise ReductionError(f"no deck {name}.sp in {', '.join(str(folder) for folder in folders)}")
+
+
 def run_deck(folder, name, decks=DECKS):
     deck = folder / f"{name}.sp"
-    shutil.copyfile(decks / f"{name}.sp", deck)
+    shutil.copyfile(find_deck(name, decks), deck)
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -137,10 +189,10 @@ def run_deck(folder, name, decks=DECKS):
         raise ReductionError(f"ngspice {name}.sp failed: {reason} (see {log})")
 
 
-def run_level(folder, deck, include, parameter, label, count, window_s):
+def run_level(folder, deck, include, parameter, label, count, window_s, decks=DECKS):
     """One transient of a deck at the level that its include file sets, kept under its label."""
     (folder / f"{include}.spice").write_text(f".param {parameter}\n")
-    run_deck(folder, deck)
+    run_deck(folder, deck, decks)
     trace = folder / f"{deck}_{label}.txt"
     (folder / f"{deck}.txt").replace(trace)
     data = columns(folder, trace.name, count)
@@ -155,7 +207,7 @@ def complex_pairs(data, first):
     return data[:, first] + 1j * data[:, first + 1]
 
 
-def write_amplifier(folder, osdi=()):
+def write_amplifier(folder, osdi=(), top=TOPS[TOP]):
     """The run folder's .spiceinit and amplifier.spice: the corner's transistors and the top level."""
     kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -165,21 +217,20 @@ def write_amplifier(folder, osdi=()):
 
     netlist = Path(environment("SIGNOFF_NETLIST"))
     header = Path(environment("SIGNOFF_HEADER"))
-    top = ROOT / "lna" / "kitwell_lna.spice"
     (folder / "amplifier.spice").write_text("\n".join([
         "* transistors of the corner under test",
         f".include {header}",
         f".include {ROOT / 'lna' / 'coil.spice'}",
-        f".include {top}",
+        f".include {top.path}",
         f".include {netlist}",
         "",
     ]))
-    return netlist, top
+    return netlist, top.path
 
 
-def write_setup(folder, osdi):
-    netlist, top = write_amplifier(folder, [osdi])
-    probes = probe_subcircuits(netlist.read_text(errors="replace"), top.read_text())
+def write_setup(folder, osdi, top=TOPS[TOP]):
+    netlist, top_file = write_amplifier(folder, [osdi], top)
+    probes = top_probes(netlist.read_text(errors="replace"), top_file.read_text(), top)
     (folder / "blocks.spice").write_text(".include amplifier.spice\n" + probes)
 
 
@@ -195,11 +246,11 @@ def compile_model(folder):
 
 # block runs and the fit
 
-def fit_blocks(folder, vdd, temp_c, iref):
+def fit_blocks(folder, vdd, temp_c, iref, decks=DECKS):
     parameters = {}
 
     # input stage
-    run_deck(folder, "input")
+    run_deck(folder, "input", decks)
     operating = columns(folder, "op.txt", 6, min_rows=1)[0]
     v_iref, v_gate, v_drain, v_follower, v_source = operating[1:]
     data = columns(folder, "input.txt", 9)
@@ -212,7 +263,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
 
     (folder / "transfer_point.spice").write_text(
         f".param vgate={v_gate:.9g} vdrain={v_drain:.9g}\n")
-    run_deck(folder, "transfer")
+    run_deck(folder, "transfer", decks)
     sweep = columns(folder, "transfer.txt", 2, min_rows=7)
     gm, cubic = model.cubic_term(sweep[:, 0], sweep[:, 1], "input stage transfer")
 
@@ -224,7 +275,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
                       q_first=q_first)
 
     # common-gate stage and follower
-    run_deck(folder, "cg")
+    run_deck(folder, "cg", decks)
     data = columns(folder, "cg.txt", 5)
     check_grid(freq_hz, data[:, 0], "cg.txt")
     gain_second, f_second = model.fit_pole(
@@ -236,7 +287,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
     amplitudes, gains = [], []
     for level in CG_LEVELS_V:
         run = run_level(folder, "cg_large", "cg_level", f"test_amps={level / per_amp:.9g}",
-                        f"{level * 1e3:g}mv", 3, CG_WINDOW_S)
+                        f"{level * 1e3:g}mv", 3, CG_WINDOW_S, decks)
         first, second = (model.tone_amplitudes(run[:, 0], run[:, column], [SPOT_HZ])[SPOT_HZ]
                          for column in (1, 2))
         amplitudes.append(first)
@@ -244,7 +295,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
     parameters["cubic_second"] = model.cubic_from_compression(amplitudes, gains,
                                                               "common-gate compression")
 
-    run_deck(folder, "buffer")
+    run_deck(folder, "buffer", decks)
     data = columns(folder, "buffer.txt", 7)
     check_grid(freq_hz, data[:, 0], "buffer.txt")
     follower = model.fit_flat(freq_hz, complex_pairs(data, 3) / complex_pairs(data, 1),
@@ -254,7 +305,7 @@ def fit_blocks(folder, vdd, temp_c, iref):
 
     (folder / "follower_point.spice").write_text(
         f".param vfollower={v_follower:.9g} vsource={v_source:.9g}\n")
-    run_deck(folder, "follower")
+    run_deck(folder, "follower", decks)
     sweep = columns(folder, "follower.txt", 2, min_rows=7)
     _, cubic_follower = model.cubic_term(sweep[:, 0], sweep[:, 1], "follower transfer")
     data = columns(folder, "output.txt", 3)
@@ -264,13 +315,13 @@ def fit_blocks(folder, vdd, temp_c, iref):
                       cubic_out=cubic_follower * coupling ** 2)
 
     # noise
-    run_deck(folder, "noise")
+    run_deck(folder, "noise", decks)
     data = columns(folder, "noise.txt", 2)
     parameters["noise_in"] = model.input_noise(spot_value(data[:, 0], data[:, 1], "noise.txt"),
                                                temp_c)
 
     # bias state and supply
-    run_deck(folder, "bias")
+    run_deck(folder, "bias", decks)
     data = columns(folder, "bias.txt", 5)
     time = data[:, 0]
     # supply currents from the transient, because a failed .op would not say so
@@ -300,14 +351,14 @@ def write_card(folder, parameters, vdd, iref):
     ]))
 
 
-def run_tones(folder):
+def run_tones(folder, decks=DECKS, levels_dbm=TONE_LEVELS_DBM):
     """IIP3 at the lower tone level and the products' slope, once that slope is third-order."""
     results = []
-    for level in TONE_LEVELS_DBM:
+    for level in levels_dbm:
         data = run_level(folder, "model_tones", "tones", f"tone_volts={model.tone_volts(level):.9g}",
-                         f"{-level:g}dbm", 2, TONE_WINDOW_S)
+                         f"{-level:g}dbm", 2, TONE_WINDOW_S, decks)
         results.append(model.iip3_from_tones(level, data[:, 0], data[:, 1], *TONES_HZ))
-    slope = model.check_third_order_slope(TONE_LEVELS_DBM, [ratio for _, ratio in results])
+    slope = model.check_third_order_slope(levels_dbm, [ratio for _, ratio in results])
     return results[0][0], slope
 
 
@@ -315,23 +366,23 @@ def spot_value(freq_hz, values, what):
     return grid_point(values, freq_hz, SPOT_HZ, what)
 
 
-def run_model_bench(folder, vdd, temp_c, iref):
+def run_model_bench(folder, vdd, temp_c, iref, top=TOPS[TOP]):
     osdi = compile_model(folder)
-    write_setup(folder, osdi)
-    freq_hz, parameters = fit_blocks(folder, vdd, temp_c, iref)
+    write_setup(folder, osdi, top)
+    freq_hz, parameters = fit_blocks(folder, vdd, temp_c, iref, top.decks)
     write_card(folder, parameters, vdd, iref)
 
-    run_deck(folder, "reference")
+    run_deck(folder, "reference", top.decks)
     data = columns(folder, "reference.txt", 5)
     check_grid(freq_hz, data[:, 0], "reference.txt")
     transistors_db = model.db(spot_value(freq_hz, complex_pairs(data, 1), "reference.txt"))
 
-    run_deck(folder, "model_sp")
+    run_deck(folder, "model_sp", top.decks)
     data = columns(folder, "model_sp.txt", 5)
     check_grid(freq_hz, data[:, 0], "model_sp.txt")
     model_db = model.db(spot_value(freq_hz, complex_pairs(data, 1), "model_sp.txt"))
 
-    iip3_dbm, iip3_slope = run_tones(folder)
+    iip3_dbm, iip3_slope = run_tones(folder, top.decks, top.tone_levels_dbm)
 
     figures = {f"param_{name}": value for name, value in parameters.items()}
     figures.update(s21_transistors_db=transistors_db, s21_model_db=model_db,

@@ -3,6 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
+from kitwell import cli, modelbench
 from kitwell.noise import BOLTZMANN
 
 TONE_HZ = 6e9
@@ -192,3 +193,63 @@ def test_supply_bad_window_and_missing_vdd_fail(tmp_path, kitwell, make_columns)
     result = kitwell("supply", "--dir", tmp_path, "--active", "30-60", "--down", "300:400",
                      "--vdd", "1.2")
     assert result.returncode != 0 and result.stdout == ""
+
+
+# model bench top level
+
+def test_model_top_defaults_to_the_sg13_lv_design():
+    assert cli.build_parser().parse_args(["model"]).top == "kitwell_lna"
+    assert cli.build_parser().parse_args(["model", "--top", "kitwell_lna_hbt"]).top == "kitwell_lna_hbt"
+
+
+def test_model_top_option_reaches_the_bench(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def bench(folder, vdd, temp_c, iref, top):
+        calls.append((folder, vdd, temp_c, iref, top))
+        return {"s21_error_db": 0.25}
+
+    monkeypatch.setattr(cli, "run_model_bench", bench)
+    for name, value in {"SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40", "SIGNOFF_IREF": "1e-4"}.items():
+        monkeypatch.setenv(name, value)
+    assert cli.main(["model", "--dir", str(tmp_path), "--top", "kitwell_lna_hbt"]) == 0
+    assert cli.main(["model", "--dir", str(tmp_path)]) == 0
+
+    (folder, vdd, temp_c, iref, variant), (_, _, _, _, default) = calls
+    assert (folder, vdd, temp_c, iref) == (tmp_path.resolve(), 1.08, -40.0, 1e-4)
+    assert (variant.name, variant.core) == ("kitwell_lna_hbt", "lna_core_hbt")
+    assert (default.name, default.core) == ("kitwell_lna", "lna_core")
+    assert capsys.readouterr().out == "s21_error_db = 0.25\ns21_error_db = 0.25\n"
+
+
+def test_model_unknown_top_fails(tmp_path, kitwell):
+    result = kitwell("model", "--dir", tmp_path, "--top", "kitwell_lna_cmos")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "invalid choice" in result.stderr
+
+
+def model_environment(folder, netlist):
+    header = folder / "header.spice"
+    header.write_text("* no models\n")
+    return {"SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_IREF": "1e-4",
+            "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header)}
+
+
+def test_model_default_top_refuses_the_variant_core(cases, tmp_path, kitwell):
+    result = kitwell("model", "--dir", tmp_path,
+                     env=model_environment(tmp_path, cases / "lna_core_hbt.spice"))
+    assert_failed(result)
+    assert "no complete subcircuit lna_core" in result.stderr
+    assert "lna/kitwell_lna.spice" in (tmp_path / "amplifier.spice").read_text()
+
+
+def test_model_variant_top_reads_its_own_files(cases, tmp_path, kitwell):
+    # the cut-down core has no models, so the first deck must fail after the setup is written
+    result = kitwell("model", "--dir", tmp_path, "--top", "kitwell_lna_hbt",
+                     env=model_environment(tmp_path, cases / "lna_core_hbt.spice"))
+    assert_failed(result)
+    assert "ngspice input.sp failed" in result.stderr
+    assert "lna/kitwell_lna_hbt.spice" in (tmp_path / "amplifier.spice").read_text()
+    blocks = (tmp_path / "blocks.spice").read_text()
+    assert ".subckt kitwell_probe_held " in blocks
+    assert "kitwell_probe_held" in (tmp_path / "input.sp").read_text()

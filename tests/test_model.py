@@ -281,6 +281,86 @@ def test_probe_of_a_missing_child_net_fails():
         modelbench.probe_subcircuits(HIERARCHY, TOP, ["xsf_sx"])
 
 
+# the npn13G2 input variant
+
+HBT = modelbench.TOPS["kitwell_lna_hbt"]
+TRANSISTOR_DECKS = ["input", "transfer", "cg", "cg_large", "buffer", "follower", "noise", "bias",
+                    "reference", "transistor_tones"]
+
+
+def variant_probes(cases):
+    netlist = (cases / "lna_core_hbt.spice").read_text()
+    return modelbench.top_probes(netlist, HBT.path.read_text(), HBT)
+
+
+def test_variant_probes_the_base_and_the_cg_input(cases):
+    text = variant_probes(cases)
+    assert (".subckt lna_core_hbt_probe b_in e1 s2 pk rfout en iref vdd vss "
+            "bias_cs out1 d2 bias_sf xsf_gb xsf_sb xce_b1") in text
+    assert "Xce b_in e1 out1 bias_cs vdd vss charge charge_n boost xce_b1 ce_stage_probe" in text
+    assert ".subckt ce_stage_probe b_in e1 out1 bias_cs vdd vss charge charge_n boost b1" in text
+    assert ".subckt sf_buffer_probe d2 rfout bias_sf bias_sf_sink vdd vss charge_sf_n en_n gb sb" in text
+    assert (".subckt kitwell_probe rfin rfout en iref vdd vss "
+            "bias_cs out1 d2 bias_sf xsf_gb xsf_sb xce_b1") in text
+    assert ("Xcore b_in e1 s2 pk rfout en iref vdd vss "
+            "bias_cs out1 d2 bias_sf xsf_gb xsf_sb xce_b1 lna_core_hbt_probe") in text
+    assert "Xle e1 vss vss coil l=0.10n q=10" in text
+
+
+def test_variant_held_copy_adds_the_collector(cases):
+    text = variant_probes(cases)
+    assert (".subckt kitwell_probe_held rfin rfout en iref vdd vss "
+            "bias_cs out1 d2 bias_sf xsf_gb xsf_sb xce_b1 xce_c1") in text
+    assert "Xce b_in e1 out1 bias_cs vdd vss charge charge_n boost xce_b1 xce_c1 ce_stage_held" in text
+    assert ".subckt ce_stage_held b_in e1 out1 bias_cs vdd vss charge charge_n boost b1 c1" in text
+    # the bias cell is reached by neither copy
+    assert "bias_hbt_probe" not in text and "bias_hbt_held" not in text
+
+
+def test_sg13_lv_top_has_no_held_copy():
+    top = modelbench.Top("kitwell_lna", "lna_core", ("bias_cs", "d1", "d2"))
+    text = modelbench.top_probes(CORE, TOP, top)
+    assert ".subckt kitwell_probe rfin rfout en iref vdd vss bias_cs d1 d2" in text
+    assert "_held" not in text
+
+
+def test_variant_top_on_the_sg13_lv_core_fails():
+    with pytest.raises(ReductionError, match="no complete subcircuit lna_core_hbt"):
+        modelbench.top_probes(CORE, HBT.path.read_text(), HBT)
+
+
+def test_sg13_lv_top_on_the_variant_core_fails(cases):
+    top = modelbench.TOPS["kitwell_lna"]
+    with pytest.raises(ReductionError, match="no complete subcircuit lna_core$"):
+        modelbench.top_probes((cases / "lna_core_hbt.spice").read_text(), top.path.read_text(), top)
+
+
+def test_variant_decks_override_the_shared_ones():
+    assert modelbench.find_deck("input", HBT.decks) == modelbench.DECKS / "hbt" / "input.sp"
+    assert modelbench.find_deck("cg", HBT.decks) == modelbench.DECKS / "cg.sp"
+    shared = modelbench.TOPS["kitwell_lna"].decks
+    assert modelbench.find_deck("input", shared) == modelbench.DECKS / "input.sp"
+    assert modelbench.find_deck("input", modelbench.DECKS) == modelbench.DECKS / "input.sp"
+    with pytest.raises(ReductionError, match="no deck absent.sp"):
+        modelbench.find_deck("absent", HBT.decks)
+
+
+@pytest.mark.parametrize("name", sorted(modelbench.TOPS))
+def test_every_deck_instance_fits_its_top(name):
+    top = modelbench.TOPS[name]
+    ports = {"kitwell_probe": 6 + len(top.probes), top.name: 6}
+    if top.held:
+        ports["kitwell_probe_held"] = 6 + len(top.probes) + len(top.held)
+    for deck in TRANSISTOR_DECKS:
+        path = modelbench.find_deck(deck, top.decks)
+        instances = [line.split() for line in path.read_text().splitlines()
+                     if line.lower().startswith("xdut ")]
+        assert len(instances) == 1, f"{path} has {len(instances)} Xdut lines"
+        words = instances[0]
+        assert words[-1] in ports, f"{path} instantiates {words[-1]}"
+        assert len(words) - 2 == ports[words[-1]], f"{path}: {' '.join(words)}"
+
+
 # the Verilog-A model against its own equations
 
 def compile_model(folder):

@@ -101,7 +101,7 @@ The project needs ngspice 45, xschem, Magic, KLayout's Python module (found thro
 
 ## Reduction code
 
-The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations. A 6 GHz power sweep of the compiled model from -30 to +5 dBm, on a fitted tt card kept in `tests/cases/`, must never fall with rising input and never exceed the 12.4 dBm that a 1.32 V sine delivers into 50 Ohm.
+The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. With `--top kitwell_lna_hbt` it fits the same model to the npn13G2 input variant. Its own decks in `benches/model/hbt/` take the place of the shared ones where the input stage differs: the transfer sweep drives Q1's base b1 with its collector c1 held, the common-gate stage's input is out1 behind Cc1, and the two tones are at -35 and -30 dBm because of the variant's higher gain. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations. A 6 GHz power sweep of the compiled model from -30 to +5 dBm, on a fitted tt card kept in `tests/cases/`, must never fall with rising input and never exceed the 12.4 dBm that a 1.32 V sine delivers into 50 Ohm.
 
 The package `kitwell` turns what a bench writes into figures, one `name = number` line each, and exits non-zero on anything it cannot read. The S-parameter figures (S21, S11, S22, Rollett k and |delta|) are taken from a scikit-rf `Network`, but the Touchstone file is first read by our own strict reader. We keep it in front of scikit-rf because scikit-rf accepts files that a cut-off or hand-edited run leaves behind, such as a truncated last number, missing lines, a 75 Ohm reference or no option line at all. The reader follows the Touchstone defaults for fields that the option line leaves out (a line of `# GHz` alone means S parameters in MA against 50 Ohm) and refuses a reference other than 50 Ohm. Both the Touchstone and the column reader refuse any number that is not a plain decimal, such as `1_29000000e-06`, which Python's `float()` reads as 129. The sp, noise, supply and wake files must step evenly in frequency or time, and each band edge (3.1 and 10.6 GHz, and 0.5 and 20 GHz for k and |delta|) must be a sweep point, so that a missing line fails instead of being stepped over.
 
