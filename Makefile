@@ -4,7 +4,7 @@ LEAVES := cs_stage cg_stage sf_buffer bias
 LEAVES_HBT := ce_stage bias_hbt
 CELLS := $(LEAVES) lna_core $(LEAVES_HBT) lna_core_hbt
 CORES := lna_core lna_core_hbt
-BENCHES = $(shell $(PYTHON) tools/glance.py --benches)
+VARIANTS := signoff/kitwell.toml signoff/kitwell_hbt.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png nwell-check sim test signoff check crossings margins results plots tones model-cards clean
+.PHONY: setup netlist layout layout-png nwell-check sim test signoff check crossings crossings-hbt margins margins-hbt results plots tones model-cards clean
 
 setup:
 	@for tool in ngspice xschem magic openvaf signoff; do \
@@ -40,16 +40,17 @@ build/netlist/lna_core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$
 build/netlist/lna_core_hbt.spice: $(foreach cell,cg_stage sf_buffer bias $(LEAVES_HBT),cells/$(cell).sch cells/$(cell).sym)
 build/netlist/bias_hbt.spice: cells/bias.sch cells/bias.sym
 
-# every bench runs even after a miss; the exit status is that of the worst bench
+# every bench of both variants runs even after a miss; the exit status is that of the worst bench
 sim: netlist layout
 	@status=0; \
-	for bench in $(BENCHES); do \
-	  signoff sim signoff/kitwell.toml $$bench --corner tt || status=1; \
+	for config in $(VARIANTS); do \
+	  name=$$(basename $$config .toml); \
+	  for bench in $$($(PYTHON) tools/glance.py $$config --benches); do \
+	    signoff sim $$config $$bench --corner tt || status=1; \
+	    test -f build/signoff/$$name.sim.$$bench/spec/values.csv || status=1; \
+	  done; \
+	  echo; $(PYTHON) tools/glance.py $$config || status=1; \
 	done; \
-	for bench in $(BENCHES); do \
-	  test -f build/signoff/kitwell.sim.$$bench/spec/values.csv || status=1; \
-	done; \
-	echo; $(PYTHON) tools/glance.py || status=1; \
 	exit $$status
 
 test: setup
@@ -82,9 +83,17 @@ check: test nwell-check signoff
 crossings: netlist layout
 	$(PYTHON) tools/crossings.py --jobs 2
 
+# outside CI: the same for the npn13G2 input variant, on its schematic, into doc/crossings_hbt.md
+crossings-hbt: netlist
+	$(PYTHON) tools/crossings.py --config signoff/kitwell_hbt.toml --jobs 2
+
 # outside CI: device margins and noise shares, which only the schematic can probe
 margins: netlist
 	$(PYTHON) tools/margins.py
+
+# outside CI: Vce of the variant's npn13G2 devices and the margins of its bias copies, into doc/margins_hbt.md
+margins-hbt: netlist
+	$(PYTHON) tools/margins.py --config signoff/kitwell_hbt.toml
 
 # after signoff run and make tones: every row at every corner, schematic and extracted, into doc/results.md
 results: netlist layout

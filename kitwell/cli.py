@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import ReductionError
-from .modelbench import run_model_bench
+from .modelbench import TOP, TOPS, run_model_bench
 from .noise import reduce_noise_file
 from .sp import reduce_sp_file
 from .supply import reduce_supply_file
@@ -37,7 +37,9 @@ def build_parser():
                          help="run folder (default: $SIGNOFF_DIR)")
         return sub
 
-    bench("sp", "S21, S11, S22, k and |delta| from sp.s2p")
+    sp = bench("sp", "S21, S11, S22, k and |delta| from sp.s2p")
+    sp.add_argument("--wide-ghz", type=float, metavar="GHZ",
+                    help="also S21 min and S11 max from 3.1 GHz up to this frequency")
 
     noise = bench("noise", "noise figure from noise.txt")
     noise.add_argument("--temp", type=float, metavar="C",
@@ -58,7 +60,9 @@ def build_parser():
                         help="supply voltage (default: $SIGNOFF_VDD)")
     supply.add_argument("--negate", action="store_true",
                         help="the file holds the current into the supply source")
-    bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
+    model = bench("model", "block runs, model fit and model runs of one corner, in $SIGNOFF_DIR")
+    model.add_argument("--top", choices=sorted(TOPS), default=TOP,
+                       help=f"top level whose core $SIGNOFF_NETLIST holds (default: {TOP})")
     wiring = bench("wiring", "supply drops and current paths of the rc-extracted core, in $SIGNOFF_DIR")
     wiring.add_argument("--cell", default="lna_core",
                         help="drawn core whose extraction $SIGNOFF_NETLIST holds (default: lna_core)")
@@ -90,11 +94,12 @@ def reduce(arguments):
     if arguments.bench == "model":
         return run_model_bench(folder.resolve(), environment_float("SIGNOFF_VDD", None),
                                environment_float("SIGNOFF_TEMP", None),
-                               environment_float("SIGNOFF_IREF", None))
+                               environment_float("SIGNOFF_IREF", None), TOPS[arguments.top])
     if arguments.bench == "wiring":
         return run_wiring_bench(folder.resolve(), arguments.cell)
     if arguments.bench == "sp":
-        return reduce_sp_file(folder / "sp.s2p")
+        wide_top_hz = None if arguments.wide_ghz is None else arguments.wide_ghz * 1e9
+        return reduce_sp_file(folder / "sp.s2p", wide_top_hz=wide_top_hz)
     if arguments.bench == "noise":
         temp_c = environment_float("SIGNOFF_TEMP", arguments.temp)
         return reduce_noise_file(folder / "noise.txt", temp_c, arguments.rs)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import ReductionError
-from .modelbench import ROOT, joined_lines, run_deck, write_amplifier
+from .modelbench import ROOT, TOPS, joined_lines, run_deck, write_amplifier
 from .textfile import parse_float
 
 DECKS = ROOT / "benches" / "wiring"
@@ -45,7 +45,6 @@ class Core:
     on which the input device's terminals carry its current."""
 
     top: str
-    top_file: str
     device: object
     replica: object
     shared: str
@@ -55,10 +54,10 @@ class Core:
 
 
 CORES = {
-    "lna_core": Core("kitwell_lna", "kitwell_lna.spice", mos("d1", "xcs_g1", "s1"),
+    "lna_core": Core("kitwell_lna", mos("d1", "xcs_g1", "s1"),
                      mos("bias_cs", "bias_cs", "s1"), shared="s1", load="d1", current="s1"),
     "lna_core_hbt": Core(
-        "kitwell_lna_hbt", "kitwell_lna_hbt.spice", npn("xce_c1", "xce_b1", "e1"),
+        "kitwell_lna_hbt", npn("xce_c1", "xce_b1", "e1"),
         npn("bias_cs", "xbias_br", "e1"), shared="e1", load="xce_c1", current="xce_c1",
         note="signoff's extraction puts every npn13G2 terminal on its net's bare node with no wire "
              "resistance: the emitters of Q1 and QR both sit on the e1 pin, and Q1's collectors on one "
@@ -239,7 +238,7 @@ def run_wiring_bench(folder, cell="lna_core"):
     if cell not in CORES:
         raise ReductionError(f"no wiring description of the core {cell}")
     core = CORES[cell]
-    netlist, top = write_amplifier(folder, top_file=core.top_file)
+    netlist, top = write_amplifier(folder, top=TOPS[core.top])
     (folder / "dut.spice").write_text(f"Xdut rfin rfout en iref vdd 0 {core.top}\n")
     run_deck(folder, "dc", DECKS)
     ports, resistors, devices = read_core(netlist.read_text(errors="replace"), cell)

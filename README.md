@@ -88,6 +88,8 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
 | `make crossings` | runs sp, noise, supply and wake at the seven crossings of the specified ranges into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
+| `make crossings-hbt` | runs the benches that `signoff/kitwell_hbt.toml` lists (today sp alone) at the same seven crossings on the npn13G2 variant's schematic into `doc/crossings_hbt.md`; outside CI |
+| `make margins-hbt` | prints Vce and Vbc of Q1 and QR, Vds - Vdsat of the bias copies and of the shared stages, the same through an enable edge, and the noise shares of the npn13G2 variant from its schematic into `doc/margins_hbt.md`; outside CI |
 | `make results` | after `signoff run` and `make tones`, tabulates every row on both netlists into `doc/results.md`, with the transistors' IIP3 from `doc/tones.csv` beside the model's; outside CI |
 | `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
 | `make model-cards` | fits the model at the five corners and writes one card for each into `model/cards/`; outside CI |
@@ -95,13 +97,15 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`.
 
+Both crossing targets run only the benches that their configuration lists. A bench that the configuration lacks is named in the report together with the rows that it leaves unjudged, and a listed bench whose run prints no figures or leaves no `values.csv` fails the target. In `make margins-hbt` we also enable the amplifier after a power-down (`benches/margins_pulse_hbt.sp`), because Q1's Vce is lowest at the end of the fast-charge pulse and the timer copy MPT conducts only then. The floors of 400 mV on Q1's Vce and 50 mV on Vds - Vdsat apply at every corner, and also to the lowest values after the enable edge.
+
 The table that `make sim` ends with is printed by `tools/glance.py`. Each row of the specification gets one line, in the limits file's order, with its figure at tt, its limit, the netlist it was simulated on (extracted or schematic) and the status that signoff itself wrote into the bench's `spec/table.md`. The tool judges nothing against the limits. The mismatch row is shown as its worst sample and the spread of its samples, and `python3 tools/glance.py --samples` lists every sample. A row that the specification holds at other corners only (pd_current, at ff_hot) reads "not at tt", and a row whose bench the configuration lacks reads "no bench". A bench that left no `values.csv` or `table.md` shows its rows as "not run" and makes the target fail, as does a line that cannot be read.
 
 The project needs ngspice 45, xschem, Magic, KLayout's Python module (found through `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`, which judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Reduction code
 
-The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations. A 6 GHz power sweep of the compiled model from -30 to +5 dBm, on a fitted tt card kept in `tests/cases/`, must never fall with rising input and never exceed the 12.4 dBm that a 1.32 V sine delivers into 50 Ohm.
+The model bench is product code of the same package (`python3 -m kitwell model`). It copies the extracted core's subcircuit with a few inner nets (M1's gate and drain, the common-gate drain, the follower's gate, source and bias line) brought out as ports, and runs the block decks of `benches/model/` through it with the header of the corner. With `--top kitwell_lna_hbt` it fits the same model to the npn13G2 input variant. Its own decks in `benches/model/hbt/` take the place of the shared ones where the input stage differs: the transfer sweep drives Q1's base b1 with its collector c1 held, the common-gate stage's input is out1 behind Cc1, and the two tones are at -35 and -30 dBm because of the variant's higher gain. The fits (`kitwell/model.py`) are tested with known answers: a pole and a band-pass put in and read back, an input network, a third-order term whose IIP3 is known in closed form, the settling of known exponentials, and the model's own S21 against its equations. A 6 GHz power sweep of the compiled model from -30 to +5 dBm, on a fitted tt card kept in `tests/cases/`, must never fall with rising input and never exceed the 12.4 dBm that a 1.32 V sine delivers into 50 Ohm.
 
 The package `kitwell` turns what a bench writes into figures, one `name = number` line each, and exits non-zero on anything it cannot read. The S-parameter figures (S21, S11, S22, Rollett k and |delta|) are taken from a scikit-rf `Network`, but the Touchstone file is first read by our own strict reader. We keep it in front of scikit-rf because scikit-rf accepts files that a cut-off or hand-edited run leaves behind, such as a truncated last number, missing lines, a 75 Ohm reference or no option line at all. The reader follows the Touchstone defaults for fields that the option line leaves out (a line of `# GHz` alone means S parameters in MA against 50 Ohm) and refuses a reference other than 50 Ohm. Both the Touchstone and the column reader refuse any number that is not a plain decimal, such as `1_29000000e-06`, which Python's `float()` reads as 129. The sp, noise, supply and wake files must step evenly in frequency or time, and each band edge (3.1 and 10.6 GHz, and 0.5 and 20 GHz for k and |delta|) must be a sweep point, so that a missing line fails instead of being stepped over.
 
