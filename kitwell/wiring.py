@@ -41,8 +41,9 @@ def npn(collector, base, emitter):
 @dataclass(frozen=True)
 class Core:
     """A drawn core as the wiring bench sees it: its top level, its input device and that device's
-    Kelvin replica, the net they share at their source or emitter, the load net from RL1 and the net
-    on which the input device's terminals carry its current."""
+    Kelvin replica, the net they share at their source or emitter, the load net from RL1, the net
+    on which the input device's terminals carry its current, the DC deck it runs and the notes
+    that its printout carries."""
 
     top: str
     device: object
@@ -50,7 +51,8 @@ class Core:
     shared: str
     load: str
     current: str
-    note: str = ""
+    deck: str = "dc"
+    notes: tuple = ()
 
 
 CORES = {
@@ -58,12 +60,14 @@ CORES = {
                      mos("bias_cs", "bias_cs", "s1"), shared="s1", load="d1", current="s1"),
     "lna_core_hbt": Core(
         "kitwell_lna_hbt", npn("xce_c1", "xce_b1", "e1"),
-        npn("bias_cs", "xbias_br", "e1"), shared="e1", load="xce_c1", current="xce_c1",
-        note="signoff's extraction puts every npn13G2 terminal on its net's bare node with no wire "
-             "resistance: the emitters of Q1 and QR both sit on the e1 pin, and Q1's collectors on one "
-             "point of xce_c1 where Magic joins them. So m1_source and s1_path read zero and d1_drop "
-             "runs from RL1's heads to that point; the paths inside the array are in the hand table "
-             "of doc/layout.md"),
+        npn("bias_cs", "xbias_br", "e1"), shared="e1", load="xce_c1", current="xce_c1", deck="dc_ramp",
+        notes=("signoff's extraction puts every npn13G2 terminal on its net's bare node with no wire "
+               "resistance: the emitters of Q1 and QR both sit on the e1 pin, and Q1's collectors on the "
+               "labelled middle of their strap. So m1_source and s1_path read zero and d1_drop runs from "
+               "RL1's heads to that point; the paths inside the array are tabulated by hand in the layout "
+               "description (Drawn cores, The npn13G2 core)",
+               "the supplies ramp from zero over 10 ns and the figures are read at 80 ns, because the "
+               "npn13G2 self-heating model stalls ngspice's operating point of this core at ss_cold")),
 }
 
 
@@ -240,10 +244,10 @@ def run_wiring_bench(folder, cell="lna_core"):
     core = CORES[cell]
     netlist, top = write_amplifier(folder, top=TOPS[core.top])
     (folder / "dut.spice").write_text(f"Xdut rfin rfout en iref vdd 0 {core.top}\n")
-    run_deck(folder, "dc", DECKS)
+    run_deck(folder, core.deck, DECKS)
     ports, resistors, devices = read_core(netlist.read_text(errors="replace"), cell)
     operating = Operating(resistors, devices, vector_names(ports, core_instance(top.read_text(), cell)),
                           read_raw(folder / "wiring.raw"))
-    if core.note:
-        print(f"note: {core.note}")
+    for note in core.notes:
+        print(f"note: {note}")
     return figures_of(operating, core)

@@ -401,18 +401,18 @@ proc npn_riser {net x y1 y2 tap} {
 # its base bar down to one below it, and its emitter pad widened on Metal2. The
 # main units' terminals join Metal3 straps (collector above the emitter, base
 # below it), with Metal4 under the collector's and the coil pad over the
-# emitter's. Other terminals rise on Metal2 to taps above the collector strap:
-# the collector from the unit's centre, the base in the gap on its left. A
+# emitter's, and the replicas' emitters join the same strap. A replica's
+# collector and base rise on Metal2 to taps above the collector strap, the
+# collector from the unit's centre and the base in the gap on its left. A
 # dummy's terminals are one Metal2 plate on vss.
 proc npn_row {name x0 top counts nets} {
-    global npn_pitch straps strap_nets wide_stub
-    global npn_taps
+    global npn_pitch straps strap_nets wide_stub npn_taps
     set npn_taps {}
     set pattern [npn_pattern $counts $nets]
     set count [llength $pattern]
     lassign [dict get $nets main] main_c main_b main_e
 
-    # rows of the unit, from its emitter centre
+    # bands of the unit, from its emitter centre
     set tap 3.75
     set y0 [expr {$top - $tap - 0.6}]
     set c_strap {1.6 3.3}
@@ -424,17 +424,16 @@ proc npn_row {name x0 top counts nets} {
     for {set i 0} {$i < $count} {incr i} {
         lappend centres [expr {$first + $i * $npn_pitch}]
     }
-    set strapped [expr {[llength [lsearch -all $pattern main]] > 1}]
     set inner [lsearch -all -not $pattern dummy]
     set left [expr {[lindex $centres [lindex $inner 0]] - 2.3}]
     set right [expr {[lindex $centres [lindex $inner end]] + 2.3}]
     set outer_left [expr {[lindex $centres 0] - 2.3}]
     set outer_right [expr {[lindex $centres end] + 2.3}]
 
-    foreach kind $pattern xc $centres index [lsort -integer [lsearch -all $pattern *]] {
+    foreach kind $pattern xc $centres {
         box values [q $xc]um [q $y0]um [q $xc]um [q $y0]um
         getcell npn13G2 child 0 0
-        identify ${name}_$index
+        identify ${name}_[lsearch -exact $centres $xc]
         lassign [dict get $nets $kind] net_c net_b net_e
 
         # collector up and base down to Metal2 patches, emitter pad widened
@@ -454,25 +453,18 @@ proc npn_row {name x0 top counts nets} {
         }
         rect metal2 [expr {$xc - 2.3}] [expr {$y0 - 0.785}] [expr {$xc + 2.3}] [expr {$y0 + 0.77}]
 
-        # emitter
-        if {$strapped && $net_e eq $main_e} {
-            via 2 [expr {$xc - 2.24}] [expr {$y0 - 0.72}] [expr {$xc + 2.24}] [expr {$y0 + 0.71}]
-        } else {
-            rect metal3 [expr {$xc - 1.2}] [expr {$y0 - 0.78}] [expr {$xc + 1.2}] [expr {$y0 + 0.77}]
-            via {2 3} [expr {$xc - 1.14}] [expr {$y0 - 0.72}] [expr {$xc + 1.14}] [expr {$y0 + 0.71}]
-            stub $net_e $xc [expr {$y0 - 0.78}] $wide_stub up
+        # emitter on the strap, collector and base on theirs or on risers
+        if {$net_e ne $main_e} {
+            error "the emitters of $name must all be on $main_e"
         }
-
-        # collector and base
+        via 2 [expr {$xc - 2.24}] [expr {$y0 - 0.72}] [expr {$xc + 2.24}] [expr {$y0 + 0.71}]
         set slot [expr {$xc - $npn_pitch / 2.0}]
-        if {$strapped && $net_c eq $main_c} {
+        if {$net_c eq $main_c} {
             via 2 [expr {$xc - 1.44}] [expr {$y0 + 1.66}] [expr {$xc + 1.44}] [expr {$y0 + 2.34}]
-        } elseif {$net_c ne $net_b} {
-            npn_riser $net_c $xc [expr {$y0 + 1.3}] [expr {$y0 + 2.4}] [expr {$y0 + $tap}]
         } else {
-            rect metal2 [expr {$slot - 0.15}] [expr {$y0 + 1.9}] [expr {$xc - 1.5}] [expr {$y0 + 2.4}]
+            npn_riser $net_c $xc [expr {$y0 + 1.3}] [expr {$y0 + 2.4}] [expr {$y0 + $tap}]
         }
-        if {$strapped && $net_b eq $main_b} {
+        if {$net_b eq $main_b} {
             via 2 [expr {$xc - 1.44}] [expr {$y0 - 2.89}] [expr {$xc + 1.44}] [expr {$y0 - 1.61}]
         } else {
             rect metal2 [expr {$slot - 0.15}] [expr {$y0 - 2.95}] [expr {$xc - 1.5}] [expr {$y0 - 2.45}]
@@ -480,64 +472,62 @@ proc npn_row {name x0 top counts nets} {
         }
     }
 
-    if {$strapped} {
-        # collector strap over every unit, so the bars to the load reach it
-        # from the gaps beside the array; emitter and base straps over the
-        # main units and replicas
-        lassign $c_strap ya yb
-        set ya [expr {$y0 + $ya}]
-        set yb [expr {$y0 + $yb}]
-        rect metal3 $outer_left $ya $outer_right $yb
-        heavy_strap $main_c $outer_left $ya $outer_right $yb
-        dict set strap_nets $name/c $main_c
+    # collector strap over every unit, so the bars to the load reach it from
+    # the gaps beside the array; emitter and base straps over the main units
+    # and replicas
+    lassign $c_strap ya yb
+    set ya [expr {$y0 + $ya}]
+    set yb [expr {$y0 + $yb}]
+    rect metal3 $outer_left $ya $outer_right $yb
+    heavy_strap $main_c $outer_left $ya $outer_right $yb
+    dict set strap_nets $name/c $main_c
 
-        lassign $e_strap ya yb
-        set ya [expr {$y0 + $ya}]
-        set yb [expr {$y0 + $yb}]
-        rect metal3 $left $ya $right $yb
-        dict set straps $name/e [list $left $ya $right $yb]
-        dict set strap_nets $name/e $main_e
+    lassign $e_strap ya yb
+    set ya [expr {$y0 + $ya}]
+    set yb [expr {$y0 + $yb}]
+    rect metal3 $left $ya $right $yb
+    dict set straps $name/e [list $left $ya $right $yb]
+    dict set strap_nets $name/e $main_e
 
-        lassign $b_strap ya yb
-        rect metal3 $left [expr {$y0 + $ya}] $right [expr {$y0 + $yb}]
+    lassign $b_strap ya yb
+    rect metal3 $left [expr {$y0 + $ya}] $right [expr {$y0 + $yb}]
 
-        # base risers in every fourth gap between two main units, and the
-        # collector's stub from the unit nearest the middle
-        set middle [expr {$count / 2}]
-        for {set i 1} {$i < $count} {incr i} {
-            if {[lindex $pattern $i-1] ne "main" || [lindex $pattern $i] ne "main" || $i % 4 != 2} {
-                continue
-            }
-            set slot [expr {[lindex $centres $i] - $npn_pitch / 2.0}]
-            via 2 [expr {$slot - 0.1}] [expr {$y0 - 2.89}] [expr {$slot + 0.1}] [expr {$y0 - 1.61}]
-            npn_riser $main_b $slot [expr {$y0 - 2.95}] [expr {$y0 - 1.55}] [expr {$y0 + $tap}]
+    # base risers in every fourth gap between two main units, and the
+    # collector's stub from the unit nearest the middle
+    set middle [expr {$count / 2}]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $pattern $i-1] ne "main" || [lindex $pattern $i] ne "main" || $i % 4 != 2} {
+            continue
         }
-        while {[lindex $pattern $middle] ne "main"} {
-            incr middle
-        }
-        set xs [lindex $centres $middle]
-        connect $main_c $xs [expr {$y0 + [lindex $c_strap 0]}] $wide_stub
-
-        # signoff's rc extraction joins every npn13G2 collector at one point of
-        # the net, a device terminal of Magic's choosing unless the net carries a
-        # label, so the strap is labelled where the stub leaves it
-        box values [q [expr {$xs - 0.5}]]um [q [expr {$y0 + 1.5}]]um [q [expr {$xs + 0.5}]]um [q [expr {$y0 + 2.5}]]um
-        label $main_c c metal3
-
-        # at both ends, clear of the taps, the strap rises almost to the top of
-        # the array, so that the bars to the load are nearly as tall as the
-        # load's heads; it stops 0.3 um short of the ring tie beside the load
-        set ear_top [expr {$top - 0.3}]
-        set ya [expr {$y0 + [lindex $c_strap 0]}]
-        set yb [expr {$y0 + [lindex $c_strap 1]}]
-        set taps [lsort -real $npn_taps]
-        foreach {a b} [list $outer_left [expr {[lindex $taps 0] - 0.45}] \
-                [expr {[lindex $taps end] + 0.45}] $outer_right] {
-            rect metal3 $a $yb $b $ear_top
-            heavy_strap $main_c $a [expr {$yb - 0.5}] $b $ear_top
-        }
-        dict set straps $name/c [list $outer_left $ya $outer_right $ear_top]
+        set slot [expr {[lindex $centres $i] - $npn_pitch / 2.0}]
+        via 2 [expr {$slot - 0.1}] [expr {$y0 - 2.89}] [expr {$slot + 0.1}] [expr {$y0 - 1.61}]
+        npn_riser $main_b $slot [expr {$y0 - 2.95}] [expr {$y0 - 1.55}] [expr {$y0 + $tap}]
     }
+    while {[lindex $pattern $middle] ne "main"} {
+        incr middle
+    }
+    set xs [lindex $centres $middle]
+    connect $main_c $xs [expr {$y0 + [lindex $c_strap 0]}] $wide_stub
+
+    # signoff's rc extraction joins every npn13G2 collector at one point of the
+    # net, a device terminal of Magic's choosing unless the net carries a label,
+    # so the strap is labelled where the stub leaves it
+    box values [q [expr {$xs - 0.5}]]um [q [expr {$y0 + 1.5}]]um [q [expr {$xs + 0.5}]]um [q [expr {$y0 + 2.5}]]um
+    label $main_c c metal3
+
+    # at both ends, clear of the taps, the strap rises almost to the top of the
+    # array, so that the bars to the load are nearly as tall as the load's
+    # heads; it stops 0.3 um short of the ring tie beside the load
+    set ear_top [expr {$top - 0.3}]
+    set ya [expr {$y0 + [lindex $c_strap 0]}]
+    set yb [expr {$y0 + [lindex $c_strap 1]}]
+    set taps [lsort -real $npn_taps]
+    foreach {a b} [list $outer_left [expr {[lindex $taps 0] - 0.45}] \
+            [expr {[lindex $taps end] + 0.45}] $outer_right] {
+        rect metal3 $a $yb $b $ear_top
+        heavy_strap $main_c $a [expr {$yb - 0.5}] $b $ear_top
+    }
+    dict set straps $name/c [list $outer_left $ya $outer_right $ear_top]
 
     set boundary [list $x0 [expr {$y0 - 3.33}] [expr {[lindex $centres end] + 3.35}] $top]
     puts "placed $name at $boundary"

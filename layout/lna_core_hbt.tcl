@@ -16,17 +16,14 @@ load $core -silent
 # resistors longer than the tallest device of the row are split into segments in series.
 set sizes {
     Q1      {main 30 replica 2}
-    QNB     {main 1}
-    RL1     {w 8 l 5.0}
+    RL1     {w 8 l 4.85}
     Rcc     {w 0.5 l 20}
-    Rbr     {w 1 l 69.0}
-    Rb1     {w 1 l 4.35}
-    MNBS    {w 5 l 0.13 nf 4}
+    Rbr     {w 1 l 47.3}
+    Rb1     {w 1 l 2.9}
     MTGN    {w 0.5 l 0.13 nf 1}
     MDCS    {w 2 l 0.13 nf 1}
     MTGP    {w 1 l 0.13 nf 2}
     MRBP    {w 0.5 l 0.13 nf 1}
-    MPBS    {w 4 l 0.13 nf 2}
     MRCG    {w 4 l 0.13 nf 1}
     MDCG    {w 2 l 0.13 nf 1}
     M2      {w 4 l 0.13 nf 14}
@@ -85,15 +82,11 @@ set bottom_row {
     {RL1b      rppd   1 RL1        {c1 vdd vss}}
     {Rcc       rppd   1 Rcc        {c1 out1 vss}}
     {Rbr       rppd   1 Rbr        {bias_cs br vss}}
-    {QNB       npn    1 QNB        {main {b1 b1 boost_tail}}}
-    {MNBS      nmos   1 MNBS       {boost_tail charge vss vss}}
     {MTGN      nmos   2 MTGN       {b1 charge bias_cs vss}}
     {MDCS      nmos   1 MDCS       {bias_cs en_n vss vss}}
     {Rb1       rppd   1 Rb1        {bias_cs b1 vss}}
     {MTGP      pmos   1 MTGP       {bias_cs charge_n b1 bias_cs}}
     {MRBP      pmos   1 MRBP       {br charge_n bias_cs bias_cs}}
-    {well_space gap   1 {width 1.0} {}}
-    {MPBS      pmos   1 MPBS       {boost charge_n b1 vdd}}
     {MRCG      nmos   1 MRCG       {bias_cg bias_cg vss vss}}
     {MDCG      nmos   1 MDCG       {bias_cg en_n vss vss}}
     {M2        rfnmos 1 M2         {d2 bias_cg s2 vss}           wide}
@@ -159,10 +152,10 @@ set mirror {
     {MPCS  5 bias_cs}
     {MPCG  3 bias_cg}
     {MPSK  3 sink_rep}
-    {MPB   2 boost}
+    {MPB   2 vdd}
     {MPCS4 1 bias_cs  {w 5 l 0.3 nf 4}}
     {MPCG5 1 bias_cg  {w 5 l 0.3 nf 5}}
-    {MPB6  1 boost    {w 5 l 0.3 nf 6}}
+    {MPB6  1 vdd      {w 5 l 0.3 nf 6}}
     {MPT   1 timer    {w 5 l 0.3 nf 2}}
 }
 
@@ -176,7 +169,7 @@ set top_row {
     {CCS    CCS   {bias_cs vss}}
     {Cg2    Cg2   {bias_cg vss}}
     {Cc1    Cc1   {c1 out1}          left  RL1b}
-    {Cdec2  Cdec  {vdd vss}          left  MNBS}
+    {Cdec2  Cdec  {vdd vss}          left  MTGN_0}
     {C01    C01   {out1 s2}          left  M2}
     {Cc     Cc    {d2 gb}}
     {Cout   Cout  {sb rfout}}
@@ -191,7 +184,7 @@ set trunks {
     {s2 1.0} {iref 0.3} {d2 1.0} {feed_mid 0.3} {ref_mid 0.3} {gb 0.6}
     {feed_drain 0.3} {sb 1.0} {en_buf 0.3} {rfout 1.0} {bias_sf 0.3}
     {bias_sf_sink 0.3} {sink_rep 0.3} {pgate 0.3} {en 0.3}
-    {charge 0.3} {charge_n 0.3} {charge_sf_n 0.3} {boost 0.3} {boost_tail 0.3}
+    {charge 0.3} {charge_n 0.3} {charge_sf_n 0.3}
     {timer 0.3} {pulse_a 0.3} {pulse_b 0.3} {pulse_c 0.3} {b_in 1.0}
 }
 

@@ -213,8 +213,8 @@ def test_hbt_emitters_on_the_pin_read_zero():
 
 
 def test_hbt_core_says_what_the_extraction_cannot_see():
-    assert "no wire resistance" in wiring.CORES["lna_core_hbt"].note
-    assert wiring.CORES["lna_core"].note == ""
+    assert any("no wire resistance" in note for note in wiring.CORES["lna_core_hbt"].notes)
+    assert wiring.CORES["lna_core"].notes == ()
 
 
 def test_npn_selector_takes_terminals_in_order():
@@ -232,3 +232,4 @@ def test_core_instance_of_the_other_core_fails():
 def test_unknown_core_fails(tmp_path):
     with pytest.raises(ReductionError, match="no wiring description"):
         wiring.run_wiring_bench(tmp_path, "lna_core_x")
+

@@ -1,0 +1,28 @@
+* Kitwell wiring: the rc-extracted core enabled, at its operating point, reached from zero
+.include amplifier.spice
+.options method=gear reltol=1e-4
+
+* supplies and bench reference
+Vdd vdd 0 pwl 0 0 10n {vdd}
+Vbench vbench 0 pwl 0 0 10n {vdd}
+Iref vbench iref {iref}
+Rref vbench iref 1meg
+Ven en_drive 0 pwl 0 0 10n {vdd}
+Ren en_drive en 100
+
+* quiet 50 ohm ports
+Rsrc rfin 0 50
+Rload rfout 0 50
+
+* the amplifier of the core under test, written by the bench
+.include dut.spice
+
+.control
+set num_threads=1
+set filetype=ascii
+* from zero with the supplies ramped, since the npn13G2 self-heating model stalls
+* the operating point at ss_cold; the bias settles well within 80 ns
+tran 0.5n 80n 79.5n uic
+write wiring.raw
+.endc
+.end

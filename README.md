@@ -55,7 +55,9 @@ The core `lna_core` (the four cells without the coils) is drawn by `layout/lna_c
 
 The capacitance-only sign-off cannot see wiring resistance, so `signoff/wiring.toml` extracts the core with resistance and runs `python3 -m kitwell wiring`, a DC run of the amplifier at its operating point, at every corner. Its rows are the project's own: the drop from the vdd pin to any device terminal on vdd and the rise on vss at most 12 mV each, M1's source offset against its Kelvin replica at most 1 mV (0.1 Ohm at 9 mA) and the drop along d1 at most 27 mV. It also prints M1's, M2's and the follower's currents. A planted fault (RL1's vdd column drawn 1 um wide) must fail the vdd drop.
 
-`make nwell-check` runs `layout/nwell_spacing.py` on the GDS, which traces every n-well through its n+ tap and the metal stack to its net and fails on two wells on different nets closer than 1.8 um (SG13G2 Layout Rules, Rev. 0.4, rule NW.b1). We keep it because the kit's deck once passed MTGP's well on bias_cs at 1.03 um from MPBS's well on vdd, since its connectivity runs through the Activ under every gate and so puts all of the core's wells on one net.
+The npn13G2 variant's core `lna_core_hbt` is drawn by `layout/lna_core_hbt.tcl` from the kit's own npn13G2 cell, with the same grid and rules, and both scripts source `layout/common.tcl`. Its 30 units of Q1, the two of its replica and two dummies form one row with the replica at the row's centroid, and `signoff run signoff/lna_core_hbt.toml` gives zero DRC errors and an LVS match on 677 x 120 um (81,196 um2). The wiring configuration runs it too, with its own rows. Because signoff's extraction gives the npn13G2's wires no resistance, the array's emitter and collector paths are tabulated by hand in `doc/layout.md`.
+
+`make nwell-check` runs `layout/nwell_spacing.py` on each core's GDS, which traces every n-well through its n+ tap and the metal stack to its net and fails on two wells on different nets closer than 1.8 um (SG13G2 Layout Rules, Rev. 0.4, rule NW.b1). We keep it because the kit's deck once passed MTGP's well on bias_cs at 1.03 um from MPBS's well on vdd, since its connectivity runs through the Activ under every gate and so puts all of the core's wells on one net.
 
 ## Ports
 
@@ -83,9 +85,9 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 |---|---|
 | `make sim` | netlists the cells, runs every bench of `signoff/kitwell.toml` at the typical corner and prints one line for each row of the specification (below). It exits non-zero while any row is missed at tt or cannot be judged |
 | `make check` | runs the pytest suite of the reduction code and the n-well spacing check on the drawn core, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws lna_core with Magic into `build/layout/lna_core.gds` (`make check` does this first) |
-| `make nwell-check` | checks the spacing of n-wells on different nets in `build/layout/lna_core.gds` (`make check` does this too) |
-| `make layout-png` | renders that GDS to `doc/layout.png` with KLayout |
+| `make layout` | draws lna_core and lna_core_hbt with Magic into `build/layout/lna_core.gds` and `build/layout/lna_core_hbt.gds` (`make check` does this first) |
+| `make nwell-check` | checks the spacing of n-wells on different nets in both cores' GDS (`make check` does this too) |
+| `make layout-png` | renders them to `doc/layout.png` and `doc/layout_hbt.png` with KLayout |
 | `make crossings` | runs sp, noise, supply and wake at the seven crossings of the specified ranges into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
 | `make crossings-hbt` | runs the benches that `signoff/kitwell_hbt.toml` lists (today sp alone) at the same seven crossings on the npn13G2 variant's schematic into `doc/crossings_hbt.md`; outside CI |
