@@ -1,6 +1,6 @@
-# Drawn core
+# Drawn cores
 
-The core `lna_core` is drawn by one Magic Tcl script, `layout/lna_core.tcl`, which places the kit's device generators and draws every wire itself. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/lna_core.gds`, and `make layout-png` renders that GDS to `doc/layout.png`. The coils stay outside the core as lumped models. The RF rows run on capacitance-only extraction, and the supply and current paths are checked apart with a resistance extraction at DC (configuration `wiring`, below).
+Two cores are drawn, each by a Magic Tcl script that places the kit's devices and draws every wire itself, with no router. `layout/lna_core.tcl` draws the sg13_lv core `lna_core` and `layout/lna_core_hbt.tcl` the npn13G2 variant `lna_core_hbt`. Each script holds its own tables and sources `layout/common.tcl`, which places the rows, draws the supply grid and the channel, and checks the Metal5 columns. `make layout` runs both in batch with the kit's magicrc and writes `build/layout/lna_core.gds` and `build/layout/lna_core_hbt.gds`, and `make layout-png` renders them to `doc/layout.png` and `doc/layout_hbt.png`. The coils stay outside the cores as lumped models. The RF rows run on capacitance-only extraction, and the supply and current paths are checked apart with a resistance extraction at DC (configuration `wiring`, below).
 
 ![lna_core](layout.png)
 
@@ -56,10 +56,84 @@ The wiring configuration (`signoff run signoff/wiring.toml`) extracts the core w
 
 ## Changing the circuit
 
-Sizes and devices are in tables at the top of the script: the bottom row (name, generator, unit count, parameters, nets), the mirror bank (unit count per copy), the top row (name, side, nets), the bars, the nets whose straps carry a stage current, and the coil pads. The channel trunks are a further table, in order from the bottom, with their widths. A device whose total width is split into several generator cells (M1 as two cells of 18 fingers against nine schematic instances of four, for example) matches, because LVS merges parallel devices of the same finger width and length. A new signal net needs a line in the trunk table, or the script stops with `net ... has no trunk`. A supply terminal needs nothing: any terminal on vdd or vss rises to its rail.
+Sizes and devices are in tables at the top of each script: the bottom row (name, generator, unit count, parameters, nets), the mirror bank (unit count per copy), the top row (name, side, nets), the bars, the nets whose straps carry a stage current, and the coil pads. The channel trunks are a further table, in order from the bottom, with their widths. `layout/lna_core_hbt.tcl` keeps every size in one table, `sizes`, at its top, and its rows name a size by its key. A device whose total width is split into several generator cells (M1 as two cells of 18 fingers against nine schematic instances of four, for example) matches, because LVS merges parallel devices of the same finger width and length. A new signal net needs a line in the trunk table, or the script stops with `net ... has no trunk`. A supply terminal needs nothing: any terminal on vdd or vss rises to its rail.
 
-Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes, because full-length stripe vias come within 0.105 um of the gate bars (M2.b). Single fingers under 1 um get no stripe vias from the generator, and the script takes their stripes up on Metal2 patches of its own. Via arrays are kept 0.06 um inside their metal, so that every side of every cut is an endcap. `layout/extblock.py` adds EXTBlock over every rppd body, which Magic leaves out of its GDS, and `layout/nwell_spacing.py` (`make nwell-check`) checks the spacing of n-wells on different nets, which the kit's deck does not see.
+Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes, because full-length stripe vias come within 0.105 um of the gate bars (M2.b). Single fingers under 1 um get no stripe vias from the generator, and the script takes their stripes up on Metal2 patches of its own. Via arrays are kept 0.06 um inside their metal, so that every side of every cut is an endcap. A resistor longer than 19 um (the tallest device of the row) is drawn as segments side by side in one guard ring, joined head to head, which LVS merges back into one resistor. `layout/extblock.py` adds EXTBlock over every rppd body, which Magic leaves out of its GDS, and `layout/nwell_spacing.py` (`make nwell-check`) checks the spacing of n-wells on different nets in both cores, which the kit's deck does not see.
 
 ## Results
 
 `signoff run signoff/lna_core.toml` gives DRC with no errors and LVS matched. The planted layout fault, M1's source strapped to vss, is refused by the script's own Metal5 spacing check before any GDS is written. The core is 505 x 119 um (59,985 um2, the area that run reports). Its own row, S21 on the extracted core, is in the README's results table.
+
+## The npn13G2 core
+
+`lna_core_hbt` replaces M1 and its replica by npn13G2 devices and keeps the rest of `lna_core`. The CG stage, the follower and the bias block come from the same rows as there, and the supply grid, the channel, the pads and the current rules are those described above. Magic's npn generators give GDS that the kit's deck refuses, so the script reads the kit's own `npn13G2` cell from `sg13g2_pr.gds` after `gds readonly true` and places it unchanged, in the kit's orientation (the sign-off's extraction loses an npn13G2 that is turned left).
+
+Its ports are those of lna_core with b_in in place of g_in and e1 in place of s1. e1 is a TopMetal2 pad over the array, down to the bottom edge, like s1 over M1.
+
+![lna_core_hbt](layout_hbt.png)
+
+### Floorplan
+
+Q1's 30 single-emitter units, the two units of its replica QR and two dummies form one row of 34 cells at a pitch of 5.8 um, so that neighbours share their substrate ring. A dummy closes each end. The replica units sit at positions 8 and 25, counted from 0, which is symmetric about the middle and at the RMS distance of Q1's units from it, so a linear and a quadratic gradient along the row both cancel. RL1's two 8 um halves stand at the two ends of the array, and Rcc, Rbr, the base switches, Rb1 and MRBP follow RL1b. Each coupling capacitor of the top row sits over its stage: Cin over the array, Cc1 over RL1b, C01 over M2 and Cc right of it, so that out1, s2, d2 and gb stay as short as on lna_core.
+
+Every unit has three bands, from the top: collector, emitter and base. The collector bar is taken up on Metal1 to a Metal2 patch and the base bar down to one below the device, each through eight Via1 cuts, and the emitter pad of the kit's cell is widened on Metal2. Q1's units join three straps along the row.
+
+| strap | layers | height | units on it |
+|---|---|---|---|
+| collector (c1) | Metal3 and Metal4 | 1.7 um, 2.45 um at the two ends | Q1 |
+| emitter (e1) | Metal3, Metal4 and Metal5, under the e1 pad | 1.55 um | Q1 and QR |
+| base (b1) | Metal3 | 1.4 um | Q1 |
+
+The collector strap keeps 0.83 um from the emitter strap rather than the 0.21 um minimum, which cuts the wiring capacitance from c1 to e1 from 123 to 42 fF. At the two ends, where no tap is, the collector strap rises almost to the top of the array, so the bars to RL1's heads are 1.86 um tall. Terminals that are not on a strap rise on Metal2 to taps above the collector strap and on Metal4 stubs to their trunks: QR's collectors (bias_cs) from the middle of the unit, QR's bases (br) and seven risers of Q1's base strap in the gaps between units. The collector's own stub leaves the strap in the middle of the array. A dummy's collector, base and emitter are one Metal2 plate that rises to the vss rail like any supply terminal. LVS drops a device whose terminals are all on one net, so the dummies need no line in the schematic.
+
+The e1 pad is TopMetal2 over the array and down to the core edge, with TopMetal1 and a Metal5 plate under it, TopVia1 and TopVia2 arrays over its whole area, and Via3 and Via4 arrays over the emitter strap. QR's emitters are on the same strap as Q1's, so QR shares the pad, the e1 pin and Le with Q1 (its Kelvin connection), and its units are drawn exactly as Q1's.
+
+The table `sizes` gives Q1's unit counts (30 and a replica pair), and the script places the replica pair and the dummies itself. Rbr (47.3 um) and Rcc (20 um) are longer than the tallest device of the row, so each is drawn as segments side by side in one guard ring (three of 15.77 um and two of 10 um), joined head to head on Metal1 and Metal2.
+
+### What the resistance extraction sees
+
+signoff's extraction gives the npn13G2's own wires no resistance. It puts each npn13G2 terminal on its net's bare node, which is the e1 pin itself for the emitters of Q1 and QR, and one point of c1 for Q1's collectors. That point is where the net is labelled, so the collector strap carries a label `c1` where the collector's stub leaves it. Without the label Magic picked Rcc's head, and the array's current ran through the channel trunk in the extracted network (374 mV of drop at tt). For this core the wiring bench's `m1_source_mv` and `s1_path_mv` therefore read zero by construction, and `d1_drop_mv` is the drop from RL1's heads to the middle of the collector strap with the whole current lumped there, which overstates what the current collected along the strap sees. The supply drops and the currents are seen as on lna_core, and the bench prints both facts as notes. The emitter and collector paths inside the array are tabulated by hand below.
+
+In the wiring bench the core's operating point does not converge at ss_cold, because the npn13G2 self-heating model returns NaN on ngspice's first steps at -40 C, so the bench runs this core from zero with its supplies ramped over 10 ns (`benches/wiring/dc_ramp.sp`) and reads it at 80 ns.
+
+### Current paths
+
+The currents are those of the wiring bench at ff_hot: Q1 8.07 mA, about 0.27 mA a unit. Ratings and resistances are taken from the same sources as for lna_core, and the cut counts are those of the GDS.
+
+| path | current at ff_hot | weakest element | its size | its rating | load | resistance |
+|---|---|---|---|---|---|---|
+| RL1 heads on vdd, each half | 4.04 mA | contact row of an 8 um head | 22 contacts | 6.9 mA | 59 % | as on lna_core |
+| c1, RL1's head to the collector strap, each half | 4.04 mA | bar of Metal3 and Metal4 | 1.86 um tall | 7.4 mA | 55 % | 0.05 Ohm |
+| c1 along the collector strap, each half | 4.04 mA at its end | Metal3 and Metal4 | 1.7 um | 6.8 mA | 59 % | 2.6 Ohm over 58 squares, so 5.2 mV from the bar to the middle unit |
+| collector of one unit | 0.27 mA | Via1 in the Metal1 extension | 8 cuts | 3.2 mA | 8 % | 1.1 Ohm, and 0.6 Ohm for 14 Via2 cuts |
+| emitter of one unit, Q1's or QR's | 0.27 mA | Via1 inside the kit's cell | 8 cuts | 3.2 mA | 8 % | 2.2 Ohm to the pad: Via1 1.13, Via2 (27 cuts) 0.33, Via3 and Via4 (30 to 39 cuts each) 0.55, TopVia1 (12 to 16 cuts) 0.15 |
+| e1 pad to the pin, shared by Q1 and QR | 8.6 mA | TopVia1 under the pad | 3,723 cuts | 5.2 A | under 1 % | under 3 mOhm with 752 TopVia2 cuts and 185 um of TopMetal1 and TopMetal2 |
+| QR's collector, each unit | 0.27 mA | one Via2 and one Via3 cut at its tap | 1 cut | 0.4 mA | 69 % | 18 Ohm |
+| Q1's base | under 0.03 mA | base strap and risers | 1.4 um Metal3 | 2.8 mA | 1 % | |
+
+The emitter budget is 0.05 Ohm of path that the replica does not share. Every unit of Q1 and QR has the same stack from its emitter to the pad, and each carries the same current within the mirror's ratio, so the stack degenerates every unit alike and does not move Q1 against QR. What Q1 does not share with QR is the pad between Q1's units and QR's. With the pin along the pad's whole edge the current runs straight down and that part is under 1 mOhm. If Le is joined at the middle of the edge instead, half of the current crosses 92 um of pad (35 mOhm of TopMetal1 and TopMetal2 in parallel), and Q1's units, weighted by their current, sit within 0.012 mV of QR's, which is 1.3 mOhm at 9 mA. Both are far inside the budget.
+
+### Results
+
+`signoff run signoff/lna_core_hbt.toml` gives DRC with no errors and LVS matched (104 devices and 9 ports). The core is 677 x 120 um (81,196 um2, the area that run reports), 35 % more than lna_core, since the array alone is 198 um long. `make nwell-check` finds its 37 wells on two nets, with 34.8 um between the nearest wells of different nets.
+
+The core's own row is S21 on the extracted core (capacitance only), which is the circuit's to meet.
+
+| corner | S21 extracted (dB) | S21 on the schematic (dB) |
+|---|---|---|
+| tt | 10.56 | 14.65 |
+| ss_hot | 7.12 | 12.75 |
+| ss_cold | 9.92 | 15.48 |
+| ff_cold | 12.95 | 15.62 |
+| ff_hot | 10.88 | 13.30 |
+
+On the extracted core every corner has its minimum at 10.6 GHz. At ss_hot, taking the extracted wire capacitance of the nets shared with lna_core (d2, gb, sb, s2, bias_cg, rfout and pk) out of the netlist raises S21 by 4.8 dB, that of the variant's own nets (c1, b1, e1, out1 and b_in) by 2.0 dB, and all of it to 12.9 dB, the schematic's figure. The shared nets have the same capacitance as on lna_core (d2 48 fF, gb 47 fF), whose row misses at ss_hot in the same way.
+
+The wiring rows hold at every corner.
+
+| row | limit | lna_core_hbt, worst | where |
+|---|---|---|---|
+| vdd_drop_hbt (mV) | at most 12 | 8.56 | ff_hot |
+| vss_rise_hbt (mV) | at most 12 | 7.04 | ff_hot |
+| m1_source_hbt (mV) | at most 1 | 0, not seen by the extraction | every corner |
+| d1_drop_hbt (mV) | at most 27 | 14.7 | ff_hot |
