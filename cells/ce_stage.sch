@@ -42,15 +42,15 @@ T {RL1 83 Ohm: the real part of the Miller match at 3.1 GHz;
 for the heads' contact rows (0.88 mA/um), two 8u halves} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cc1
 model=cap_cmim
-w=19e-6
-l=19e-6
+w=25e-6
+l=25e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l35 lab=c1}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l36 lab=out1}
-T {Cc1 0.54 pF: in series with the CG stage's 2.4 pF C01 it
-couples 0.44 pF, which opens the match at 3.1 GHz} 620 -70 0 0 0.2 0.2 {}
+T {Cc1 0.94 pF: in series with the CG stage's 2.4 pF C01 it
+couples 0.68 pF, small enough to open the match at 3.1 GHz} 620 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=Rcc
 w=0.5e-6
 l=20e-6
@@ -63,7 +63,7 @@ m=1
 C {devices/lab_pin.sym} 600 170 0 0 {name=l37 lab=c1}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l38 lab=out1}
 T {Rcc 10 kOhm: holds out1 at c1's DC level with no current;
-150 times Cc1's 64 Ohm at 3.1 GHz} 620 130 0 0 0.2 0.2 {}
+180 times Cc1's 55 Ohm at 3.1 GHz} 620 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=Rb1
 w=1e-6
 l=2.9e-6
@@ -79,14 +79,14 @@ T {Rb1 820 Ohm: far above the source. Its base-current drop,
 copied in the replica's base, is taken from MPCS's headroom} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cin
 model=cap_cmim
-w=45e-6
-l=45e-6
+w=50e-6
+l=50e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=b_in}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=b1}
-T {Cin 3 pF DC block; with Lb it sets S11 at 3.1 GHz} 1220 -70 0 0 0.2 0.2 {}
+T {Cin 3.7 pF DC block; with Lb it sets S11 at 3.1 GHz} 1220 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=Cdec
 model=cap_cmim
 w=36.5e-6

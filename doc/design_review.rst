@@ -527,7 +527,7 @@ Review of plan revision 4
 
 Revision 4 of the architecture was reviewed by one reviewer who saw only the specification and the
 plan, by hand calculation on the kit's models, process specification and layout rules. V2 and V3
-concern the npn13G2 variant, which is not built yet.
+concern the npn13G2 variant, built in release 0.5.
 
 .. list-table::
    :header-rows: 1
@@ -544,11 +544,33 @@ concern the npn13G2 variant, which is not built yet.
        emitter path has no resistance in signoff's extraction.
      - For M1, at most 0.1 Ohm (1 mV at 9 mA) of source path that its replica does not share:
        MRCS is Kelvin-connected to M1's source strap, and the wiring bench judges the offset
-       between M1's source terminals and the replica's. The HBT part comes with the variant.
-     - The row m1_source in ``signoff run signoff/wiring.toml`` (at most 0.73 mV (ss_hot)).
+       between M1's source terminals and the replica's. In the variant QR's two emitters sit on
+       Q1's emitter strap (Kelvin), so the strap, the e1 pad and Le are shared, and the emitter
+       path that QR does not share is tabulated by hand against 0.05 Ohm.
+     - The row m1_source in ``signoff run signoff/wiring.toml`` (at most 0.73 mV (ss_hot)) for
+       M1. For Q1 the hand table in doc/layout.md, because the extraction gives the npn13G2's own
+       wires no resistance (HBT_TABLE).
    * - V4
      - B
      - An rppd head has one contact row and carries at most 0.88 mA per um of width, so RL1 at
        11.3 mA needed at least 12.9 um and RL2 4.4 um.
      - RL1 is 16 um (two 8 um halves, 5.14 mA each at ff_hot) and RL2 5.5 um for its 4.8 mA.
      - The current table in doc/layout.md (by hand; no tool checks current ratings).
+   * - V2
+     - B
+     - The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx, so with the
+       probe's 23.7 mW, 7 to 8 of 20 mismatch samples would exceed 24 mW.
+     - Q1 is 30 single-emitter instances and its replica QR two, so I1 spreads by 7.3 %, and the
+       mean is centred at 22.0 mW (Q1 at 7.7 mA). S21 and S11 were taken again at that current
+       (note *Input match of the npn13G2 variant*).
+     - The row power_mismatch of ``signoff run signoff/kitwell_hbt.toml`` (POWER_MM).
+   * - V3
+     - B
+     - While the fast-charge switch shorts Rb1, Q1's base sits above the replica's by Ib times Rb1,
+       so Q1 saturates for the whole pulse and the wake-up reaches about 33 ns at ss_cold.
+     - MRBP shorts the replica's base resistor Rbr during the same pulse, so Q1's Vbe equals the
+       replica's in both phases. The boost path at the base was left out, because it lifted b1
+       above the replica's base at the end of the pulse (note *Boost current at Q1's base*).
+     - The rows wake and wake_short of ``signoff run signoff/kitwell_hbt.toml`` at ss_cold and
+       ff_hot (WAKE), and Q1's lowest Vce after the enable edge in ``make margins-hbt``
+       (at least 420 mV at every 1.08 V point, doc/margins_hbt.md).

@@ -61,9 +61,9 @@ set sizes {
     MFC4P   {w 4 l 0.13 nf 1}
     MFC5P   {w 8 l 0.13 nf 1}
     MFC6P   {w 2 l 0.13 nf 1}
-    Cin     45
+    Cin     50
     Cdec    36.5
-    Cc1     19
+    Cc1     25
     C01     40
     Cg2     25.8
     Cc      21
