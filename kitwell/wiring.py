@@ -63,8 +63,8 @@ CORES = {
         npn("bias_cs", "xbias_br", "e1"), shared="e1", load="xce_c1", current="xce_c1", deck="dc_ramp",
         notes=("signoff's extraction puts every npn13G2 terminal on its net's bare node with no wire "
                "resistance: the emitters of Q1 and QR both sit on the e1 pin, and Q1's collectors on the "
-               "labelled middle of their strap. So m1_source and s1_path read zero and d1_drop runs from "
-               "RL1's heads to that point; the paths inside the array are tabulated by hand in the layout "
+               "labelled middle of their strap. So m1_source and s1_path are not printed and d1_drop runs "
+               "from RL1's heads to that point; the paths inside the array are tabulated by hand in the layout "
                "description (Drawn cores, The npn13G2 core)",
                "the supplies ramp from zero over 10 ns and the figures are read at 80 ns, because the "
                "npn13G2 self-heating model stalls ngspice's operating point of this core at ss_cold")),
@@ -214,10 +214,9 @@ def figures_of(operating, core=CORES["lna_core"]):
     # device's; an offset either way shifts the mirror
     device = operating.terminals(core.shared, core.device)
     replica = operating.terminals(core.shared, core.replica)
-    if device == replica == [core.shared]:
-        # both on the pin's own node, where the extraction leaves an npn13G2's emitters
-        figures["s1_path_mv"] = figures["m1_source_mv"] = 0.0
-    else:
+    # Both on the pin's own node is where the extraction leaves an npn13G2's
+    # emitters. That zero is not a measurement, so neither figure is printed.
+    if device != replica or device != [core.shared]:
         figures["s1_path_mv"], _ = weighted_rise(operating, device, port(core.shared))
         figures["s1_path_mv"] *= 1e3
         replica_rise, _ = weighted_rise(operating, replica, port(core.shared))

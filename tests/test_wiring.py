@@ -206,10 +206,10 @@ def test_hbt_core_figures():
     assert figures["i_follower_ma"] == pytest.approx(4.0)
 
 
-def test_hbt_emitters_on_the_pin_read_zero():
+def test_hbt_emitters_on_the_pin_print_no_offset():
     figures = wiring.figures_of(hbt_operating(), wiring.CORES["lna_core_hbt"])
-    assert figures["s1_path_mv"] == 0.0
-    assert figures["m1_source_mv"] == 0.0
+    assert "s1_path_mv" not in figures
+    assert "m1_source_mv" not in figures
 
 
 def test_hbt_core_says_what_the_extraction_cannot_see():
