@@ -69,10 +69,10 @@ def test_variant_with_every_bench_runs_them_all():
     assert variant.rows == crossings.ROWS
 
 
-def test_project_variant_holds_the_sp_bench_on_its_schematic():
+def test_project_variant_runs_its_benches_on_the_drawn_core():
     variant = crossings.Variant("signoff/kitwell_hbt.toml")
 
-    assert "sp" in variant.benches and variant.schematic
+    assert variant.benches == crossings.BENCHES and not variant.schematic
     assert variant.tag == "_hbt" and variant.report == ROOT / "doc" / "crossings_hbt.md"
     assert variant.config("tt_lowv_hot").name == "crossing_hbt_tt_lowv_hot.toml"
     assert variant.target == "make crossings-hbt"

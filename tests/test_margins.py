@@ -36,7 +36,7 @@ def test_variant_configuration_holds_the_scored_corners_and_its_decks():
     assert {bench["name"]: bench["deck"] for bench in config["bench"]} == {
         "sp": "benches/margins_hbt.sp", "noise": "benches/noise_shares_hbt.sp",
         "pulse": "benches/margins_pulse_hbt.sp"}
-    assert config["library"]["cells"] == ["lna_core_hbt"] and "layout" not in config["library"]
+    assert config["library"]["cells"] == ["lna_core_hbt"] and variant.layout
     assert variant.report == ROOT / "doc" / "margins_hbt.md"
     assert variant.target == "make margins-hbt"
 

@@ -304,7 +304,7 @@ def test_variant_probes_the_base_and_the_cg_input(cases):
             "bias_cs out1 d2 bias_sf xsf_gb xsf_sb xce_b1") in text
     assert ("Xcore b_in e1 s2 pk rfout en iref vdd vss "
             "bias_cs out1 d2 bias_sf xsf_gb xsf_sb xce_b1 lna_core_hbt_probe") in text
-    assert "Xle e1 vss vss coil l=0.10n q=10" in text
+    assert "Xle e1 vss vss coil l=0.08n q=10" in text
 
 
 def test_variant_held_copy_adds_the_collector(cases):
