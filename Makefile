@@ -74,8 +74,18 @@ layout-png: $(CORES:%=build/layout/%.gds)
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core.gds doc/layout.png 1600
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core_hbt.gds doc/layout_hbt.png 1600
 
+# The configurations run side by side, because their long wake-up runs would otherwise
+# queue one configuration behind the other. Each log is printed whole once all are done.
 signoff: netlist layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/signoff-logs; status=0; pids=; \
+	for config in $(CONFIGS); do \
+	  ( start=$$(date +%s); signoff run $$config; rc=$$?; \
+	    echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; exit $$rc ) \
+	    > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo; cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test nwell-check signoff
 

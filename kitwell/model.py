@@ -62,16 +62,19 @@ def pole_magnitude(freq_hz, gain, pole_hz):
     return gain / np.sqrt(1.0 + (np.asarray(freq_hz, dtype=float) / pole_hz) ** 2)
 
 
-def fit_magnitude(freq_hz, transfer, shape, start, what):
-    """Positive parameters of shape(freq_hz, *parameters) fitted to |transfer| in dB."""
+def fit_magnitude(freq_hz, transfer, shape, start, what, scale="db"):
+    """Positive parameters of shape(freq_hz, *parameters) fitted to |transfer|, in dB or linear."""
     freq_hz = check_finite(freq_hz, what).astype(float)
     magnitude = np.abs(check_finite(transfer, what))
     if np.any(magnitude <= 0):
         raise ReductionError(f"{what}: zero magnitude")
-    target = 20 * np.log10(magnitude)
+    if scale not in ("db", "linear"):
+        raise ReductionError(f"{what}: no fit on a {scale} scale")
+    target = 20 * np.log10(magnitude) if scale == "db" else magnitude
 
     def error(x):
-        return 20 * np.log10(shape(freq_hz, *np.exp(x))) - target
+        fitted = shape(freq_hz, *np.exp(x))
+        return (20 * np.log10(fitted) if scale == "db" else fitted) - target
 
     # logarithms keep every parameter positive; the bounds stop a runaway corner
     start = np.log(start)
@@ -93,12 +96,12 @@ def resonance_magnitude(freq_hz, gain, centre_hz, quality):
     return gain / np.sqrt(1.0 + quality ** 2 * (ratio - 1.0 / ratio) ** 2)
 
 
-def fit_resonance(freq_hz, transfer, what="transfer"):
+def fit_resonance(freq_hz, transfer, what="transfer", scale="db"):
     """Gain, centre and Q of a parallel RLC band-pass."""
     magnitude = np.abs(np.asarray(transfer))
     peak = int(np.argmax(magnitude))
     start = [magnitude[peak], np.asarray(freq_hz)[peak], 1.0]
-    return fit_magnitude(freq_hz, transfer, resonance_magnitude, start, what)
+    return fit_magnitude(freq_hz, transfer, resonance_magnitude, start, what, scale)
 
 
 def fit_flat(freq_hz, transfer, what="transfer"):

@@ -46,6 +46,7 @@ class Top:
     held: tuple = ()
     decks: tuple = (DECKS,)
     tone_levels_dbm: tuple = TONE_LEVELS_DBM
+    first_scale: str = "db"
 
     @property
     def path(self):
@@ -57,10 +58,13 @@ TOPS = {top.name: top for top in [
     # The CG stage's input is out1, behind Cc1, and the transfer sweep holds Q1's collector c1.
     # The tones are 10 dB below the sg13_lv design's, because the variant has about 4 dB more gain
     # from the source to the CG stage, and at -25 and -20 dBm the model's products grew only
-    # 2.55 dB per dB at ss_cold.
+    # 2.55 dB per dB at ss_cold. Its input stage rises 14 dB from 3.1 to 8 GHz and then stays
+    # flat, which a band-pass fitted in dB follows at the low edge at the cost of 0.4 to 1 dB
+    # at 6 GHz, so its band-pass is fitted to the linear magnitude.
     Top("kitwell_lna_hbt", "lna_core_hbt",
         ("bias_cs", "out1", "d2", "bias_sf", "xsf_gb", "xsf_sb", "xce_b1"),
-        held=("xce_c1",), decks=(DECKS / "hbt", DECKS), tone_levels_dbm=(-35.0, -30.0)),
+        held=("xce_c1",), decks=(DECKS / "hbt", DECKS), tone_levels_dbm=(-35.0, -30.0),
+        first_scale="linear"),
 ]}
 
 
@@ -246,7 +250,7 @@ def compile_model(folder):
 
 # block runs and the fit
 
-def fit_blocks(folder, vdd, temp_c, iref, decks=DECKS):
+def fit_blocks(folder, vdd, temp_c, iref, decks=DECKS, first_scale="db"):
     parameters = {}
 
     # input stage
@@ -270,7 +274,8 @@ def fit_blocks(folder, vdd, temp_c, iref, decks=DECKS):
     # the cubic belongs to M1's gate voltage, the model applies it across c_in
     gate_ratio = abs(spot_value(freq_hz, v_g1 / v_in / share, "input.txt"))
     first = (v_first / v_in) / share
-    gain_first, f_first, q_first = model.fit_resonance(freq_hz, first, "input stage gain")
+    gain_first, f_first, q_first = model.fit_resonance(freq_hz, first, "input stage gain",
+                                                          first_scale)
     parameters.update(gm=gm, cubic=cubic * gate_ratio ** 2, r_first=gain_first / gm, f_first=f_first,
                       q_first=q_first)
 
@@ -369,7 +374,7 @@ def spot_value(freq_hz, values, what):
 def run_model_bench(folder, vdd, temp_c, iref, top=TOPS[TOP]):
     osdi = compile_model(folder)
     write_setup(folder, osdi, top)
-    freq_hz, parameters = fit_blocks(folder, vdd, temp_c, iref, top.decks)
+    freq_hz, parameters = fit_blocks(folder, vdd, temp_c, iref, top.decks, top.first_scale)
     write_card(folder, parameters, vdd, iref)
 
     run_deck(folder, "reference", top.decks)

@@ -83,14 +83,14 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the cells, runs every bench of `signoff/kitwell.toml` at the typical corner and prints one line for each row of the specification (below). It exits non-zero while any row is missed at tt or cannot be judged |
-| `make check` | runs the pytest suite of the reduction code and the n-well spacing check on the drawn core, then `signoff run` on each configuration in `signoff/` |
+| `make sim` | netlists the cells, runs every bench of `signoff/kitwell.toml` and then of `signoff/kitwell_hbt.toml` at the typical corner and prints one line for each row of the specification for each variant (below). It exits non-zero while any row is missed at tt or cannot be judged |
+| `make check` | runs the pytest suite of the reduction code and the n-well spacing check on both drawn cores, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws lna_core and lna_core_hbt with Magic into `build/layout/lna_core.gds` and `build/layout/lna_core_hbt.gds` (`make check` does this first) |
 | `make nwell-check` | checks the spacing of n-wells on different nets in both cores' GDS (`make check` does this too) |
 | `make layout-png` | renders them to `doc/layout.png` and `doc/layout_hbt.png` with KLayout |
 | `make crossings` | runs sp, noise, supply and wake at the seven crossings of the specified ranges into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
-| `make crossings-hbt` | runs the benches that `signoff/kitwell_hbt.toml` lists (today sp alone) at the same seven crossings on the npn13G2 variant's schematic into `doc/crossings_hbt.md`; outside CI |
+| `make crossings-hbt` | runs sp, noise, supply and wake at the same seven crossings on the npn13G2 variant's extracted core into `doc/crossings_hbt.md`; outside CI |
 | `make margins-hbt` | prints Vce and Vbc of Q1 and QR, Vds - Vdsat of the bias copies and of the shared stages, the same through an enable edge, and the noise shares of the npn13G2 variant from its schematic into `doc/margins_hbt.md`; outside CI |
 | `make results` | after `signoff run` and `make tones`, tabulates every row on both netlists into `doc/results.md`, with the transistors' IIP3 from `doc/tones.csv` beside the model's; outside CI |
 | `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
