@@ -548,8 +548,10 @@ concern the npn13G2 variant, built in release 0.5.
        Q1's emitter strap (Kelvin), so the strap, the e1 pad and Le are shared, and the emitter
        path that QR does not share is tabulated by hand against 0.05 Ohm.
      - The row m1_source in ``signoff run signoff/wiring.toml`` (at most 0.73 mV (ss_hot)) for
-       M1. For Q1 the hand table in doc/layout.md, because the extraction gives the npn13G2's own
-       wires no resistance (HBT_TABLE).
+       M1. For Q1 the hand table in doc/layout.md (at most about 1.3 mOhm that QR does not share,
+       against 0.05 Ohm), because the extraction gives the npn13G2's own wires no resistance.
+       The row m1_source_hbt of the wiring configuration stands open with a ``tool:`` reason in
+       signoff/pending.
    * - V4
      - B
      - An rppd head has one contact row and carries at most 0.88 mA per um of width, so RL1 at
@@ -561,9 +563,10 @@ concern the npn13G2 variant, built in release 0.5.
      - The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx, so with the
        probe's 23.7 mW, 7 to 8 of 20 mismatch samples would exceed 24 mW.
      - Q1 is 30 single-emitter instances and its replica QR two, so I1 spreads by 7.3 %, and the
-       mean is centred at 22.0 mW (Q1 at 7.7 mA). S21 and S11 were taken again at that current
+       mean is centred at 22.2 mW (Q1 at 7.7 mA). S21 and S11 were taken again at that current
        (note *Input match of the npn13G2 variant*).
-     - The row power_mismatch of ``signoff run signoff/kitwell_hbt.toml`` (POWER_MM).
+     - The row power_mismatch of ``signoff run signoff/kitwell_hbt.toml``: 21.09 to 23.29 mW
+       over the 20 samples at tt, mean 22.21 mW.
    * - V3
      - B
      - While the fast-charge switch shorts Rb1, Q1's base sits above the replica's by Ib times Rb1,
@@ -572,5 +575,6 @@ concern the npn13G2 variant, built in release 0.5.
        replica's in both phases. The boost path at the base was left out, because it lifted b1
        above the replica's base at the end of the pulse (note *Boost current at Q1's base*).
      - The rows wake and wake_short of ``signoff run signoff/kitwell_hbt.toml`` at ss_cold and
-       ff_hot (WAKE), and Q1's lowest Vce after the enable edge in ``make margins-hbt``
-       (at least 420 mV at every 1.08 V point, doc/margins_hbt.md).
+       ff_hot (24.2 and 15.6 ns, and 22.4 and 15.6 ns after 15 ns of power-down), and Q1's
+       lowest Vce after the enable edge in ``make margins-hbt`` (at least 420 mV at every
+       1.08 V point, doc/margins_hbt.md).

@@ -1,6 +1,6 @@
 # Kitwell
 
-Kitwell is a 3.1 to 10.6 GHz low-noise amplifier hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for an impulse-radio UWB receiver that powers it down between bursts. A common-source stage (M1) takes the signal from a Miller-feedback input match made of only a series gate coil Lg and a source coil Ls. The rest of the match comes from M1's own gate-drain capacitance, multiplied by the gain into the RC load at its drain: the rppd resistor RL1 in parallel with the common-gate stage's input, seen through the coupling capacitor C01. The common-gate stage (M2) has a resistive load with one shunt-peaking coil, and a source follower (Mb, Mi) drives the 50 Ohm output. A bias block mirrors the bench reference current into every gate and pulls the gates low when `en` falls. With 9 dB of S21 taking priority, the kept sizing uses a large C01 that resonates with the choke Lc below the band, so in effect the input is a series-L match and S11 stays near -1 dB at 3.1 GHz. For this sg13_lv input stage the row S11 is out of reach (note *S21 against S11 at the low band edge*), and an npn13G2 input variant is planned beside it.
+Kitwell is a 3.1 to 10.6 GHz low-noise amplifier hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for an impulse-radio UWB receiver that powers it down between bursts. A common-source stage (M1) takes the signal from a Miller-feedback input match made of only a series gate coil Lg and a source coil Ls. The rest of the match comes from M1's own gate-drain capacitance, multiplied by the gain into the RC load at its drain: the rppd resistor RL1 in parallel with the common-gate stage's input, seen through the coupling capacitor C01. The common-gate stage (M2) has a resistive load with one shunt-peaking coil, and a source follower (Mb, Mi) drives the 50 Ohm output. A bias block mirrors the bench reference current into every gate and pulls the gates low when `en` falls. With 9 dB of S21 taking priority, the kept sizing uses a large C01 that resonates with the choke Lc below the band, so in effect the input is a series-L match and S11 stays near -1 dB at 3.1 GHz. For this sg13_lv input stage the row S11 is out of reach (note *S21 against S11 at the low band edge*). The npn13G2 input variant `kitwell_hbt` beside it meets S11 and S21 together, and is described in its own section below.
 
 ```
               +-------------------------- lna_core --------------------------------+
@@ -48,6 +48,45 @@ The configurations also hold rows of the project's own, on the extracted core:
 On the extracted core S21's minimum falls at 10.6 GHz at every corner, and on the schematic at 3.1 GHz at every corner, because Cin, Cc and the choke Lc are sized against the drawn capacitance (note *Gain of the extracted core*, attempts 11 to 17); without that capacitance at s2, the 1.8 nH choke takes more of the CG stage's signal at the low edge. Every S11 maximum falls between 3.25 and 3.4 GHz on both netlists. The schematic figures come from `make results` on the schematic as it now is. The crossings of the specified ranges (tt, ff and ss at the other supply and temperature ends, with bcs and wcs passives) are in doc/crossings.md, from `make crossings` on the extracted core. `make margins` prints Vds - Vdsat of every signal and mirror device and the noise shares of the core's devices on the schematic (doc/margins.md), because the extracted netlist renumbers its devices. The model rows come from the bench `model`, which fits the model from block runs on the extracted core at each corner (see the datasheet); the schematic columns leave them out. `make tones` checks the model's IIP3 against a two-tone run on the extracted transistors at tt (note *IIP3 of the model*).
 
 The plots in `doc/plots/` are drawn by `make plots` from `signoff sim` runs on the extracted core: S21, S11 and the noise figure at the five corners, the wake-up envelope at ss_cold and ff_hot, the supply current through an enable, a power-down and a second enable at tt and ff_hot, and the model's S21 against the transistors' at the five corners. Each names its bench, netlist and corners in its footer. The S21 against S11 plot is drawn from the points of note *S21 against S11 at the low band edge*, typed into `doc/plots/pareto.csv`.
+
+## The npn13G2 input variant
+
+`kitwell_hbt` (`lna/kitwell_lna_hbt.spice`, core `lna_core_hbt`) replaces M1 with a common-emitter stage of 30 single-emitter npn13G2 devices (Q1, cells/ce_stage.sch) at 7.7 mA, with a series base coil Lb (0.5 nH) and an emitter coil Le (0.08 nH). The match is the same technique: Q1's Cbc multiplied by the gain into RL1 (83 Ohm) and the common-gate input. The common-gate stage, the follower, the bias block and the coil model are the sg13_lv design's, unchanged. Q1's collector reaches the common-gate stage's 2.4 pF C01 through Cc1 (0.94 pF), so the collector sees about 0.68 pF of coupling, and Rcc (10 kOhm) holds the node between them at the collector's DC level (note *Input match of the npn13G2 variant*). The bias (cells/bias_hbt.sch) is the sg13_lv bias block with a diode replica of Q1 added: two single-emitter devices on Q1's emitter strap (Kelvin), fed from the block's pmos copy MPCS, with a base resistor Rbr of 15 times Rb1, so the base-current drop on Rb1 is copied and Q1's current tracks beta. A pmos switch shorts Rbr during the fast-charge pulse, as the switches across Rb1 do, so Q1's Vbe equals the replica's in both phases. The bias block's boost copy is not used, because it would lift the base above the replica's at the end of the pulse (note *Boost current at Q1's base*).
+
+```
+              +------------------------------ lna_core_hbt ----------------------------+
+rfin --Lb-- b_in --Cin-- ce_stage --Cc1--C01-- cg_stage --Cc-- sf_buffer --Cout------- rfout
+              |          Q1, RL1, Rcc           M2, RL2         Mb, Mi                  |
+              |            | e1                   | s2   | pk                           |
+              |          bias_hbt: bias + Q1's replica QR with Rbr                     |
+              +------------|----------------------|------|-----------------------------+
+                           Le                     Lc     Lpk          iref, en
+                           |                      |      |
+                          vss                    vss    vdd
+```
+
+The two variants side by side, worst over the five corners unless a corner is named. The extracted figures come from `signoff run signoff/kitwell.toml` and `signoff run signoff/kitwell_hbt.toml` on each drawn core (capacitance only, with the lumped coils), the variant's schematic figures from `signoff sim signoff/kitwell_hbt.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the same sizing.
+
+| row | limit | kitwell, extracted | kitwell_hbt, extracted | kitwell_hbt, schematic | kitwell_hbt status |
+|---|---|---|---|---|---|
+| S21 min over the band (dB) | at least 9 | 6.38 (ss_hot), 9.36 at tt | 9.42 (ss_hot), 12.62 at tt | 11.33 (ss_hot), 13.91 at tt | met |
+| S21 min with mismatch, 20 samples at tt (dB) | at least 9 | 9.10 | 12.24 | | met |
+| S11 max over the band (dB) | at most -6 | -0.64 (ss_hot) | -7.36 (ff_hot), -8.19 at tt | -7.56 (ff_hot), -8.60 at tt | met |
+| noise figure max over the band (dB) | at most 6 | 4.89 (ss_hot) | 3.75 (ss_hot), 2.61 at tt | 3.48 (ss_hot), 2.42 at tt | met |
+| Rollett k min, 0.5 to 20 GHz | above 1 | 21.0 (ff_cold) | 29.6 (ff_cold) | | met |
+| abs(delta) max, 0.5 to 20 GHz | below 1 | 0.64 (ff_cold) | 0.63 (ff_cold) | | met |
+| wake-up (ns) | at most 40 | 20.1 (ss_cold) | 24.2 (ss_cold), 15.6 (ff_hot) | | met |
+| power-down current at ff_hot (uA) | at most 10 | 1.29 | 0.87 | | met |
+| active power at tt (mW) | at most 24 | 23.80 | 22.17 | | met |
+| model against the transistors, S21 at 6 GHz (dB) | at most 1 | 0.27 (ss_hot) | 1.02 (ff_cold), 0.42 to 1.02 | | unmet (note *Model fit of the npn13G2 variant*) |
+| IIP3 on the model (dBm), stretch | at least -8 | -9.48 (ss_cold) | -13.72 (ss_cold), -11.71 at tt | | missed |
+| S11 max, stretch (dB) | at most -10 | -0.64 | -7.36 (ff_hot) | | missed |
+| active power over 20 mismatch samples (mW), own row | at most 24 | 24.66 | 23.29 (21.09 to 23.29) | 20.74 to 23.17 | met |
+| wake-up after 15 ns of power-down (ns), own row | at most 40 | 20.1 (ss_cold) | 22.4 (ss_cold), 15.6 (ff_hot) | | met |
+| S21 min, 3.1 to 14 GHz (dB), own stretch row | at least 9 | | 2.49 (ss_hot), 8.54 (ff_cold), 6.01 at tt | | missed above 10.6 GHz |
+| S11 max, 3.1 to 14 GHz (dB), own stretch row | at most -6 | | -7.36 (ff_hot) | | met |
+
+The variant's model figures come from the model bench with the input stage's band-pass fitted to the linear magnitude (`signoff sim signoff/kitwell_hbt.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`), the other extracted figures of the variant from the sign-off run. Above the band the variant's gain falls to 2.5 to 8.5 dB at 14 GHz, because the drawn capacitance of the shared common-gate stage and follower sets the top of the response, while S11 holds -7.4 dB or better up to 14 GHz. Its S21 at ss_hot has 0.42 dB of margin on the extracted core, after four attempts in the note *Gain of the extracted npn13G2 core*. The variant's saturation margins and crossings are in doc/margins_hbt.md and doc/crossings_hbt.md (`make margins-hbt`, `make crossings-hbt`). The planted fault of the variant ties the replica's bases to its collector, leaving out Rbr, so Q1's current stops tracking beta and S11 must miss at ss_hot.
 
 ## Layout
 

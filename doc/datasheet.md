@@ -81,9 +81,37 @@ When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and
 
 ## Input match
 
-The match does not meet its row, and for this input stage it cannot together with 9 dB of S21. The kept sizing is in effect a series-L match. C01 and the choke Lc resonate at 2.42 GHz, so M1's drain sees little load and the Miller multiplication of its gate-drain capacitance is small (a gain of 0.9 to 1.5 from g1 to d1). The gate then looks like 0.31 to 0.33 pF through Cin, where a 50 Ohm match over the whole band with one series coil needs at least 0.63 pF. S11 is between -0.6 and -1.0 dB at the low band edge and improves to about -4.6 dB at 10.6 GHz. Every sizing that brought S11 towards -6 dB cost S21 dB for dB or worse, so S21 was given priority. The trade is kept as a Pareto of the worst S21 against the worst S11 (note *S21 against S11 at the low band edge*). A receiver that needs a 50 Ohm input must provide its own match or accept the reflection, which also sets the noise match seen by the antenna. The npn13G2 input variant planned beside this macro is meant for such receivers.
+The match does not meet its row, and for this input stage it cannot together with 9 dB of S21. The kept sizing is in effect a series-L match. C01 and the choke Lc resonate at 2.42 GHz, so M1's drain sees little load and the Miller multiplication of its gate-drain capacitance is small (a gain of 0.9 to 1.5 from g1 to d1). The gate then looks like 0.31 to 0.33 pF through Cin, where a 50 Ohm match over the whole band with one series coil needs at least 0.63 pF. S11 is between -0.6 and -1.0 dB at the low band edge and improves to about -4.6 dB at 10.6 GHz. Every sizing that brought S11 towards -6 dB cost S21 dB for dB or worse, so S21 was given priority. The trade is kept as a Pareto of the worst S21 against the worst S11 (note *S21 against S11 at the low band edge*). A receiver that needs a 50 Ohm input must provide its own match or accept the reflection, which also sets the noise match seen by the antenna. The npn13G2 input variant below is meant for such receivers.
 
 ![S21 against S11 Pareto of the input match](plots/pareto.png)
+
+## The npn13G2 input variant
+
+`kitwell_hbt` has the same ports, operating conditions, power-down behaviour and bias current, and is placed the same way. Its input stage is 30 single-emitter npn13G2 devices (Q1) with a series base coil Lb (0.5 nH) and an emitter coil Le (0.08 nH), and its common-gate stage, follower and bias block are the sg13_lv macro's. Q1 is biased from a two-emitter replica on Q1's emitter strap, with a base resistor that copies Q1's base-current drop, so its 7.7 mA track beta. The drawn core `lna_core_hbt` is 677 by 120 um. Its coils are Lb 0.5 nH, Le 0.08 nH, Lc 1.0 nH and Lpk 2.3 nH, each with a Q of 10 at both band edges.
+
+Min and max are over the same five corners, and every figure is from the extracted core with the lumped coils, in `signoff run signoff/kitwell_hbt.toml`, except the model rows, which come from `signoff sim signoff/kitwell_hbt.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`.
+
+| parameter | condition | min | typ | max | limit | sg13_lv macro, worst |
+|---|---|---|---|---|---|---|
+| S21, minimum over the band | 3.1 to 10.6 GHz | 9.42 (ss_hot) | 12.62 | 14.26 (ff_cold) | at least 9 dB | 6.38 (ss_hot) |
+| S21 minimum with mismatch | 20 samples at tt | 12.24 | | 12.94 | at least 9 dB | 9.10 |
+| S11, maximum over the band | 3.1 to 10.6 GHz | -9.01 (ff_cold) | -8.19 | -7.36 (ff_hot) | at most -6 dB | -0.64 (ss_hot) |
+| noise figure, maximum over the band | 3.1 to 10.6 GHz | 1.80 (ff_cold) | 2.61 | 3.75 (ss_hot) | at most 6 dB | 4.89 (ss_hot) |
+| Rollett k, minimum | 0.5 to 20 GHz | 29.6 (ff_cold) | 31.9 | 34.0 (ss_hot) | above 1 | 21.0 (ff_cold) |
+| abs(delta), maximum | 0.5 to 20 GHz | 0.47 (ss_hot) | 0.55 | 0.63 (ff_cold) | below 1 | 0.64 (ff_cold) |
+| wake-up time | 200 ps en edge to within 1 dB | 15.6 (ff_hot) | 19.4 | 24.2 (ss_cold) | at most 40 ns | 20.1 (ss_cold) |
+| wake-up after 15 ns of power-down | | 15.6 (ff_hot) | | 22.4 (ss_cold) | at most 40 ns (own row) | 20.1 (ss_cold) |
+| active power | tt | | 22.17 | | at most 24 mW | 23.80 |
+| active power with mismatch | 20 samples at tt | 21.09 | 22.21 (mean) | 23.29 | at most 24 mW (own row) | 24.66 |
+| supply current, powered down | ff_hot | | | 0.87 | at most 10 uA | 1.29 |
+| S21, minimum from 3.1 to 14 GHz | | 2.49 (ss_hot) | 6.01 | 8.54 (ff_cold) | at least 9 dB (own stretch row) | |
+| S11, maximum from 3.1 to 14 GHz | | -9.01 (ff_cold) | -8.19 | -7.36 (ff_hot) | at most -6 dB (own stretch row) | |
+| model against transistors, S21 at 6 GHz | | 0.42 (ss_hot) | 0.70 | 1.02 (ff_cold) | at most 1 dB | 0.27 (ss_hot) |
+| IIP3, tones at 6.00 and 6.01 GHz | -35 and -30 dBm per tone | -13.72 (ss_cold) | -11.71 | -10.09 (ff_hot) | at least -8 dBm (stretch) | -9.48 (ss_cold) |
+
+The match holds at every corner, with S11 at -7.4 dB or better, and the noise figure is about 1.3 dB lower than the sg13_lv macro's at its worst corner. The gain's minimum sits at 10.6 GHz at ss_hot and ss_cold and at 3.1 GHz at the other corners. Above the band S21 falls to between 2.5 and 8.5 dB at 14 GHz, because the drawn capacitance of the shared common-gate stage and follower sets the top of the response, while S11 stays below -7 dB up to 14 GHz. The variant has about 3 dB more gain than the sg13_lv macro at tt and so a lower IIP3, about -11.7 dBm on the model at tt. Its model's tones run at -35 and -30 dBm per tone, 10 dB below the sg13_lv macro's, because at the higher levels the model was already compressing.
+
+The variant's model uses the same Verilog-A file and the same fitted parameters. Its input stage's band-pass is fitted to the linear magnitude rather than in dB, and even so the model reads 0.4 to 1.0 dB low at 6 GHz and misses the 1 dB row at ff_cold, because its series RLC input network cannot follow the variant's input resistance, which falls from about 52 to 28 Ohm across the band (note *Model fit of the npn13G2 variant*). Use it for system work with that in mind.
 
 ## Behavioural model
 
@@ -135,3 +163,14 @@ IIP3 on the model is set by the common-gate stage, whose drain runs out of headr
 | IIP3 at least -8 dBm on the model (stretch) | -9.48 dBm at ss_cold, -8.26 dBm at ss_hot, met at tt, ff_cold and ff_hot | the common-gate stage's headroom at 1.08 V; the transistors miss it at tt too |
 
 Every other row of the specification is met at every corner on the extracted core.
+
+For the npn13G2 variant:
+
+| row | best figure | reason |
+|---|---|---|
+| model against the transistors, at most 1 dB | 1.02 dB at ff_cold (0.42 to 1.02 dB) | the model's input network and first stage cannot follow the variant's input; three attempts in the note *Model fit of the npn13G2 variant* |
+| S11 at most -10 dB (stretch) | -7.36 dB at ff_hot | the match is a Miller-feedback match with one base coil |
+| IIP3 at least -8 dBm on the model (stretch) | -10.09 dBm at ff_hot, -11.71 dBm at tt | the variant's larger gain into the common-gate stage |
+| S21 at least 9 dB from 3.1 to 14 GHz (own stretch row) | 2.49 dB at ss_hot, 8.54 dB at ff_cold | the shared stages' drawn capacitance sets the top of the response |
+
+Every other row of the specification is met at every corner on the variant's extracted core.

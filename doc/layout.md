@@ -121,13 +121,13 @@ The core's own row is S21 on the extracted core (capacitance only), which is the
 
 | corner | S21 extracted (dB) | S21 on the schematic (dB) |
 |---|---|---|
-| tt | 10.56 | 14.65 |
-| ss_hot | 7.12 | 12.75 |
-| ss_cold | 9.92 | 15.48 |
-| ff_cold | 12.95 | 15.62 |
-| ff_hot | 10.88 | 13.30 |
+| tt | 12.62 | 13.91 |
+| ss_hot | 9.42 | 11.33 |
+| ss_cold | 12.23 | 14.65 |
+| ff_cold | 14.26 | 15.58 |
+| ff_hot | 11.39 | 12.74 |
 
-On the extracted core every corner has its minimum at 10.6 GHz. At ss_hot, taking the extracted wire capacitance of the nets shared with lna_core (d2, gb, sb, s2, bias_cg, rfout and pk) out of the netlist raises S21 by 4.8 dB, that of the variant's own nets (c1, b1, e1, out1 and b_in) by 2.0 dB, and all of it to 12.9 dB, the schematic's figure. The shared nets have the same capacitance as on lna_core (d2 48 fF, gb 47 fF), whose row misses at ss_hot in the same way.
+The extracted figures come from `signoff run signoff/kitwell_hbt.toml`, whose sp bench is the one this configuration repeats, and the schematic ones from `signoff sim signoff/kitwell_hbt.toml sp --schematic` at the five corners. On the extracted core the minimum falls at 10.6 GHz at ss_hot and ss_cold and at 3.1 GHz at the other corners. The first drawing, with Cc1 at 0.54 pF, Cin at 3 pF and the probe's coils, gave only 7.12 dB at ss_hot. Taking the extracted wire capacitance of the nets shared with lna_core (d2, gb, sb, s2, bias_cg, rfout and pk) out of that netlist raised S21 by 4.8 dB, that of the variant's own nets (c1, b1, e1, out1 and b_in) by 2.0 dB, and all of it to 12.9 dB, the schematic's figure then. The shared nets have the same capacitance as on lna_core (d2 48 fF, gb 47 fF), whose row misses at ss_hot in the same way. The larger Cc1 and Cin and the coils as built are in the note *Gain of the extracted npn13G2 core*.
 
 The wiring rows hold at every corner.
 

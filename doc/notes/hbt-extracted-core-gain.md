@@ -10,6 +10,6 @@ We kept the stages and moved the gain from the bottom of the band, where the var
 | 1 | C01, Cc and Cc1 placed over their own stages in the top row | 7.12 | -8.08 (ff_hot) |
 | 2 | coils alone, Lb 0.45 nH and Lc 1.2 nH (scratch, tt and ss_hot only) | 8.51 | -8.18 (ss_hot) |
 | 3 | Cc1 0.54 to 0.94 pF, Cin 3 to 3.7 pF, Lb 0.5 nH, Lc 1.1 nH, Le 0.09 nH, drawn | 9.10 | -7.45 (ff_hot) |
-| 4 | on attempt 3's drawing, Lc 1.0 nH and Le 0.08 nH | see the README | |
+| 4 | on attempt 3's drawing, Lc 1.0 nH and Le 0.08 nH | 9.42 | -7.36 (ff_hot) |
 
-A larger Cc1 couples more of the collector current into the common-gate stage at 10.6 GHz, and the smaller base coil moves the input resonance up. Both cost S11 at the low edge, which the variant can spare. Lpk was left at 2.3 nH, because 1.4 to 3.3 nH all gave less. A Cc1 of 32 um side (1.5 pF) gave 9.65 dB but S11 of -5.77 dB at ss_hot (scratch). Attempt 1 is the layout's own change (Drawn cores, section The npn13G2 core), and attempts 2 and 3 come from `signoff run signoff/lna_core_hbt.toml` and `signoff sim signoff/kitwell_hbt.toml sp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`.
+A larger Cc1 couples more of the collector current into the common-gate stage at 10.6 GHz, and the smaller base coil moves the input resonance up. Both cost S11 at the low edge, which the variant can spare. Lpk was left at 2.3 nH, because 1.4 to 3.3 nH all gave less. A Cc1 of 32 um side (1.5 pF) gave 9.65 dB but S11 of -5.77 dB at ss_hot (scratch). Attempt 1 is the layout's own change (Drawn cores, section The npn13G2 core), attempt 3 comes from `signoff run signoff/lna_core_hbt.toml`, and attempt 4, as built, from `signoff run signoff/kitwell_hbt.toml` (S21 of 12.62, 9.42, 12.23, 14.26 and 11.39 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot). On the schematic the same sizing gives 13.91, 11.33, 14.65, 15.58 and 12.74 dB, all at 3.1 GHz.

@@ -22,4 +22,4 @@ C01 belongs to the shared cg_stage, so the variant keeps it and adds Cc1 (0.54 p
 | ff_cold | 15.62 | -9.72 | 1.63 |
 | ff_hot | 13.30 | -8.00 | 2.58 |
 
-These are schematic figures from `signoff sim signoff/kitwell_hbt.toml sp --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` and the same for the noise bench. The crossings are in doc/crossings_hbt.md (`make crossings-hbt`). The extracted figures are in the README.
+On the drawn core Cc1 later grew to 0.94 pF and Cin to 3.7 pF, and the coils changed (note *Gain of the extracted npn13G2 core*), so the table above is the schematic at the sizing of this fix. These are schematic figures from `signoff sim signoff/kitwell_hbt.toml sp --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` and the same for the noise bench. The crossings are in doc/crossings_hbt.md (`make crossings-hbt`). The extracted figures are in the README.

@@ -7,3 +7,7 @@ With M1, M2 and Mb as repeated RF instances, the old wake bench (two 120 ns runs
 The tone now starts 20 ns before the enable edge, and both runs give a maximum step of 20 ps (at least eight points per tone period). The same deck then took 2 min 33 s at tt with the same wake-up (11.40 ns), and the reference amplitude read 0.14 dB lower in both runs alike, which the settling criterion does not see (scratch copies of the bench under build/, schematic, `signoff sim ... wake --corner tt --samples 0 -j 1`). The wake reduction reads the leakage in the last 10 ns before the edge for the same reason.
 
 On the extracted core one corner takes about 13 minutes with the other benches running beside it. The whole of .ci/run on a clean clone of main (with both configurations) took about 20 minutes on 8 cores, with the spec check of signoff/kitwell.toml at 780 s.
+
+## Shorter power-down in the bench
+
+With the npn13G2 variant's configuration beside the sg13_lv one, CI would have run both wake benches at five corners, and at two runs of 345 ns each the whole of .ci/run would have passed 30 minutes. In the bench's saved nodes every bias line and gate is within 0.1 mV of its powered-down value 60 ns after en falls, at ss_cold on both cores, so the last 140 ns of the 200 ns power-down changed nothing. The bench now powers down for 100 ns, enables at 120 ns and ends 80 ns after the edge, at 200 ns. On the extracted sg13_lv core at ss_cold it gives the same 20.06 ns as before (`signoff sim signoff/kitwell.toml wake --corner ss_cold --samples 0`), and the configurations now run side by side in `make signoff`.
