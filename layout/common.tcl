@@ -16,6 +16,20 @@ set plain {guard 1 conn_gates 1}
 set short_stripes {viasrc 80 viadrn 80}
 set no_vias {viasrc 0 viadrn 0}
 
+# pmos master and copies of the shared bias block, interdigitated by unit between two
+# tied-off dummies: name units drain, and the unit's parameters where they are not the default
+set mirror_unit {w 5 l 0.3 nf 8}
+set mirror [list \
+    {MPM   4 pgate} \
+    {MPCS  5 bias_cs} \
+    {MPCG  3 bias_cg} \
+    {MPSK  3 sink_rep} \
+    [list MPB 2 $boost_drain] \
+    {MPCS4 1 bias_cs  {w 5 l 0.3 nf 4}} \
+    {MPCG5 1 bias_cg  {w 5 l 0.3 nf 5}} \
+    [list MPB6 1 $boost_drain {w 5 l 0.3 nf 6}] \
+    {MPT   1 timer    {w 5 l 0.3 nf 2}}]
+
 # drawing helpers
 proc q {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]

@@ -83,20 +83,8 @@ set pads {
     {s1 {M1_0/s M1_1/s}} {s2 {M2/s}} {pk {RL2/b}}
 }
 
-# pmos master and copies, interdigitated by unit between two tied-off dummies:
-# name units drain, and the unit's parameters where they are not the default
-set mirror_unit {w 5 l 0.3 nf 8}
-set mirror {
-    {MPM   4 pgate}
-    {MPCS  5 bias_cs}
-    {MPCG  3 bias_cg}
-    {MPSK  3 sink_rep}
-    {MPB   2 boost}
-    {MPCS4 1 bias_cs  {w 5 l 0.3 nf 4}}
-    {MPCG5 1 bias_cg  {w 5 l 0.3 nf 5}}
-    {MPB6  1 boost    {w 5 l 0.3 nf 6}}
-    {MPT   1 timer    {w 5 l 0.3 nf 2}}
-}
+# the net on the boost copy's drain, for the bias block's pmos mirror bank
+set boost_drain boost
 
 # top row, left to right: name side nets (top plate, bottom plate), and where
 # the plate taps sit when not both at the left (apart: top left, bottom right)

@@ -144,20 +144,8 @@ set pads {
     {e1 {Q1/e}} {s2 {M2/s}} {pk {RL2/b}}
 }
 
-# pmos master and copies, interdigitated by unit between two tied-off dummies:
-# name units drain, and the unit's parameters where they are not the default
-set mirror_unit {w 5 l 0.3 nf 8}
-set mirror {
-    {MPM   4 pgate}
-    {MPCS  5 bias_cs}
-    {MPCG  3 bias_cg}
-    {MPSK  3 sink_rep}
-    {MPB   2 vdd}
-    {MPCS4 1 bias_cs  {w 5 l 0.3 nf 4}}
-    {MPCG5 1 bias_cg  {w 5 l 0.3 nf 5}}
-    {MPB6  1 vdd      {w 5 l 0.3 nf 6}}
-    {MPT   1 timer    {w 5 l 0.3 nf 2}}
-}
+# the net on the boost copy's drain: the variant leaves the copy idle on vdd
+set boost_drain vdd
 
 # top row, left to right: name size nets (top plate, bottom plate), where the
 # plate taps sit when not both at the left (apart: top left, bottom right), and
