@@ -75,11 +75,13 @@ layout-png: $(CORES:%=build/layout/%.gds)
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core_hbt.gds doc/layout_hbt.png 1600
 
 # The configurations run side by side, because their long wake-up runs would otherwise
-# queue one configuration behind the other. Each log is printed whole once all are done.
+# queue one configuration behind the other; the short ones get two cores each. Each log
+# is printed whole once all are done.
 signoff: netlist layout
 	@mkdir -p build/signoff-logs; status=0; pids=; \
 	for config in $(CONFIGS); do \
-	  ( start=$$(date +%s); signoff run $$config; rc=$$?; \
+	  case $$config in signoff/kitwell*) cores=8;; *) cores=2;; esac; \
+	  ( start=$$(date +%s); signoff run -j $$cores $$config; rc=$$?; \
 	    echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; exit $$rc ) \
 	    > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -93,8 +95,8 @@ check: test nwell-check signoff
 crossings: netlist layout
 	$(PYTHON) tools/crossings.py --jobs 2
 
-# outside CI: the same for the npn13G2 input variant, on its schematic, into doc/crossings_hbt.md
-crossings-hbt: netlist
+# outside CI: the same for the npn13G2 input variant, on its extracted core, into doc/crossings_hbt.md
+crossings-hbt: netlist layout
 	$(PYTHON) tools/crossings.py --config signoff/kitwell_hbt.toml --jobs 2
 
 # outside CI: device margins and noise shares, which only the schematic can probe
