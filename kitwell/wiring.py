@@ -66,7 +66,7 @@ CORES = {
                "labelled middle of their strap. So m1_source and s1_path are not printed and d1_drop runs "
                "from RL1's heads to that point; the paths inside the array are tabulated by hand in the layout "
                "description (Drawn cores, The npn13G2 core)",
-               "the supplies ramp from zero over 10 ns and the figures are read at 80 ns, because the "
+               "the supplies ramp from zero over 5 ns and the figures are read at 60 ns, because the "
                "npn13G2 self-heating model stalls ngspice's operating point of this core at ss_cold")),
 }
 

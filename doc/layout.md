@@ -94,7 +94,7 @@ The table `sizes` gives Q1's unit counts (30 and a replica pair), and the script
 
 signoff's extraction gives the npn13G2's own wires no resistance. It puts each npn13G2 terminal on its net's bare node, which is the e1 pin itself for the emitters of Q1 and QR, and one point of c1 for Q1's collectors. That point is where the net is labelled, so the collector strap carries a label `c1` where the collector's stub leaves it. Without the label Magic picked Rcc's head, and the array's current ran through the channel trunk in the extracted network (374 mV of drop at tt). For this core the wiring bench therefore prints no `m1_source_mv` or `s1_path_mv`, since they would read zero by construction, so the row m1_source_hbt stays open in signoff/pending with a `tool:` reason and the hand table below stands in. The bench's `d1_drop_mv` is the drop from RL1's heads to the middle of the collector strap with the whole current lumped there, which overstates what the current collected along the strap sees. The supply drops and the currents are seen as on lna_core, and the bench prints both facts as notes. The emitter and collector paths inside the array are tabulated by hand below.
 
-In the wiring bench the core's operating point does not converge at ss_cold, because the npn13G2 self-heating model returns NaN on ngspice's first steps at -40 C, so the bench runs this core from zero with its supplies ramped over 10 ns (`benches/wiring/dc_ramp.sp`) and reads it at 80 ns.
+In the wiring bench the core's operating point does not converge at ss_cold, because the npn13G2 self-heating model returns NaN on ngspice's first steps at -40 C, so the bench runs this core from zero with its supplies ramped over 5 ns (`benches/wiring/dc_ramp.sp`) and reads it at 60 ns, where the figures at ss_cold agree with a read at 80 ns within 0.01 %.
 
 ### Current paths
 
