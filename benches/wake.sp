@@ -12,15 +12,15 @@ Vbench vbench 0 {vdd}
 Iref vbench iref {iref}
 Rref vbench iref 1meg
 
-* active from t = 0, down from 20 ns, enabled again at 120 ns. Every bias line and
+* active from t = 0, down from 20 ns, enabled again at 90 ns. Every bias line and
 * gate has settled to within 0.1 mV of its powered-down value 60 ns after en falls.
-Ven en_drive 0 pwl(0 {vdd} 20n {vdd} 20.2n {held*vdd} 120n {held*vdd} 120.2n {vdd})
+Ven en_drive 0 pwl(0 {vdd} 20n {vdd} 20.2n {held*vdd} 90n {held*vdd} 90.2n {vdd})
 Ren en_drive en 100
 
-* -40 dBm available from a 50 ohm source, from 100 ns on. The tone starts
+* -40 dBm available from a 50 ohm source, from 70 ns on. The tone starts
 * 20 ns before the edge so that the silent power-down runs in long steps.
 * The run ends 80 ns after the edge, twice the wake-up limit.
-Vsrc src 0 sin(0 6.3246m 6e9 100n)
+Vsrc src 0 sin(0 6.3246m 6e9 70n)
 Rsrc src rfin 50
 Rload rfout 0 50
 
@@ -39,7 +39,7 @@ Xdut rfin rfout en iref vdd 0 kitwell_lna
 .control
 set num_threads=1
 
-tran 4p 200n 0 20p
+tran 4p 170n 0 20p
 * fast-charge pulse, from the enable edge to the fall of charge
 let half = v(vdd)[0]/2
 meas tran pulse_s trig v(en) val=$&half rise=1 targ v(xdut.xcore.charge) val=$&half fall=1
@@ -52,7 +52,7 @@ wrdata wake_en.txt v(en)
 
 alterparam held=1
 reset
-tran 4p 200n 0 20p
+tran 4p 170n 0 20p
 linearize v(rfout)
 wrdata wake_ref.txt v(rfout)
 .endc

@@ -54,8 +54,8 @@ def build_parser():
     supply = bench("supply", "active power and power-down current from supply.txt")
     supply.add_argument("--active", type=window_ns, required=True, metavar="START:STOP",
                         help="active window in ns")
-    supply.add_argument("--down", type=window_ns, required=True, metavar="START:STOP",
-                        help="power-down window in ns")
+    supply.add_argument("--down", type=window_ns, metavar="START:STOP",
+                        help="power-down window in ns (without it, the active power alone)")
     supply.add_argument("--vdd", type=float, metavar="V",
                         help="supply voltage (default: $SIGNOFF_VDD)")
     supply.add_argument("--negate", action="store_true",

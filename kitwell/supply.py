@@ -39,13 +39,13 @@ def window_mean(time, value, start, stop, what="window"):
 
 
 def reduce_supply(time, current, active_s, down_s, vdd, negate=False):
+    """Active power, and the power-down current where a power-down window is given."""
     time = np.asarray(time, dtype=float)
     current = -np.asarray(current, dtype=float) if negate else np.asarray(current, dtype=float)
     if not (np.isfinite(vdd) and vdd > 0):
         raise ReductionError(f"supply voltage {vdd} V is not usable")
 
     active = window_mean(time, current, *active_s, what="active window")
-    down = window_mean(time, current, *down_s, what="power-down window")
 
     # a reversed sign would read as a negative, and so passing, power
     if active <= 0:
@@ -53,12 +53,18 @@ def reduce_supply(time, current, active_s, down_s, vdd, negate=False):
             f"mean current in the active window is {active * 1e3:.4g} mA, not drawn from "
             f"the supply (check the sign of the current, see --negate)"
         )
+    figures = {"p_active_mw": vdd * active * 1e3}
+    if down_s is None:
+        return figures
+
+    down = window_mean(time, current, *down_s, what="power-down window")
     if down < -CURRENT_TOLERANCE_A:
         raise ReductionError(
             f"mean current in the power-down window is {down * 1e6:.4g} uA, flowing into "
             f"the supply (check the sign of the current and what feeds the core)"
         )
-    return {"p_active_mw": vdd * active * 1e3, "i_pd_ua": down * 1e6}
+    figures["i_pd_ua"] = down * 1e6
+    return figures
 
 
 def reduce_supply_file(path, active_s, down_s, vdd, negate=False):

@@ -173,6 +173,17 @@ def test_supply(tmp_path, kitwell, make_columns, figures_from):
     assert figures["i_pd_ua"] == pytest.approx(4.0, rel=1e-6)
 
 
+def test_supply_without_a_power_down_window_gives_the_active_power_alone(
+        tmp_path, kitwell, make_columns, figures_from):
+    supply_file(tmp_path, make_columns)
+    result = kitwell("supply", "--dir", tmp_path, "--active", "30:60", env={"SIGNOFF_VDD": "1.2"})
+
+    assert result.returncode == 0, result.stderr
+    figures = figures_from(result.stdout)
+    assert list(figures) == ["p_active_mw"]
+    assert figures["p_active_mw"] == pytest.approx(9.6, rel=1e-6)
+
+
 def test_supply_sign_and_negate(tmp_path, kitwell, make_columns, figures_from):
     supply_file(tmp_path, make_columns, sign=-1.0)
     arguments = ["supply", "--dir", tmp_path, "--active", "30:60", "--down", "300:400",

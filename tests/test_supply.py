@@ -149,3 +149,11 @@ def test_small_negative_power_down_current_fails():
     current = np.where(time >= 150e-9, -0.5e-6, current)
     with pytest.raises(ReductionError, match="power-down window is -0.5 uA"):
         reduce_supply(time, current, ACTIVE, DOWN, VDD)
+
+
+def test_no_power_down_window_leaves_the_current_out():
+    time, current = supply_current()
+    figures = reduce_supply(time, current, ACTIVE, None, VDD)
+
+    assert list(figures) == ["p_active_mw"]
+    assert figures["p_active_mw"] == pytest.approx(6.1 * VDD, rel=1e-9)
