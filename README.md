@@ -85,6 +85,10 @@ The two variants side by side, worst over the five corners unless a corner is na
 | wake-up after 15 ns of power-down (ns), own row | at most 40 | 20.1 (ss_cold) | 22.4 (ss_cold), 15.6 (ff_hot) | | met |
 | S21 min, 3.1 to 14 GHz (dB), own stretch row | at least 9 | | 2.49 (ss_hot), 8.54 (ff_cold), 6.01 at tt | | missed above 10.6 GHz |
 | S11 max, 3.1 to 14 GHz (dB), own stretch row | at most -6 | | -7.36 (ff_hot) | | met |
+| drop from the vdd pin to a device terminal (mV), own row | at most 12 | 10.23 (ff_hot) | 8.57 (ff_hot) | | met, `signoff run signoff/wiring.toml` |
+| rise from the vss pin to a device terminal (mV), own row | at most 12 | 7.04 (ff_hot) | 7.04 (ff_hot) | | met, same run |
+| input device's source or emitter offset against its Kelvin replica (mV), own row | at most 1 | 0.73 (ss_hot) | not measured | | open, `tool:` row in signoff/pending; the hand table in doc/layout.md gives at most about 1.3 mOhm against 0.05 Ohm |
+| drop along the load net from RL1 to the device (mV), own row | at most 27 | 11.46 (ff_hot) | 14.73 (ff_hot) | | met, same run |
 
 The variant's model figures come from the model bench with the input stage's band-pass fitted to the linear magnitude (`signoff sim signoff/kitwell_hbt.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`), the other extracted figures of the variant from the sign-off run. Above the band the variant's gain falls to 2.5 to 8.5 dB at 14 GHz, because the drawn capacitance of the shared common-gate stage and follower sets the top of the response, while S11 holds -7.4 dB or better up to 14 GHz. Its S21 at ss_hot has 0.42 dB of margin on the extracted core, after four attempts in the note *Gain of the extracted npn13G2 core*. The variant's saturation margins are in doc/margins_hbt.md (`make margins-hbt`, on the schematic) and its crossings in doc/crossings_hbt.md (`make crossings-hbt`, on the extracted core). At the crossings S21 misses only at ss_hot_bcs (8.89 dB), and S11 holds -6.99 dB or better at all seven. The planted fault of the variant ties the replica's bases to its collector, leaving out Rbr, so Q1's current stops tracking beta and S11 must miss at ss_hot.
 

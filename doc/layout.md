@@ -129,11 +129,11 @@ The core's own row is S21 on the extracted core (capacitance only), which is the
 
 The extracted figures come from `signoff run signoff/kitwell_hbt.toml`, whose sp bench is the one this configuration repeats, and the schematic ones from `signoff sim signoff/kitwell_hbt.toml sp --schematic` at the five corners. On the extracted core the minimum falls at 10.6 GHz at ss_hot and ss_cold and at 3.1 GHz at the other corners. The first drawing, with Cc1 at 0.54 pF, Cin at 3 pF and the probe's coils, gave only 7.12 dB at ss_hot. Taking the extracted wire capacitance of the nets shared with lna_core (d2, gb, sb, s2, bias_cg, rfout and pk) out of that netlist raised S21 by 4.8 dB, that of the variant's own nets (c1, b1, e1, out1 and b_in) by 2.0 dB, and all of it to 12.9 dB, the schematic's figure then. The shared nets have the same capacitance as on lna_core (d2 48 fF, gb 47 fF), whose row misses at ss_hot in the same way. The larger Cc1 and Cin and the coils as built are in the note *Gain of the extracted npn13G2 core*.
 
-The wiring rows hold at every corner.
+The wiring rows that the extraction can judge hold at every corner (`signoff run signoff/wiring.toml`).
 
 | row | limit | lna_core_hbt, worst | where |
 |---|---|---|---|
-| vdd_drop_hbt (mV) | at most 12 | 8.56 | ff_hot |
+| vdd_drop_hbt (mV) | at most 12 | 8.57 | ff_hot |
 | vss_rise_hbt (mV) | at most 12 | 7.04 | ff_hot |
-| m1_source_hbt (mV) | at most 1 | 0, not seen by the extraction | every corner |
+| m1_source_hbt (mV) | at most 1 | not measured, open in signoff/pending with a `tool:` reason; the hand table below stands in | |
 | d1_drop_hbt (mV) | at most 27 | 14.7 | ff_hot |
