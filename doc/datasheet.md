@@ -52,7 +52,7 @@ Min and max are taken over the five corners of the specification (tt at 1.2 V an
 | noise figure, maximum over the band | 3.1 to 10.6 GHz | 2.56 (ff_cold) | 3.53 | 4.89 (ss_hot) | at most 6 dB | extracted, signoff run |
 | Rollett k, minimum | 0.5 to 20 GHz | 21.0 (ff_cold) | 22.4 | 24.5 (ss_hot) | above 1 | extracted, signoff run |
 | abs(delta), maximum | 0.5 to 20 GHz | 0.51 (ss_hot) | 0.58 | 0.64 (ff_cold) | below 1 | extracted, signoff run |
-| wake-up time | 200 ps en edge to within 1 dB | 14.4 (ff_hot) | 16.4 | 20.1 (ss_cold) | at most 40 ns | extracted, signoff run |
+| wake-up time | 200 ps en edge to within 1 dB | 14.2 (ff_hot) | 16.4 | 20.1 (ss_cold) | at most 40 ns | extracted, signoff run |
 | wake-up after 15 ns of power-down | | 14.2 (ff_hot) | | 20.1 (ss_cold) | at most 40 ns (own row) | extracted, wake_short bench |
 | supply current, enabled | | 16.98 (ss_cold) | 19.83 | 22.56 (ff_hot) | | extracted, model bench bias run |
 | active power | tt | | 23.80 | | at most 24 mW | extracted, signoff run |
@@ -73,7 +73,7 @@ Both S21 and S11 have their worst point at a band edge. The S21 minimum falls at
 
 While `en` is low, every nmos bias line is held at vss, the pmos gates at vdd and the follower's source at vss, so the signal devices carry only leakage. The iref diode stays on and takes the bench reference current, which is not counted. The supply current falls from 19.8 mA to below 1 uA within about 40 ns of the falling edge at tt, and settles at 0.033 uA at tt and 1.29 uA at ff_hot.
 
-When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and the follower's gate, which sit behind large RC time constants (Rb1 with Cin, Rgb with Cc), get a fast-charge path for a pulse timed by a capacitor charged from a copy of the master current, so the pulse tracks the process corner. The amplifier is within 1 dB of its final gain 14.4 to 20.1 ns after the 50% point of a 200 ps edge. A power-down as short as 15 ns re-arms the pulse timer, and the wake-up after it is the same (14.2 to 20.1 ns, note *Wake-up after a short power-down*). The second enable in the supply plot returns to the same active current (19.83 mA at tt, 22.55 mA at ff_hot).
+When `en` rises, the mirror lines settle within a few nanoseconds. M1's gate and the follower's gate, which sit behind large RC time constants (Rb1 with Cin, Rgb with Cc), get a fast-charge path for a pulse timed by a capacitor charged from a copy of the master current, so the pulse tracks the process corner. The amplifier is within 1 dB of its final gain 14.2 to 20.1 ns after the 50% point of a 200 ps edge. A power-down as short as 15 ns re-arms the pulse timer, and the wake-up after it is the same (14.2 to 20.1 ns, note *Wake-up after a short power-down*). The second enable in the supply plot returns to the same active current (19.83 mA at tt, 22.55 mA at ff_hot).
 
 ![Wake-up envelope at ss_cold and ff_hot](plots/wake.png)
 

@@ -16,7 +16,7 @@ The iip3 row is taken on the model with two tones of -25 dBm each. The iip3_tran
 | nf | at most 6 | dB | 3.53 | 4.885 | 2.997 | 2.56 | 4.071 |
 | k | at least 1 |  | 22.36 | 24.49 | 22.95 | 21 | 22.65 |
 | delta | at most 1 |  | 0.5781 | 0.5136 | 0.5346 | 0.6392 | 0.6185 |
-| wake | at most 40 | ns | 16.39 | 18.39 | 20.06 | 14.73 | 14.39 |
+| wake | at most 40 | ns | 16.39 | 18.39 | 20.06 | 14.73 | 14.23 |
 | pd_current | at most 10 | uA | - | - | - | - | 1.289 |
 | power | at most 24 | mW | 23.8 | - | - | - | - |
 | s21_mismatch | at least 9 | dB | 9.1 to 9.533 | - | - | - | - |
