@@ -476,3 +476,24 @@ def test_cubic_from_compression_of_a_known_stage(cubic):
 def test_cubic_from_compression_needs_rising_levels():
     with pytest.raises(ReductionError, match="not rising"):
         model.cubic_from_compression((0.06, 0.01), (3.0, 2.9))
+
+
+@pytest.mark.parametrize("scale", ["db", "linear"])
+def test_band_pass_read_back_on_either_scale(scale):
+    freq_hz = np.linspace(3.1e9, 10.6e9, 76)
+    transfer = model.resonance_magnitude(freq_hz, 40.0, 7.5e9, 1.6)
+
+    gain, centre_hz, quality = model.fit_resonance(freq_hz, transfer, scale=scale)
+
+    assert (gain, centre_hz, quality) == pytest.approx((40.0, 7.5e9, 1.6), rel=1e-6)
+
+
+def test_band_pass_on_an_unknown_scale_fails():
+    freq_hz = np.linspace(3.1e9, 10.6e9, 76)
+    with pytest.raises(ReductionError, match="no fit on a log scale"):
+        model.fit_resonance(freq_hz, model.resonance_magnitude(freq_hz, 1.0, 6e9, 1.0), scale="log")
+
+
+def test_only_the_variant_fits_its_band_pass_on_the_linear_scale():
+    assert modelbench.TOPS["kitwell_lna"].first_scale == "db"
+    assert modelbench.TOPS["kitwell_lna_hbt"].first_scale == "linear"
