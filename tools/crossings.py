@@ -62,6 +62,8 @@ class Variant:
         self.target = "make crossings" + self.tag.replace("_", "-")
         self.command = "tools/crossings.py" + (
             f" --config {self.relative(self.project_path)}" if self.tag else "")
+        # configuration() puts the npn13G2 on the passives' corner; only the variant's core has one
+        self.corner_heading = "passives and npn13G2" if self.tag == "_hbt" else "passives"
 
         library = self.project["library"]
         self.cell = library["cells"][0]
@@ -177,7 +179,7 @@ def report(results, netlists, variant=None):
         f"Each figure comes from `signoff sim` on the {netlist_words(netlists)} of {variant.cell}, "
         "one bench at a time, with the project's benches and reductions.",
         "",
-        "| crossing | process | vdd (V) | temp (C) | passives |",
+        f"| crossing | process | vdd (V) | temp (C) | {variant.corner_heading} |",
         "|---|---|---|---|---|",
     ]
     for name, process, vdd, temp, passive in CROSSINGS:

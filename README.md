@@ -90,7 +90,7 @@ The two variants side by side, worst over the five corners unless a corner is na
 | input device's source or emitter offset against its Kelvin replica (mV), own row | at most 1 | 0.73 (ss_hot) | not measured | | open, `tool:` row in signoff/pending; the hand table in doc/layout.md gives at most about 1.3 mOhm against 0.05 Ohm |
 | drop along the load net from RL1 to the device (mV), own row | at most 27 | 11.46 (ff_hot) | 14.73 (ff_hot) | | met, same run |
 
-The variant's model figures come from the model bench with the input stage's band-pass fitted to the linear magnitude (`signoff sim signoff/kitwell_hbt.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`), the other extracted figures of the variant from the sign-off run. Above the band the variant's gain falls to 2.5 to 8.5 dB at 14 GHz, because the drawn capacitance of the shared common-gate stage and follower sets the top of the response, while S11 holds -7.4 dB or better up to 14 GHz. Its S21 at ss_hot has 0.42 dB of margin on the extracted core, after four attempts in the note *Gain of the extracted npn13G2 core*. The variant's saturation margins are in doc/margins_hbt.md (`make margins-hbt`, on the schematic) and its crossings in doc/crossings_hbt.md (`make crossings-hbt`, on the extracted core). At the crossings S21 misses only at ss_hot_bcs (8.89 dB), and S11 holds -6.99 dB or better at all seven. The planted fault of the variant ties the replica's bases to its collector, leaving out Rbr, so Q1's current stops tracking beta and S11 must miss at ss_hot.
+The variant's model figures come from the model bench with the input stage's band-pass fitted to the linear magnitude (`signoff sim signoff/kitwell_hbt.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`), the other extracted figures of the variant from the sign-off run. Above the band the variant's gain falls to 2.5 to 8.5 dB at 14 GHz, because the drawn capacitance of the shared common-gate stage and follower sets the top of the response, while S11 holds -7.4 dB or better up to 14 GHz. Its S21 at ss_hot has 0.42 dB of margin on the extracted core, after four attempts in the note *Gain of the extracted npn13G2 core*. The variant's saturation margins are in doc/margins_hbt.md (`make margins-hbt`, on the schematic) and its crossings in doc/crossings_hbt.md (`make crossings-hbt`, on the extracted core). At the crossings S21 misses at ss_hot_bcs, 8.89 dB with the npn13G2 on the fast corner of the passives, and further with the npn13G2 on the slow corner as well. It is met at the other six, and S11 holds -6.99 dB or better at all seven. The planted fault of the variant ties the replica's bases to its collector, leaving out Rbr, so Q1's current stops tracking beta and S11 must miss at ss_hot.
 
 ## Layout
 
@@ -111,7 +111,7 @@ The npn13G2 variant's core `lna_core_hbt` is drawn by `layout/lna_core_hbt.tcl` 
 | en | input | enable, CMOS level to vdd, high = active; must be driven |
 | iref | input | reference current, 100 uA into the pin, sunk by an nmos diode that stays on in power-down |
 | vdd | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| vss | ground | substrate and RF ground |
+| vss | ground | substrate, coil and RF ground of both ports |
 
 ## Using it
 
@@ -137,7 +137,7 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | `make margins-hbt` | prints Vce and Vbc of Q1 and QR, Vds - Vdsat of the bias copies and of the shared stages, the same through an enable edge, and the noise shares of the npn13G2 variant from its schematic into `doc/margins_hbt.md`; outside CI |
 | `make results` | after `signoff run` and `make tones`, tabulates every row on both netlists into `doc/results.md`, with the transistors' IIP3 from `doc/tones.csv` beside the model's; outside CI |
 | `make plots` | runs sp, noise and model at the five corners, wake at ss_cold and ff_hot, and supply at tt and ff_hot on the extracted core into `build/plots`, and draws S21, S11, the noise figure, the wake-up envelope, the supply current, the model against the transistors and the S21 against S11 trade into `doc/plots/` (about 20 minutes, most of it the wake bench); it also renders `doc/layout.png`; outside CI (`python3 tools/plots.py --draw-only` draws again from the last runs) |
-| `make model-cards` | fits the model at the five corners and writes one card for each into `model/cards/`; outside CI |
+| `make model-cards` | fits the model on the sg13_lv macro's core lna_core at the five corners and writes one card for each into `model/cards/`; outside CI |
 | `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm (the model bench's levels), and writes their IIP3 to `doc/tones.csv`, which `make results` reads (about 30 minutes); outside CI |
 
 `make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`. `make signoff` runs the five configurations side by side, the two models configurations on eight cores each, wiring on four and the two analog ones on two, and prints how long each took. The wake-up runs dominate, so they overlap instead of queueing. On the last clean clone of main with an empty HOME, .ci/run took 27 min 52 s on 8 cores:

@@ -25,7 +25,7 @@ The drawn core `lna_core` is 505 by 119 um, with vdd and vss on TopMetal2 rails 
 | en | input | enable, CMOS level to vdd, high = active, must be driven |
 | iref | input | reference current, 100 uA into the pin, sunk by an nmos diode that stays on in power-down |
 | vdd | supply | 1.2 V nominal |
-| vss | ground | substrate and RF ground |
+| vss | ground | substrate, coil and RF ground of both ports |
 
 ## Operating conditions
 
@@ -38,6 +38,8 @@ The drawn core `lna_core` is 505 by 119 um, with vdd and vss on TopMetal2 rails 
 | en edge (as characterised) | | 200 | | ps |
 
 The reference current comes from the receiver's own bias generator and is not counted in the supply figures below.
+
+Every figure holds with vss as the ground of both RF ports and of the coils, and with vdd decoupled to vss beside the macro. Inductance in the vss return, or a supply fed through bond wires with only the macro's own decoupling, makes both variants potentially unstable (Rollett k below 1).
 
 ## Electrical characteristics
 
@@ -87,7 +89,7 @@ The match does not meet its row, and for this input stage it cannot together wit
 
 ## The npn13G2 input variant
 
-`kitwell_hbt` has the same ports, operating conditions, power-down behaviour and bias current, and is placed the same way. Its input stage is 30 single-emitter npn13G2 devices (Q1) with a series base coil Lb (0.5 nH) and an emitter coil Le (0.08 nH), and its common-gate stage, follower and bias block are the sg13_lv macro's. Q1 is biased from a two-emitter replica on Q1's emitter strap, with a base resistor that copies Q1's base-current drop, so its 7.7 mA track beta. The drawn core `lna_core_hbt` is 677 by 120 um. Its coils are Lb 0.5 nH, Le 0.08 nH, Lc 1.0 nH and Lpk 2.3 nH, each with a Q of 10 at both band edges.
+`kitwell_hbt` has the same ports, operating conditions, enable pin and bias current, and is placed the same way. After en falls its supply current takes longer to fall than the sg13_lv macro's, because Rcc recharges Cc1 and C01 once Q1's collector rises to vdd, so it is still above 1 uA 40 ns after the falling edge at tt. Its input stage is 30 single-emitter npn13G2 devices (Q1) with a series base coil Lb (0.5 nH) and an emitter coil Le (0.08 nH), and its common-gate stage, follower and bias block are the sg13_lv macro's. Q1 is biased from a two-emitter replica on Q1's emitter strap, with a base resistor that copies Q1's base-current drop, so its 7.7 mA track beta. The drawn core `lna_core_hbt` is 677 by 120 um. Its coils are Lb 0.5 nH, Le 0.08 nH, Lc 1.0 nH and Lpk 2.3 nH, each with a Q of 10 at both band edges.
 
 Min and max are over the same five corners, and every figure is from the extracted core with the lumped coils, in `signoff run signoff/kitwell_hbt.toml`, except the model rows, which come from `signoff sim signoff/kitwell_hbt.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`.
 
@@ -111,7 +113,7 @@ Min and max are over the same five corners, and every figure is from the extract
 
 The match holds at every corner, with S11 at -7.4 dB or better, and the noise figure is about 1.3 dB lower than the sg13_lv macro's at its worst corner. The gain's minimum sits at 10.6 GHz at ss_hot and ss_cold and at 3.1 GHz at the other corners. Above the band S21 falls to between 2.5 and 8.5 dB at 14 GHz, because the drawn capacitance of the shared common-gate stage and follower sets the top of the response, while S11 stays below -7 dB up to 14 GHz. The variant has about 3 dB more gain than the sg13_lv macro at tt and so a lower IIP3, about -11.7 dBm on the model at tt. Its model's tones run at -35 and -30 dBm per tone, 10 dB below the sg13_lv macro's, because at the higher levels the model was already compressing.
 
-The variant's model uses the same Verilog-A file and the same fitted parameters. Its input stage's band-pass is fitted to the linear magnitude rather than in dB, and even so the model reads 0.4 to 1.0 dB low at 6 GHz and misses the 1 dB row at ff_cold, because its series RLC input network cannot follow the variant's input resistance, which falls from about 52 to 28 Ohm across the band (note *Model fit of the npn13G2 variant*). Use it for system work with that in mind.
+The variant's model uses the same Verilog-A file, with parameters fitted on its own core by its model bench. No card of the variant ships, and the cards in model/cards are the sg13_lv macro's. Its input stage's band-pass is fitted to the linear magnitude rather than in dB, and even so the model reads 0.4 to 1.0 dB low at 6 GHz and misses the 1 dB row at ff_cold, because its series RLC input network cannot follow the variant's input resistance, which falls from about 52 to 28 Ohm across the band (note *Model fit of the npn13G2 variant*). Use it for system work with that in mind.
 
 ## Behavioural model
 
@@ -124,7 +126,7 @@ The variant's model uses the same Verilog-A file and the same fitted parameters.
 - the input-referred noise at 6 GHz, from a .noise run;
 - the bias state's time constants and the supply currents, from an enable and power-down transient.
 
-The model bench (`python3 -m kitwell model`, the bench `model` of the sign-off configuration) then compares the model's S21 at 6 GHz with the extracted transistors and runs two tones on the model for IIP3. Fitted cards for the five corners are in `model/cards/`, written by `make model-cards`. At tt the main parameters are:
+The model bench (`python3 -m kitwell model`, the bench `model` of the sign-off configuration) then compares the model's S21 at 6 GHz with the extracted transistors and runs two tones on the model for IIP3. Fitted cards of the sg13_lv macro for the five corners are in `model/cards/`, written by `make model-cards`. At tt the main parameters are:
 
 | parameter | value | meaning |
 |---|---|---|

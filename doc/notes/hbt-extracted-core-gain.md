@@ -14,4 +14,4 @@ We kept the stages and moved the gain from the bottom of the band, where the var
 
 A larger Cc1 couples more of the collector current into the common-gate stage at 10.6 GHz, and the smaller base coil moves the input resonance up. Both cost S11 at the low edge, which the variant can spare. Lpk was left at 2.3 nH, because 1.4 to 3.3 nH all gave less. A Cc1 of 32 um side (1.5 pF) gave 9.65 dB but S11 of -5.77 dB at ss_hot (scratch). Attempt 1 is the layout's own change (Drawn cores, section The npn13G2 core), attempt 3 comes from `signoff run signoff/lna_core_hbt.toml`, and attempt 4, as built, from `signoff run signoff/kitwell_hbt.toml` (S21 of 12.62, 9.42, 12.23, 14.26 and 11.39 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot). On the schematic the same sizing gives 13.91, 11.33, 14.65, 15.58 and 12.74 dB, all at 3.1 GHz.
 
-At the crossings of the specified ranges the same sizing misses only at ss_hot_bcs, the slow devices with the fast passives at 1.08 V and 85 C, with 8.89 dB (`make crossings-hbt`, doc/crossings_hbt.md). The four attempts above were scored at the five corners only.
+At the crossings of the specified ranges, as `make crossings-hbt` runs them (doc/crossings_hbt.md), the same sizing misses only at ss_hot_bcs, with 8.89 dB. That crossing puts the mos devices on their slow corner and the resistors, capacitors and the npn13G2 on the fast corner of the passives, at 1.08 V and 85 C. With the npn13G2 on its slow corner as well, S21 misses further. The four attempts above were scored at the five corners only.
