@@ -75,12 +75,14 @@ layout-png: $(CORES:%=build/layout/%.gds)
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core_hbt.gds doc/layout_hbt.png 1600
 
 # The configurations run side by side, because their long wake-up runs would otherwise
-# queue one configuration behind the other; the short ones get fewer cores. Each log
-# is printed whole once all are done.
+# queue one configuration behind the other. Their cores add up to about the machine's
+# eight, so that each ngspice run has nearly a core of its own: a wake run at tt takes
+# about 15 minutes alone on one core, and three runs to a core pass signoff's 30-minute
+# time-out for one run. Each log is printed whole once all are done.
 signoff: netlist layout
 	@mkdir -p build/signoff-logs; status=0; pids=; \
 	for config in $(CONFIGS); do \
-	  case $$config in signoff/kitwell*) cores=8;; signoff/wiring.toml) cores=4;; *) cores=2;; esac; \
+	  case $$config in signoff/kitwell*) cores=4;; *) cores=1;; esac; \
 	  ( start=$$(date +%s); signoff run -j $$cores $$config; rc=$$?; \
 	    echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; exit $$rc ) \
 	    > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

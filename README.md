@@ -140,7 +140,7 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | `make model-cards` | fits the model on the sg13_lv macro's core lna_core at the five corners and writes one card for each into `model/cards/`; outside CI |
 | `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm (the model bench's levels), and writes their IIP3 to `doc/tones.csv`, which `make results` reads (about 30 minutes); outside CI |
 
-`make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`. `make signoff` runs the five configurations side by side, the two models configurations on eight cores each, wiring on four and the two analog ones on two, and prints how long each took. The wake-up runs dominate, so they overlap instead of queueing. On the last clean clone of main with an empty HOME, .ci/run took 27 min 52 s on 8 cores:
+`make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`. `make signoff` runs the five configurations side by side, the two models configurations on four cores each and wiring and the two analog ones on one each, and prints how long each took. The wake-up runs dominate, so they overlap instead of queueing, and the cores add up to about eight so that each wake run, about 15 minutes alone on one core, stays well inside signoff's 30-minute time-out for one run (note *Run time of the wake bench*). On the last clean clone of main with an empty HOME, .ci/run took 27 min 52 s on 8 cores:
 
 | configuration | signoff run, side by side (s) |
 |---|---|
