@@ -20,4 +20,4 @@ The mismatch power row needs only the enabled part of the supply bench, so it ru
 
 ## Fix
 
-The configurations still run side by side, but their cores add up to about the machine's: four for each model configuration and one each for wiring and the two drawn cores. That is at most 11 runs on 8 cores while the drawn cores' DRC and LVS run, and 9 after, so each wake run keeps nearly a core of its own. No bench, limit or time-out was changed.
+The configurations still run side by side, but their cores add up to about the machine's: four for each model configuration and one each for wiring and the two drawn cores. That is at most 11 runs on 8 cores while the drawn cores' DRC and LVS run, and 9 after, so each wake run keeps nearly a core of its own. No bench, limit or time-out was changed. On a clean clone of main at 240bed9, .ci/run then passed in 65 min 26 s, every wake run ended inside the time-out, and every planted fault was caught (the README gives each configuration's time). That is still over the 30 minutes that CI aims at: the run took 365 minutes of processor time, at least 46 minutes on 8 cores, and wiring on its one core (3821 s) ended last.
