@@ -18,6 +18,6 @@ The mismatch power row needs only the enabled part of the supply bench, so it ru
 
 `make signoff` gave the two model configurations eight cores each, wiring four and the two drawn cores two each, so up to 24 ngspice runs shared the 8 cores. On a clean clone of main at 8930934, .ci/run took 49 min 25 s and failed: every wake run of both model configurations was still in its second transient (the always-enabled reference run) when signoff's 30-minute time-out for one run stopped it, so the wake row had no value at any corner. The same bench alone on one core took 14 min 40 s at tt and gave the same wake-up, 16.39 ns (`signoff sim signoff/kitwell.toml wake --corner tt --samples 0 -j 1`, extracted), so three runs to a core need about 44 minutes. The cores per configuration were set on a machine about twice as fast, where the same schedule had passed in 27 min 52 s.
 
-## Fix
+## Cores per configuration
 
 The configurations still run side by side, but their cores add up to about the machine's: four for each model configuration and one each for wiring and the two drawn cores. That is at most 11 runs on 8 cores while the drawn cores' DRC and LVS run, and 9 after, so each wake run keeps nearly a core of its own. No bench, limit or time-out was changed. On a clean clone of main at 240bed9, .ci/run then passed in 65 min 26 s, every wake run ended inside the time-out, and every planted fault was caught (the README gives each configuration's time). That is still over the 30 minutes that CI aims at: the run took 365 minutes of processor time, at least 46 minutes on 8 cores, and wiring on its one core (3821 s) ended last.
