@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlist layout layout-png nwell-check sim test signoff check crossings crossings-hbt margins margins-hbt results plots tones model-cards clean
+.PHONY: setup netlist layout layout-png nwell-check tm2-check sim test signoff check crossings crossings-hbt margins margins-hbt results plots tones model-cards clean
 
 setup:
 	@for tool in ngspice xschem magic openvaf signoff; do \
@@ -70,6 +70,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 nwell-check: $(CORES:%=build/layout/%.gds)
 	@for gds in $^; do $(KLAYOUT_PYTHON) layout/nwell_spacing.py $$gds || exit 1; done
 
+# the kit's deck never compares two wide TopMetal2 lines, so TM2.bR has its own check
+tm2-check: $(CORES:%=build/layout/%.gds)
+	@for gds in $^; do $(KLAYOUT_PYTHON) layout/tm2_spacing.py $$gds || exit 1; done
+
 layout-png: $(CORES:%=build/layout/%.gds)
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core.gds doc/layout.png 1600
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/lna_core_hbt.gds doc/layout_hbt.png 1600
@@ -91,7 +95,7 @@ signoff: netlist layout
 	for config in $(CONFIGS); do echo; cat build/signoff-logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-check: test nwell-check signoff
+check: test nwell-check tm2-check signoff
 
 # outside CI: every bench at the crossings of the specified ranges, into doc/crossings.md
 crossings: netlist layout

@@ -389,7 +389,7 @@ Figures on the redrawn core come from ``signoff run signoff/wiring.toml`` and
      - vdd and vss rails on TopMetal1 and TopMetal2 over the channel, labelled beside each stage;
        every supply tap rises on Via3, Via4, Metal5 and TopVia1 arrays over its own strap; each
        decap beside its stage; RL1 16 um wide because its head's single contact row sets the
-       drop. The worst drop is 10.2 mV (ff_hot) and the worst rise 7.0 mV (ff_hot).
+       drop. The worst drop is 10.3 mV (ff_hot) and the worst rise 7.1 mV (ff_hot).
      - The rows vdd_drop and vss_rise (at most 12 mV) at every corner in ``signoff run
        signoff/wiring.toml``; its [[fault]] rl1_narrow_column (18.7 mV at tt with the fault, from ``signoff sim`` on a patched copy); the current
        table in doc/layout.md (by hand).

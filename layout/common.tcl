@@ -770,9 +770,14 @@ foreach trunk $trunks {
 }
 set channel_top $y
 
-# supply rails over the channel, TopMetal1 under TopMetal2: vss below, vdd above
+# supply rails over the channel, TopMetal1 under TopMetal2: vss below, vdd above.
+# The TopMetal1 rails are 2.0 um apart (TM1.b needs 1.64 um). The TopMetal2 rails
+# are over 5 um wide and run the length of the core, so they keep 5.0 um apart
+# (TM2.bR, for lines over 5.0 um wide on a parallel run over 50 um), and each
+# stops 1.5 um short of its TopMetal1 rail on the inner side.
 set middle [expr {($channel_top + 0.6) / 2.0}]
 set rails [dict create vss [list 0.6 [expr {$middle - 1.0}]] vdd [list [expr {$middle + 1.0}] [expr {$channel_top - 0.2}]]]
+set top_rails [dict create vss [list 0.6 [expr {$middle - 2.5}]] vdd [list [expr {$middle + 2.5}] [expr {$channel_top - 0.2}]]]
 set pad_nets {}
 foreach entry $pads {
     set net [lindex $entry 0]
@@ -976,12 +981,13 @@ foreach item $stubs {
     }
 }
 
-# supply rails, each TopMetal1 and TopMetal2 with a TopVia2 array between
+# supply rails, each TopMetal1 and TopMetal2 with a TopVia2 array where they overlap
 dict for {net extent} $rails {
     lassign $extent ya yb
+    lassign [dict get $top_rails $net] ta tb
     rect metal6 0 $ya $right_edge $yb
-    via 6 0.5 [expr {$ya + 0.5}] [expr {$right_edge - 0.5}] [expr {$yb - 0.5}]
-    rect metal7 0 $ya $right_edge $yb
+    via 6 0.5 [expr {$ta + 0.5}] [expr {$right_edge - 0.5}] [expr {$tb - 0.5}]
+    rect metal7 0 $ta $right_edge $tb
 }
 
 # Metal5 columns: of different nets they must keep their spacing (0.21 um, or
@@ -1018,7 +1024,7 @@ foreach port $ports {
     }
 }
 foreach net {vdd vss} {
-    lassign [dict get $rails $net] ya yb
+    lassign [dict get $top_rails $net] ya yb
     set first 1
     foreach name $supply_labels {
         select cell $name

@@ -282,10 +282,7 @@ def check(gds, layer_map):
     summary = (f"nwell_spacing: {len(wells)} well{'s' if len(wells) != 1 else ''} on "
                f"{nets} net{'s' if nets != 1 else ''} checked")
     if failures:
-        for line in failures:
-            print(line)
-        print(f"{summary}, {len(failures)} failed")
-        return 1
+        return report_failures(summary, failures)
     if closest is None:
         print(f"{summary}, no wells on different nets")
     else:
@@ -295,15 +292,24 @@ def check(gds, layer_map):
     return 0
 
 
-def main():
-    parser = argparse.ArgumentParser(description="n-well spacing on different nets (NW.b1)")
+def report_failures(summary, failures):
+    """Print each failure, then the summary with their count; the exit status of a failed check."""
+    for line in failures:
+        print(line)
+    print(f"{summary}, {len(failures)} failed")
+    return 1
+
+
+def main(name="nwell_spacing", description="n-well spacing on different nets (NW.b1)", judge=None):
+    """Command line of a layout check: a GDS and an optional layer map; an undecided check fails."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds")
     parser.add_argument("--layers", help="KLayout layer properties of the kit (default from PDK_ROOT)")
     arguments = parser.parse_args()
     try:
-        return check(arguments.gds, arguments.layers or default_layer_map())
+        return (judge or check)(arguments.gds, arguments.layers or default_layer_map())
     except Undecided as error:
-        print(f"nwell_spacing: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
 
 

@@ -40,8 +40,8 @@ The configurations also hold rows of the project's own, on the extracted core:
 |---|---|---|---|---|---|
 | active power over 20 mismatch samples (mW) | at most 24 | 22.84 to 24.66 | 24.66 | unmet in 6 of 20 samples | signoff run signoff/kitwell.toml |
 | wake-up after 15 ns of power-down (ns) | at most 40 | | 20.1 (ss_cold) | met at ss_cold and ff_hot | signoff run signoff/kitwell.toml |
-| drop from the vdd pin to a device terminal (mV) | at most 12 | 8.9 | 10.2 (ff_hot) | met | signoff run signoff/wiring.toml |
-| rise from the vss pin to a device terminal (mV) | at most 12 | 6.0 | 7.0 (ff_hot) | met | signoff run signoff/wiring.toml |
+| drop from the vdd pin to a device terminal (mV) | at most 12 | 9.0 | 10.3 (ff_hot) | met | signoff run signoff/wiring.toml |
+| rise from the vss pin to a device terminal (mV) | at most 12 | 6.0 | 7.1 (ff_hot) | met | signoff run signoff/wiring.toml |
 | M1's source offset against its Kelvin replica (mV) | at most 1 | 0.59 | 0.73 (ss_hot) | met | signoff run signoff/wiring.toml |
 | drop along d1 from RL1 to M1's drains (mV) | at most 27 | 10.0 | 11.5 (ff_hot) | met | signoff run signoff/wiring.toml |
 
@@ -85,8 +85,8 @@ The two variants side by side, worst over the five corners unless a corner is na
 | wake-up after 15 ns of power-down (ns), own row | at most 40 | 20.1 (ss_cold) | 22.4 (ss_cold), 15.6 (ff_hot) | | met |
 | S21 min, 3.1 to 14 GHz (dB), own stretch row | at least 9 | | 2.49 (ss_hot), 8.54 (ff_cold), 6.01 at tt | | missed above 10.6 GHz |
 | S11 max, 3.1 to 14 GHz (dB), own stretch row | at most -6 | | -7.36 (ff_hot) | | met |
-| drop from the vdd pin to a device terminal (mV), own row | at most 12 | 10.23 (ff_hot) | 8.57 (ff_hot) | | met, `signoff run signoff/wiring.toml` |
-| rise from the vss pin to a device terminal (mV), own row | at most 12 | 7.04 (ff_hot) | 7.04 (ff_hot) | | met, same run |
+| drop from the vdd pin to a device terminal (mV), own row | at most 12 | 10.27 (ff_hot) | 8.63 (ff_hot) | | met, `signoff run signoff/wiring.toml` |
+| rise from the vss pin to a device terminal (mV), own row | at most 12 | 7.05 (ff_hot) | 7.05 (ff_hot) | | met, same run |
 | input device's source or emitter offset against its Kelvin replica (mV), own row | at most 1 | 0.73 (ss_hot) | not measured | | open, `tool:` row in signoff/pending; the hand table in doc/layout.md gives at most about 1.3 mOhm against 0.05 Ohm |
 | drop along the load net from RL1 to the device (mV), own row | at most 27 | 11.46 (ff_hot) | 14.73 (ff_hot) | | met, same run |
 
@@ -101,6 +101,8 @@ The capacitance-only sign-off cannot see wiring resistance, so `signoff/wiring.t
 The npn13G2 variant's core `lna_core_hbt` is drawn by `layout/lna_core_hbt.tcl` from the kit's own npn13G2 cell, with the same grid and rules, and both scripts source `layout/common.tcl`. Its 30 units of Q1, the two of its replica and two dummies form one row with the replica at the row's centroid, and `signoff run signoff/lna_core_hbt.toml` gives zero DRC errors and an LVS match on 677 x 120 um (81,196 um2). The wiring configuration runs it too, with its own rows. Because signoff's extraction gives the npn13G2's wires no resistance, the array's emitter and collector paths are tabulated by hand in `doc/layout.md`.
 
 `make nwell-check` runs `layout/nwell_spacing.py` on each core's GDS, which traces every n-well through its n+ tap and the metal stack to its net and fails on two wells on different nets closer than 1.8 um (SG13G2 Layout Rules, Rev. 0.4, rule NW.b1). We keep it because the kit's deck once passed MTGP's well on bias_cs at 1.03 um from MPBS's well on vdd, since its connectivity runs through the Activ under every gate and so puts all of the core's wells on one net.
+
+`make tm2-check` runs `layout/tm2_spacing.py` on each core's GDS, which fails where a TopMetal2 line comes within 5.0 um of a line over 5 um wide over a parallel run of more than 50 um (SG13G2 Layout Rules, Rev. 0.4, section 5.25, rule TM2.bR). The kit's deck runs this rule, but it measures each line against a copy of the wide lines, so a wide line's own copy shields it and two wide lines are never compared. Both cores keep their TopMetal2 rails 5.0 um apart, over TopMetal1 rails 2.0 um apart, and the planted fault tm2_rails_close, which draws the TopMetal2 rails 2.0 um apart, must make the check fail (`signoff run signoff/lna_core.toml`, check faults).
 
 ## Ports
 
@@ -127,9 +129,10 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the cells, runs every bench of `signoff/kitwell.toml` and then of `signoff/kitwell_hbt.toml` at the typical corner and prints one line for each row of the specification for each variant (below). It exits non-zero while any row is missed at tt or cannot be judged |
-| `make check` | runs the pytest suite of the reduction code and the n-well spacing check on both drawn cores, then `signoff run` on each configuration in `signoff/` |
+| `make check` | runs the pytest suite of the reduction code, the n-well spacing check and the TopMetal2 spacing check on both drawn cores, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws lna_core and lna_core_hbt with Magic into `build/layout/lna_core.gds` and `build/layout/lna_core_hbt.gds` (`make check` does this first) |
 | `make nwell-check` | checks the spacing of n-wells on different nets in both cores' GDS (`make check` does this too) |
+| `make tm2-check` | checks the space beside TopMetal2 lines over 5 um wide in both cores' GDS (`make check` does this too) |
 | `make layout-png` | renders them to `doc/layout.png` and `doc/layout_hbt.png` with KLayout |
 | `make crossings` | runs sp, noise, supply and wake at the seven crossings of the specified ranges into `doc/crossings.md`; outside CI (`python3 tools/crossings.py --report-only` writes the report again from the last run's logs) |
 | `make margins` | prints the saturation margins and the core's noise shares from the schematic into `doc/margins.md`; outside CI |
@@ -150,7 +153,7 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | signoff/lna_core.toml | 175 |
 | signoff/lna_core_hbt.toml | 135 |
 
-The tests, the netlists, the two layouts and the n-well check take about two minutes before them. This misses the specification's aim of 30 minutes for CI. The run took 365 minutes of processor time (its user time), so it cannot end in less than about 46 minutes on these 8 cores, and wiring, on its one core, ended last.
+The tests, the netlists, the two layouts and the n-well and TopMetal2 checks take about two minutes before them. This misses the specification's aim of 30 minutes for CI. The run took 365 minutes of processor time (its user time), so it cannot end in less than about 46 minutes on these 8 cores, and wiring, on its one core, ended last.
 
 Both crossing targets run only the benches that their configuration lists. A bench that the configuration lacks is named in the report together with the rows that it leaves unjudged, and a listed bench whose run prints no figures or leaves no `values.csv` fails the target. In `make margins-hbt` we also enable the amplifier after a power-down (`benches/margins_pulse_hbt.sp`), because Q1's Vce is lowest at the end of the fast-charge pulse and the timer copy MPT conducts only then. The floors of 400 mV on Q1's Vce and 50 mV on Vds - Vdsat apply at every corner, and also to the lowest values after the enable edge.
 

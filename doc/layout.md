@@ -18,7 +18,7 @@ Capacitors with a side over 30 um (the generator's limit) are drawn as 2 x 2 squ
 
 ## Supply grid
 
-vdd and vss run as rails over the channel, each one TopMetal1 strip with a TopMetal2 strip on top of it and a TopVia2 array between them along the whole length: vss over the lower half of the channel (0.6 to 13.25 um) and vdd over the upper half (15.25 to 27.7 um), 12.5 um wide and 498 um long. Every supply terminal rises to its rail straight from its own strap: a Via3 and a Via4 array over the strap, a Metal5 column up to the rail and a TopVia1 array where the column meets it. Decaps join the vdd rail with their TopMetal1 plate tab and the vss rail with a Metal5 tab from their bottom plate. The script checks every pair of Metal5 columns for spacing before it writes the GDS, because a vdd column crosses the vss rail and could meet a vss tab coming down from a capacitor.
+vdd and vss run as rails over the channel, the whole 505 um length of the core, each one TopMetal1 strip with a TopMetal2 strip on top of it and a TopVia2 array where the two overlap: vss over the lower half of the channel and vdd over the upper half. The TopMetal1 rails are 2.0 um apart (vss 0.6 to 13.25 um, vdd 15.25 to 27.7 um). The TopMetal2 rails are 5.0 um apart (vss 0.6 to 11.75 um, vdd 16.75 to 27.7 um), because beside a TopMetal2 line over 5 um wide, over a parallel run of more than 50 um, the SG13G2 Layout Rules (Rev. 0.4, section 5.25, rule TM2.bR) ask 5.0 um. Every supply terminal rises to its rail straight from its own strap: a Via3 and a Via4 array over the strap, a Metal5 column up to the rail and a TopVia1 array where the column meets it. Decaps join the vdd rail with their TopMetal1 plate tab and the vss rail with a Metal5 tab from their bottom plate. The script checks every pair of Metal5 columns for spacing before it writes the GDS, because a vdd column crosses the vss rail and could meet a vss tab coming down from a capacitor.
 
 The coil pins s1, s2 and pk are TopMetal2 pads over their own devices (M1's source straps, M2's source strap and RL2's pk head), with the same stack under them, so no coil current runs along a trunk. g_in and rfout are TopMetal2 pads in gaps of the bottom row that rise to their trunks on Metal4.
 
@@ -39,7 +39,7 @@ The currents are those of the wiring bench at ff_hot (`signoff sim signoff/wirin
 
 | path | current at ff_hot | weakest element | its size | its rating | load | resistance |
 |---|---|---|---|---|---|---|
-| vdd and vss rails | about 23 mA in all | TopMetal1 under TopMetal2, TopVia2 along the length | 12.5 um x 505 um each | 190 mA each layer | 12 % | 0.27 Ohm end to end, about 30 mOhm between labels |
+| vdd and vss rails | about 23 mA in all | TopMetal2 of the vdd rail, over TopMetal1 with TopVia2 along the length | 10.95 um x 505 um (TopMetal1 12.45 um) | 175 mA (TopMetal1 187 mA) | 13 % | 0.30 Ohm end to end (vss 0.29 Ohm), about 0.06 Ohm per 100 um between labels |
 | RL1 heads on vdd, each half | 5.14 mA | contact row of an 8 um head | 22 contacts | 6.9 mA | 75 % | two Via1 rows (38 cuts), about 95 Via2 and 76 Via3 and Via4, a 6 um Metal5 column (0.35 Ohm), about 100 TopVia1 |
 | d1, each half of M1 to its RL1 half | 5.14 mA | M1's drain strap, Metal3 and Metal4 1.3 um with Metal5 1.08 um | 10.5 um long, 8 squares a layer | 7.4 mA | 70 % | about 0.25 Ohm; 30 Via2 a cell (12 mA); the bars are 1.9 um of Metal3 and Metal4 (7.6 mA) |
 | M1 source to the s1 pad | 10.27 mA | three Via2 a source stripe | 54 cuts | 21.6 mA | 48 % | Via3 and Via4 arrays over both straps, TopVia1 and about 60 TopVia2 under the pad, under 0.05 Ohm |
@@ -58,11 +58,11 @@ The wiring configuration (`signoff run signoff/wiring.toml`) extracts the core w
 
 Sizes and devices are in tables at the top of each script: the bottom row (name, generator, unit count, parameters, nets), the mirror bank (unit count per copy), the top row (name, side, nets), the bars, the nets whose straps carry a stage current, and the coil pads. The channel trunks are a further table, in order from the bottom, with their widths. `layout/lna_core_hbt.tcl` keeps every size in one table, `sizes`, at its top, and its rows name a size by its key. A device whose total width is split into several generator cells (M1 as two cells of 18 fingers against nine schematic instances of four, for example) matches, because LVS merges parallel devices of the same finger width and length. A new signal net needs a line in the trunk table, or the script stops with `net ... has no trunk`. A supply terminal needs nothing: any terminal on vdd or vss rises to its rail.
 
-Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes, because full-length stripe vias come within 0.105 um of the gate bars (M2.b). Single fingers under 1 um get no stripe vias from the generator, and the script takes their stripes up on Metal2 patches of its own. Via arrays are kept 0.06 um inside their metal, so that every side of every cut is an endcap. A resistor longer than 19 um (the tallest device of the row) is drawn as segments side by side in one guard ring, joined head to head, which LVS merges back into one resistor. `layout/extblock.py` adds EXTBlock over every rppd body, which Magic leaves out of its GDS, and `layout/nwell_spacing.py` (`make nwell-check`) checks the spacing of n-wells on different nets in both cores, which the kit's deck does not see.
+Plain devices with fingers of 2 um or more use 80 % via coverage on the stripes, because full-length stripe vias come within 0.105 um of the gate bars (M2.b). Single fingers under 1 um get no stripe vias from the generator, and the script takes their stripes up on Metal2 patches of its own. Via arrays are kept 0.06 um inside their metal, so that every side of every cut is an endcap. A resistor longer than 19 um (the tallest device of the row) is drawn as segments side by side in one guard ring, joined head to head, which LVS merges back into one resistor. `layout/extblock.py` adds EXTBlock over every rppd body, which Magic leaves out of its GDS. `layout/nwell_spacing.py` (`make nwell-check`) checks the spacing of n-wells on different nets in both cores, which the kit's deck does not see, and `layout/tm2_spacing.py` (`make tm2-check`) checks the space beside TopMetal2 lines over 5 um wide (TM2.bR), which the kit's deck measures only between a wide line and a narrower one.
 
 ## Results
 
-`signoff run signoff/lna_core.toml` gives DRC with no errors and LVS matched. The planted layout fault, M1's source strapped to vss, is refused by the script's own Metal5 spacing check before any GDS is written. The core is 505 x 119 um (59,985 um2, the area that run reports). Its own row, S21 on the extracted core, is in the README's results table.
+`signoff run signoff/lna_core.toml` gives DRC with no errors and LVS matched. The planted layout fault, M1's source strapped to vss, is refused by the script's own Metal5 spacing check before any GDS is written. `make tm2-check` finds 7 TopMetal2 lines, 5 of them over 5 um wide, with none within 5.0 um of a wide line over a run of more than 50 um; the planted fault tm2_rails_close, the TopMetal2 rails drawn 2.0 um apart, makes it fail (`signoff run signoff/lna_core.toml --only faults`). The core is 505 x 119 um (59,985 um2, the area that run reports). Its own row, S21 on the extracted core, is in the README's results table.
 
 ## The npn13G2 core
 
@@ -115,7 +115,7 @@ The emitter budget is 0.05 Ohm of path that the replica does not share. Every un
 
 ### Results
 
-`signoff run signoff/lna_core_hbt.toml` gives DRC with no errors and LVS matched (104 devices and 9 ports). The core is 677 x 120 um (81,196 um2, the area that run reports), 35 % more than lna_core, since the array alone is 198 um long. `make nwell-check` finds its 37 wells on two nets, with 34.8 um between the nearest wells of different nets.
+`signoff run signoff/lna_core_hbt.toml` gives DRC with no errors and LVS matched (104 devices and 9 ports). The core is 677 x 120 um (81,196 um2, the area that run reports), 35 % more than lna_core, since the array alone is 198 um long. `make nwell-check` finds its 37 wells on two nets, with 34.8 um between the nearest wells of different nets. Its TopMetal2 rails are 5.0 um apart as on lna_core (vss 0.6 to 12.3 um, vdd 17.3 to 28.8 um, over TopMetal1 rails 2.0 um apart), and `make tm2-check` finds 7 TopMetal2 lines, 5 of them over 5 um wide, with none within 5.0 um of a wide line over a run of more than 50 um.
 
 The core's own row is S21 on the extracted core (capacitance only), which is the circuit's to meet.
 
@@ -133,7 +133,7 @@ The wiring rows that the extraction can judge hold at every corner (`signoff run
 
 | row | limit | lna_core_hbt, worst | where |
 |---|---|---|---|
-| vdd_drop_hbt (mV) | at most 12 | 8.57 | ff_hot |
-| vss_rise_hbt (mV) | at most 12 | 7.04 | ff_hot |
+| vdd_drop_hbt (mV) | at most 12 | 8.63 | ff_hot |
+| vss_rise_hbt (mV) | at most 12 | 7.05 | ff_hot |
 | m1_source_hbt (mV) | at most 1 | not measured, open in signoff/pending with a `tool:` reason; the hand table below stands in | |
 | d1_drop_hbt (mV) | at most 27 | 14.7 | ff_hot |
