@@ -143,17 +143,17 @@ After them, `make sim` runs the main job at the typical corner and `make check` 
 | `make model-cards` | fits the model on the sg13_lv macro's core lna_core at the five corners and writes one card for each into `model/cards/`; outside CI |
 | `make tones` | runs two tones at 6.00 and 6.01 GHz on the extracted transistors at tt, at -25 and -20 dBm (the model bench's levels), and writes their IIP3 to `doc/tones.csv`, which `make results` reads (about 30 minutes); outside CI |
 
-`make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`. `make signoff` runs the five configurations side by side, the two models configurations on four cores each and wiring and the two analog ones on one each, and prints how long each took. The wake-up runs dominate, so they overlap instead of queueing, and the cores add up to about eight so that each wake run, about 15 minutes alone on one core, stays well inside signoff's 30-minute time-out for one run (note *Run time of the wake bench*). On a clean clone of main at 240bed9 with an empty HOME, .ci/run passed in 65 min 26 s on 8 cores:
+`make check` is what CI runs (`.ci/run`), after which CI prints `signoff/pending`. `make signoff` runs the five configurations side by side, the two models configurations on four cores each and wiring and the two analog ones on one each, and prints how long each took. The wake-up runs dominate, so they overlap instead of queueing, and the cores add up to about eight so that each wake run, about 15 minutes alone on one core, stays well inside signoff's 30-minute time-out for one run (note *Run time of the wake bench*). On a clean clone of main at 92e7e74 with an empty HOME, .ci/run passed in 50 min 11 s on 8 cores:
 
 | configuration | signoff run, side by side (s) |
 |---|---|
-| signoff/kitwell.toml | 3216 |
-| signoff/kitwell_hbt.toml | 2667 |
-| signoff/wiring.toml | 3821 |
-| signoff/lna_core.toml | 175 |
-| signoff/lna_core_hbt.toml | 135 |
+| signoff/kitwell.toml | 2044 |
+| signoff/kitwell_hbt.toml | 1560 |
+| signoff/wiring.toml | 2948 |
+| signoff/lna_core.toml | 105 |
+| signoff/lna_core_hbt.toml | 65 |
 
-The tests, the netlists, the two layouts and the n-well and TopMetal2 checks take about two minutes before them. This misses the specification's aim of 30 minutes for CI. The run took 365 minutes of processor time (its user time), so it cannot end in less than about 46 minutes on these 8 cores, and wiring, on its one core, ended last.
+The tests, the netlists, the two layouts and the n-well and TopMetal2 checks take about two minutes before them. This misses the specification's aim of 30 minutes for CI. The run took 225 minutes of processor time (its user time), about 28 minutes of the 8 cores, and wiring, on its one core, ended last. The same schedule took 65 min 26 s and 365 minutes of processor time at 240bed9, for nearly the same work, so the machine ran slower then.
 
 Both crossing targets run only the benches that their configuration lists. A bench that the configuration lacks is named in the report together with the rows that it leaves unjudged, and a listed bench whose run prints no figures or leaves no `values.csv` fails the target. In `make margins-hbt` we also enable the amplifier after a power-down (`benches/margins_pulse_hbt.sp`), because Q1's Vce is lowest at the end of the fast-charge pulse and the timer copy MPT conducts only then. The floors of 400 mV on Q1's Vce and 50 mV on Vds - Vdsat apply at every corner, and also to the lowest values after the enable edge.
 

@@ -13,14 +13,14 @@ The iip3 row is taken on the model with two tones of -25 dBm each. The iip3_tran
 | s21_tt | at least 9 | dB | 9.356 | - | - | - | - |
 | s21 | at least 9 | dB | 9.356 | 6.385 | 8.69 | 11.41 | 9.474 |
 | s11 | at most -6 | dB | -0.8281 | -0.6398 | -0.7301 | -1.043 | -0.9274 |
-| nf | at most 6 | dB | 3.53 | 4.885 | 2.997 | 2.56 | 4.071 |
+| nf | at most 6 | dB | 3.529 | 4.885 | 2.997 | 2.56 | 4.071 |
 | k | at least 1 |  | 22.36 | 24.49 | 22.95 | 21 | 22.65 |
 | delta | at most 1 |  | 0.5781 | 0.5136 | 0.5346 | 0.6392 | 0.6185 |
 | wake | at most 40 | ns | 16.39 | 18.39 | 20.06 | 14.73 | 14.23 |
 | pd_current | at most 10 | uA | - | - | - | - | 1.289 |
 | power | at most 24 | mW | 23.8 | - | - | - | - |
-| s21_mismatch | at least 9 | dB | 9.1 to 9.533 | - | - | - | - |
-| model_s21 | at most 1 | dB | 0.08324 | 0.2652 | 0.1627 | 0.1724 | 0.04025 |
+| s21_mismatch | at least 9 | dB | 9.101 to 9.533 | - | - | - | - |
+| model_s21 | at most 1 | dB | 0.08324 | 0.2652 | 0.1627 | 0.1724 | 0.04024 |
 | s11_stretch | at most -10 | dB | -0.8281 | -0.6398 | -0.7301 | -1.043 | -0.9274 |
 | iip3 | at least -8 | dBm | -7.79 | -8.259 | -9.48 | -7.003 | -6.347 |
 | iip3_transistors | at least -8 | dBm | -8.399 | - | - | - | - |
