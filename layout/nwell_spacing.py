@@ -300,18 +300,18 @@ def report_failures(summary, failures):
     return 1
 
 
-def main(name="nwell_spacing", description="n-well spacing on different nets (NW.b1)", judge=None):
+def main(name, description, judge):
     """Command line of a layout check: a GDS and an optional layer map; an undecided check fails."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds")
     parser.add_argument("--layers", help="KLayout layer properties of the kit (default from PDK_ROOT)")
     arguments = parser.parse_args()
     try:
-        return (judge or check)(arguments.gds, arguments.layers or default_layer_map())
+        return judge(arguments.gds, arguments.layers or default_layer_map())
     except Undecided as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("nwell_spacing", "n-well spacing on different nets (NW.b1)", check))

@@ -29,9 +29,9 @@ def run_length(pair):
 
 def check(gds, layers_path):
     layers = read_layer_map(layers_path)
-    for name in ("TopMetal2.drawing", "IND.drawing"):
-        if name not in layers:
-            raise Undecided(f"the layer map {layers_path} lacks {name}")
+    # read_layer_map already asks for every metal, but not for IND
+    if "IND.drawing" not in layers:
+        raise Undecided(f"the layer map {layers_path} lacks IND.drawing")
     layout, top = read_layout(gds)
     dbu = layout.dbu
 
@@ -60,11 +60,11 @@ def check(gds, layers_path):
         others = db.Region([other for at, other in enumerate(lines) if at != position])
         pairs = wide.separation_check(others, space, False, db.Metrics.Euclidian, None, run)
         for pair in pairs.each():
-            centre = pair.bbox().center()
-            if (centre.x, centre.y, pair.distance()) in seen:
+            centre, distance = pair.bbox().center(), pair.distance()
+            if (centre.x, centre.y, distance) in seen:
                 continue
-            seen.add((centre.x, centre.y, pair.distance()))
-            failures.append(f"TM2.bR: TopMetal2 lines {pair.distance() * dbu:.3f} um apart at "
+            seen.add((centre.x, centre.y, distance))
+            failures.append(f"TM2.bR: TopMetal2 lines {distance * dbu:.3f} um apart at "
                             f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) over a run of "
                             f"{run_length(pair) * dbu:.3f} um, beside the line over {WIDE:.1f} um wide "
                             f"at {describe_box(line.bbox(), dbu)}; the rule is {MIN_SPACE:.1f} um")

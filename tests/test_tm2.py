@@ -1,6 +1,5 @@
 """The check of space beside wide TopMetal2 lines (TM2.bR) on small drawn cases."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -20,7 +19,7 @@ def lines(*boxes, layer=TOPMETAL2):
 
 def check(gds):
     return subprocess.run([klayout_python(), str(SCRIPT), str(gds)], capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ))
+                          text=True, timeout=120)
 
 
 def failures(result):

@@ -8,4 +8,4 @@ The kit's KLayout deck does run TM2.bR, with the recommended rules on. It takes 
 
 The TopMetal2 rails stop 1.5 um short of their TopMetal1 rails on the inner side, so they are 5.0 um apart. On lna_core they are 11.15 and 10.95 um wide, and on lna_core_hbt 11.7 and 11.5 um. The TopMetal1 rails keep their width and their 2.0 um gap, and the TopVia2 arrays cover the overlap. The vdd rail of lna_core is 0.30 Ohm end to end against 0.28 Ohm before. The wiring bench reads 10.27 mV of vdd drop and 7.05 mV of vss rise at ff_hot (`signoff sim signoff/wiring.toml wiring --corner ff_hot`, rc-extracted core), against 10.23 and 7.04 mV before. S21 at ss_hot reads 6.38 dB on lna_core and 9.42 dB on lna_core_hbt, as before (`signoff sim signoff/lna_core.toml sp --corner ss_hot` and `signoff sim signoff/kitwell_hbt.toml sp --corner ss_hot`, extracted cores).
 
-An own check, `layout/tm2_spacing.py` (`make tm2-check`, run by `make check` in CI), measures each wide TopMetal2 line against every other line and fails on a space under 5.0 um over a run of more than 50 um. It reports 7 lines, 5 of them wide, and no failure on either core. The planted fault tm2_rails_close draws the TopMetal2 rails 2.0 um apart again and must make the check fail. The row tm2-deck in `signoff/pending` says what the deck misses, and stays until the kit's deck checks it.
+An own check, `layout/tm2_spacing.py` (`make tm2-check`, run by `make check` in CI), measures each wide TopMetal2 line against every other line and fails on a space under 5.0 um over a run of more than 50 um. It reports 7 lines, 5 of them wide, and no failure on either core. The planted fault tm2_rails_close draws the TopMetal2 rails 2.0 um apart again and must make the check fail. No row stands in `signoff/pending` for it, because nothing fails: signoff's DRC passes the cores and so does the own check.
